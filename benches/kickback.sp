@@ -1,0 +1,41 @@
+* Lilvane kickback at the input pins through 1 kohm
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/lilvane.spice
+.param vcm=0.45
+
+vsupply vdd 0 {vdd}
+ireference vdd ibias 10u
+
+* Inputs held at +1 mV through 1 kohm, so any disturbance at the pins is the circuit's own
+vcommon common 0 {vcm}
+vhalf_plus source_plus common 0.5m
+vhalf_minus source_minus common -0.5m
+rsource_plus source_plus inp 1k
+rsource_minus source_minus inn 1k
+
+vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclock clock_source clk 1k
+
+* Normal mode at the middle code
+vlow low_source 0 0
+vhigh high_source 0 {vdd}
+rtest low_source test 1k
+rtrim4 high_source trim4 1k
+rtrim3 low_source trim3 1k
+rtrim2 low_source trim2 1k
+rtrim1 low_source trim1 1k
+rtrim0 low_source trim0 1k
+
+xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvane_analog
+
+cload_plus outp 0 20f
+cload_minus outn 0 20f
+
+* Disturbance across each source resistor
+.tran 20p 130n
+.meas tran kick_plus_high max v(inp,source_plus) from=50n to=130n
+.meas tran kick_plus_low min v(inp,source_plus) from=50n to=130n
+.meas tran kick_minus_high max v(inn,source_minus) from=50n to=130n
+.meas tran kick_minus_low min v(inn,source_minus) from=50n to=130n
+.meas tran kickback_mv param='1e3*max(max(kick_plus_high, -kick_plus_low), max(kick_minus_high, -kick_minus_low))'
+.end

@@ -1,0 +1,59 @@
+import math
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _finite(values, what):
+    values = [float(value) for value in values]
+    if not values or not all(map(math.isfinite, values)):
+        raise FigureError(f"{what} needs finite numbers, not {values}")
+    return values
+
+
+def offset(trip_below, trip_above):
+    """The untrimmed offset, halfway between the trip points of the two middle codes."""
+    low, high = _finite([trip_below, trip_above], "the offset")
+    return (low + high) / 2
+
+
+def steps(trips):
+    """Trip-point steps between adjacent codes, lowest code first."""
+    trips = _finite(trips, "the trim steps")
+    if len(trips) < 2:
+        raise FigureError("the trim steps need the trip points of two codes or more")
+    return [upper - lower for lower, upper in zip(trips, trips[1:])]
+
+
+def trim_range(trips):
+    """The smaller of the two distances that the trim moves the trip point from its middle-code position."""
+    trips = _finite(trips, "the trim range")
+    if len(trips) % 2 or len(trips) < 4:
+        raise FigureError(f"the trim range needs an even number of codes, four or more, not {len(trips)}")
+    middle = offset(trips[len(trips) // 2 - 1], trips[len(trips) // 2])
+    return min(trips[-1] - middle, middle - trips[0])
+
+
+def trim_code(offset_value, step, codes=32):
+    """The code that brings the trip point nearest zero, from the untrimmed offset and the step per code."""
+    offset_value, step = _finite([offset_value, step], "the trim code")
+    if step <= 0:
+        raise FigureError(f"the trim code needs a positive step, not {step}")
+    middle = (codes - 1) / 2
+    return min(codes - 1, max(0, round(middle - offset_value / step)))
+
+
+def crossing(times, values, level, after, rising):
+    """The first time after 'after' at which values cross level in the given direction, interpolated."""
+    times, values = _finite(times, "a crossing"), _finite(values, "a crossing")
+    if len(times) != len(values) or len(times) < 2:
+        raise FigureError("a crossing needs times and values of one length, two or more")
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        before, now = values[index - 1] - level, values[index] - level
+        if (before < 0 <= now) if rising else (before > 0 >= now):
+            share = before / (before - now)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise FigureError(f"nothing crossed {level:.4g} {'upwards' if rising else 'downwards'} after {after:.4g}")

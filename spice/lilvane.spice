@@ -1,0 +1,29 @@
+* Lilvane macro
+
+.include lilvane_core.spice
+
+* Everything but the test counter, for benches in which the counter does not act
+.subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
+xtestsw vdd vss test inp inn vip vin lilvane_testsw
+xbias vdd vss ibias vbp vbl vcasn vcasp lilvane_bias
+xtrimdac vdd vss vbp vcasp trim0 trim1 trim2 trim3 trim4 foldp foldn lilvane_trimdac
+xcore vdd vss vip vin clk foldp foldn vbp vbl vcasn outp outn lilvane_core
+
+* Estimated wire loads, between the blocks
+cwire_vip vip vss 8f
+cwire_vin vin vss 8f
+cwire_vbp vbp vss 10f
+cwire_vbl vbl vss 5f
+cwire_vcasn vcasn vss 5f
+cwire_vcasp vcasp vss 5f
+cwire_outp outp vss 5f
+cwire_outn outn vss 5f
+.ends lilvane_analog
+
+* The counter's definition comes from the bench, as d_cosim or as kit cells
+.subckt lilvane vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
++ rst_n ones6 ones5 ones4 ones3 ones2 ones1 ones0 done
+xanalog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvane_analog
+xcounter vdd vss clk rst_n test trim0 trim1 trim2 trim3 trim4 outp
++ ones0 ones1 ones2 ones3 ones4 ones5 ones6 done lilvane_counter
+.ends lilvane

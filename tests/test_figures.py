@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.figures import FigureError, crossing, offset, steps, trim_code, trim_range
+
+
+def ideal_trips(offset_value=0.0, step=0.8, codes=32):
+    return [offset_value + (code - (codes - 1) / 2) * step for code in range(codes)]
+
+
+def test_offset_is_between_middle_codes():
+    assert offset(-0.4, 1.2) == pytest.approx(0.4)
+    assert offset(1.2, -0.4) == pytest.approx(0.4)
+
+
+def test_steps_of_ideal_trim():
+    assert steps(ideal_trips(step=0.8)) == pytest.approx([0.8] * 31)
+
+
+def test_negative_step_shows():
+    trips = ideal_trips()
+    trips[10], trips[11] = trips[11], trips[10]
+    assert min(steps(trips)) == pytest.approx(-0.8)
+    assert max(steps(trips)) == pytest.approx(1.6)
+
+
+def test_largest_step_in_either_order():
+    assert max(steps([0, 1.5, 2.0, 2.5])) == pytest.approx(1.5)
+    assert max(steps([0, 0.5, 1.0, 2.5])) == pytest.approx(1.5)
+
+
+def test_range_of_ideal_trim():
+    assert trim_range(ideal_trips(step=0.8)) == pytest.approx(15.5 * 0.8)
+
+
+def test_range_takes_the_smaller_side_either_way():
+    assert trim_range(ideal_trips(offset_value=3.0)) == pytest.approx(15.5 * 0.8)
+    low_side_short = [-6, -2, 2, 20]
+    high_side_short = [-20, -2, 2, 6]
+    assert trim_range(low_side_short) == pytest.approx(6)
+    assert trim_range(high_side_short) == pytest.approx(6)
+
+
+def test_code_cancels_offset():
+    for offset_value in (-9.0, -0.3, 0.0, 2.6, 11.0):
+        code = trim_code(offset_value, 0.8)
+        residual = ideal_trips(offset_value, 0.8)[code]
+        assert abs(residual) <= 0.4 + 1e-9
+
+
+def test_code_sign():
+    assert trim_code(4.0, 0.8) < 15 < trim_code(-4.0, 0.8)
+
+
+def test_code_clamps_at_the_ends():
+    assert trim_code(100.0, 0.8) == 0
+    assert trim_code(-100.0, 0.8) == 31
+
+
+def test_code_needs_a_positive_step():
+    with pytest.raises(FigureError):
+        trim_code(1.0, -0.8)
+
+
+def test_crossing_of_a_ramp():
+    times = np.linspace(0, 10e-9, 101)
+    values = np.clip((times - 2e-9) / 1e-9, 0, 1) * 1.8
+    assert crossing(times, values, 0.9, 0, True) == pytest.approx(2.5e-9, abs=1e-12)
+    assert crossing(times, 1.8 - values, 0.9, 0, False) == pytest.approx(2.5e-9, abs=1e-12)
+
+
+def test_crossing_edge_direction_and_start():
+    times = np.linspace(0, 10e-9, 1001)
+    values = 0.9 + 0.9 * np.sin(2 * math.pi * times / 4e-9)
+    assert crossing(times, values, 0.9, 0.5e-9, False) == pytest.approx(2e-9, abs=1e-12)
+    assert crossing(times, values, 0.9, 0.5e-9, True) == pytest.approx(4e-9, abs=1e-12)
+
+
+def test_missing_or_garbled_inputs_fail():
+    with pytest.raises(FigureError):
+        crossing([0, 1e-9], [0, 0], 0.9, 0, True)
+    with pytest.raises(FigureError):
+        steps([1.0])
+    with pytest.raises(FigureError):
+        trim_range([0, float("nan"), 1, 2])
+    with pytest.raises(FigureError):
+        offset(1.0, float("inf"))
+    with pytest.raises(FigureError):
+        trim_range([])
