@@ -51,6 +51,7 @@ cload_plus outp 0 20f
 cload_minus outn 0 20f
 
 .control
+* Comparisons are gt and lt, since > and < would redirect output here
 save v(outp) v(outn) v(done) v(ones0) v(ones1) v(ones2) v(ones3) v(ones4) v(ones5) v(ones6) v(vdd)
 tran 100p 3100n
 linearize v(outp) v(outn) v(done) v(ones0) v(ones1) v(ones2) v(ones3) v(ones4) v(ones5) v(ones6) v(vdd)
@@ -60,9 +61,9 @@ let errors = 0
 * Normal decisions, read 9 ns after each rising edge
 compose expected values 1 0 0 1 1 1 0 0 1 1 0 0 1 1 0
 let k = 0
-while k < length(expected)
+while k lt length(expected)
   let index = floor((10n + k * 20n + 9n) / 100p)
-  let decided = v(outp)[index] > v(outn)[index]
+  let decided = v(outp)[index] gt v(outn)[index]
   if decided ne expected[k]
     let errors = errors + 1
   end
@@ -78,12 +79,12 @@ let count_code0 = 0
 let count_code31 = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6
-  let count_code0 = count_code0 + weight * (v(ones$bit)[at_code0] > half)
-  let count_code31 = count_code31 + weight * (v(ones$bit)[at_code31] > half)
+  let count_code0 = count_code0 + weight * (v(ones$bit)[at_code0] gt half)
+  let count_code31 = count_code31 + weight * (v(ones$bit)[at_code31] gt half)
   let weight = weight * 2
 end
 let errors = errors + (count_code0 ne 64) + (count_code31 ne 0)
-let errors = errors + (v(done)[at_code0] < half) + (v(done)[at_code31] < half) + (v(done)[counting] > half)
+let errors = errors + (v(done)[at_code0] lt half) + (v(done)[at_code31] lt half) + (v(done)[counting] gt half)
 
 print decisions_wrong count_code0 count_code31 errors
 .endc

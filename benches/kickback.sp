@@ -33,9 +33,9 @@ cload_minus outn 0 20f
 
 * Disturbance across each source resistor
 .tran 20p 130n
-.meas tran kick_plus_high max v(inp,source_plus) from=50n to=130n
-.meas tran kick_plus_low min v(inp,source_plus) from=50n to=130n
-.meas tran kick_minus_high max v(inn,source_minus) from=50n to=130n
-.meas tran kick_minus_low min v(inn,source_minus) from=50n to=130n
+.meas tran kick_plus_high max par('v(inp) - v(source_plus)') from=50n to=130n
+.meas tran kick_plus_low min par('v(inp) - v(source_plus)') from=50n to=130n
+.meas tran kick_minus_high max par('v(inn) - v(source_minus)') from=50n to=130n
+.meas tran kick_minus_low min par('v(inn) - v(source_minus)') from=50n to=130n
 .meas tran kickback_mv param='1e3*max(max(kick_plus_high, -kick_plus_low), max(kick_minus_high, -kick_minus_low))'
 .end

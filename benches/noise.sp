@@ -30,18 +30,23 @@ clatch_plus latch_outp 0 20f
 clatch_minus latch_outn 0 20f
 
 .control
+* Each analysis makes a new plot, so results are carried between them as variables
 op
 let common_mode = (v(xdut.xcore.ap) + v(xdut.xcore.an)) / 2
-alter vlatch_common dc = common_mode
+set common_mode = "$&common_mode"
+alter vlatch_common dc = $common_mode
 ac lin 1 1k 1k
 let preamp_gain = abs(v(xdut.xcore.ap) - v(xdut.xcore.an))
+set preamp_gain = "$&preamp_gain"
 noise v(xdut.xcore.ap, xdut.xcore.an) vinput dec 20 1 100g
-let preamp_output_uv = noise2.onoise_total * 1e6
-let preamp_uv = preamp_output_uv / preamp_gain
+set preamp_output_uv = "$&noise2.onoise_total"
 noise v(latch_lp, latch_ln) vlatch_input dec 20 1 2.5g
 let latch_input_uv = noise4.inoise_total * 1e6
-let latch_uv = latch_input_uv / preamp_gain
+let preamp_uv = $preamp_output_uv * 1e6 / $preamp_gain
+let latch_uv = latch_input_uv / $preamp_gain
 let noise_uv = sqrt(preamp_uv^2 + latch_uv^2)
-print common_mode preamp_gain preamp_uv latch_input_uv latch_uv noise_uv
+echo "common_mode = $common_mode"
+echo "preamp_gain = $preamp_gain"
+print preamp_uv latch_input_uv latch_uv noise_uv
 .endc
 .end

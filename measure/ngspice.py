@@ -67,6 +67,16 @@ class Session:
         pairs = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
         return np.ctypeslib.as_array(pairs, (2 * length,)).copy().view(complex)
 
+    def names(self):
+        """The names of the vectors in the current plot."""
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        listed, found = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot()), []
+        while listed and listed[len(found)]:
+            found.append(listed[len(found)].decode())
+        return found
+
     def value(self, name):
         """The last value of a real vector, such as an operating point's node voltage."""
         return float(self.vector(name)[-1].real)

@@ -1,0 +1,67 @@
+Preamplifier with bias and trim DAC: currents, gain, bandwidth and memory after overdrive
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vcm=0.45 vsmall=-0.001
+
+* supplies and reference
+vddpre vddpre 0 {vdd}
+vddbias vddbias 0 {vdd}
+vdddac vdddac 0 {vdd}
+vddlogic vddlogic 0 {vdd}
+ibias 0 ibias 10u
+
+* inputs through 1 kohm
+* The sequence is -1 mV, then +300 mV for 20 ns, -1 mV, then +50 mV for 20 ns and -1 mV again.
+vsourcep sourcep 0 pwl(0 {vcm+vsmall/2} 5n {vcm+vsmall/2} 5.1n {vcm+0.15} 25n {vcm+0.15} 25.1n {vcm+vsmall/2}
++ 60n {vcm+vsmall/2} 60.1n {vcm+0.025} 80n {vcm+0.025} 80.1n {vcm+vsmall/2}) ac 0.5
+vsourcen sourcen 0 pwl(0 {vcm-vsmall/2} 5n {vcm-vsmall/2} 5.1n {vcm-0.15} 25n {vcm-0.15} 25.1n {vcm-vsmall/2}
++ 60n {vcm-vsmall/2} 60.1n {vcm-0.025} 80n {vcm-0.025} 80.1n {vcm-vsmall/2}) ac -0.5
+rsourcep sourcep vip 1k
+rsourcen sourcen vin 1k
+
+* circuit, DAC at code 16
+x1 vddbias 0 ibias vbp vbl vcasn vcasp lilvane_bias
+x2 vddpre 0 vip vin ap an foldp foldn vbp vbl vcasn lilvane_preamp
+x3 vdddac 0 vbp vcasp 0 0 0 0 vddlogic foldp foldn lilvane_trimdac
+
+* latch input pair as load
+xloadp 0 ap 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
+xloadn 0 an 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
+
+.control
+save v(ap) v(an) v(foldp) v(x2.gatep) v(x2.source) i(vddpre) i(vddbias) i(vdddac)
++ @m.x2.xm0.msky130_fd_pr__pfet_01v8[id] @m.x2.xm13.msky130_fd_pr__pfet_01v8[id] @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
+
+* operating point at -1 mV
+op
+let preamp_ua = -i(vddpre)*1e6
+let bias_ua = -i(vddbias)*1e6
+let dac_ua = -i(vdddac)*1e6
+let tail_ua = @m.x2.xm0.msky130_fd_pr__pfet_01v8[id]*1e6
+let keepalive_ua = @m.x2.xm13.msky130_fd_pr__pfet_01v8[id]*1e6
+let cascode_ua = @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let output_cm = (v(ap)+v(an))/2
+let fold_v = v(foldp)
+let diode_v = v(x2.gatep)
+let pair_headroom_v = v(x2.source)-v(x2.gatep)
+let offset_out = v(ap)-v(an)
+print tail_ua preamp_ua bias_ua dac_ua keepalive_ua cascode_ua output_cm fold_v diode_v pair_headroom_v
+
+* gain and bandwidth
+ac dec 40 1e5 1e10
+let gain_vector = abs(v(ap)-v(an))
+meas ac gain find gain_vector at=1e5
+let corner_gain = gain/sqrt(2)
+meas ac bandwidth_hz when gain_vector=corner_gain fall=1
+let time_constant_ns = 1e9/(2*pi*bandwidth_hz)
+print time_constant_ns
+
+* memory 15 ns after each overdrive
+tran 10p 100n
+let vd = v(ap)-v(an)
+meas tran after300 find vd at=40n
+meas tran after50 find vd at=95n
+let memory300_mv = 1e3*(after300-op1.offset_out)/ac1.gain
+let memory50_mv = 1e3*(after50-op1.offset_out)/ac1.gain
+print memory300_mv memory50_mv
+.endc
+.end

@@ -1,0 +1,98 @@
+from sheet import Sheet, symbol
+
+# bias
+s = Sheet()
+s.pins([('iopin', 'vdd'), ('iopin', 'vss'), ('iopin', 'ibias'), ('opin', 'vbp'), ('opin', 'vbl'), ('opin', 'vcasn'), ('opin', 'vcasp')], -700, -500)
+s.text('Reference and its mirrors', -400, -620, 0.4)
+s.mos('Mreference', 'nfet_01v8', -400, -300, 8, 2, 4, 'ibias', 'ibias', 'vss', 'vss')
+s.mos('Msinkp', 'nfet_01v8', -200, -300, 8, 2, 4, 'vbp', 'ibias', 'vss', 'vss')
+s.mos('Msinkl', 'nfet_01v8', 0, -300, 8, 2, 4, 'vbl', 'ibias', 'vss', 'vss')
+s.mos('Msinkc', 'nfet_01v8', 200, -300, 2, 2, 1, 'vcasp', 'ibias', 'vss', 'vss')
+s.text('10 uA from the ibias pin. L 2 units of 2.5 uA,\n10 uA to vbp and vbl, 2.5 uA to vcasp.', -400, -240)
+s.mos('Mdiodep', 'pfet_01v8', -200, -500, 16, 1, 8, 'vbp', 'vbp', 'vdd', 'vdd')
+s.text('One eighth of the preamplifier tail\n(2 um fingers), so the tail is 80 uA.', -300, -580)
+s.mos('Mdiodel', 'pfet_01v8_lvt', 0, -500, 12, 2, 4, 'vbl', 'vbl', 'vdd', 'vdd')
+s.text('Same finger and density as the\nfixed loads, 1:2.75 to each.', 0, -580)
+s.mos('Mdiodec', 'pfet_01v8_lvt', 200, -500, 0.5, 2, 1, 'vcasp', 'vcasp', 'vdd', 'vdd')
+s.text('VSG about 1.05 V at 2.5 uA puts the\nDAC unit drains about 0.55 V below vdd.', 200, -580)
+s.text('Cascode bias for vcasn', 500, -620, 0.4)
+s.mos('Msourcen', 'pfet_01v8', 500, -500, 8, 1, 4, 'vcasn', 'vbp', 'vdd', 'vdd')
+s.mos('Mcascoden', 'nfet_01v8_lvt', 500, -300, 1.6, 0.5, 1, 'vcasn', 'vcasn', 'stack', 'vss')
+s.mos('Mbottomn', 'nfet_01v8_lvt', 500, -150, 0.42, 1.9, 1, 'stack', 'vcasn', 'vss', 'vss')
+s.text('5 uA from vbp. The top device has the\ndensity of the preamplifier cascodes, and the\nbottom one, in triode, holds stack near 0.3 V,\nwhich becomes the folding-node voltage.', 600, -320)
+s.write('lilvane_bias')
+symbol('lilvane_bias', [('vdd', 'inout'), ('vss', 'inout'), ('ibias', 'inout')],
+       [('vbp', 'out'), ('vbl', 'out'), ('vcasn', 'out'), ('vcasp', 'out')])
+
+# preamp
+s = Sheet()
+s.pins([('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'vip'), ('ipin', 'vin'), ('opin', 'ap'), ('opin', 'an'),
+        ('iopin', 'foldp'), ('iopin', 'foldn'), ('ipin', 'vbp'), ('ipin', 'vbl'), ('ipin', 'vcasn')], -900, -800)
+s.text('Tail', -600, -920, 0.4)
+s.mos('M0', 'pfet_01v8', -600, -800, 128, 1, 64, 'source', 'vbp', 'vdd', 'vdd')
+s.text('80 uA, eight bias diodes. W/L 128\nkeeps VSD at saturation near 0.13 V.', -600, -740)
+s.text('Diode keep-alive', -300, -920, 0.4)
+s.mos('M13', 'pfet_01v8', -300, -800, 24, 2, 2, 'gatep', 'vbp', 'vdd', 'vdd')
+s.mos('M14', 'pfet_01v8', -100, -800, 24, 2, 2, 'gaten', 'vbp', 'vdd', 'vdd')
+s.text('About 3.5 uA into each diode, so the cut-off half never\nturns fully off after a large input. Without it 0.5 mV of\nmemory is left 15 ns after 300 mV. L 2 keeps its\nmismatch near 0.1 mV at the input.', -300, -740)
+s.text('Loads', 200, -920, 0.4)
+s.mos('M7', 'pfet_01v8_lvt', 200, -800, 33, 2, 11, 'ap', 'vbl', 'vdd', 'vdd')
+s.mos('M8', 'pfet_01v8_lvt', 400, -800, 33, 2, 11, 'an', 'vbl', 'vdd', 'vdd')
+s.text('Fixed part, about 80 % of the output\ncurrent. 66 um2 keeps load offset small.', 200, -740)
+s.mos('M9', 'pfet_01v8_lvt', 600, -800, 4, 1, 1, 'ap', 'cm', 'vdd', 'vdd')
+s.mos('M10', 'pfet_01v8_lvt', 800, -800, 4, 1, 1, 'an', 'cm', 'vdd', 'vdd')
+s.text('Common-mode part. Small on purpose, so its gate\nloads the resistor midpoint lightly and the loop\nneeds no capacitor across R.', 600, -740)
+s.res('R1', 1000, -800, 0.35, 20, 'ap', 'cm', 'vss')
+s.res('R2', 1000, -650, 0.35, 20, 'an', 'cm', 'vss')
+s.text('About 19 kohm each. Gain Gm R\nabout 22, time constant under 2 ns.', 1050, -720)
+s.text('Input pair', -600, -580, 0.4)
+s.mos('M1a', 'pfet_01v8_lvt', -600, -450, 120, 0.5, 24, 'foldn', 'vip', 'source', 'source')
+s.mos('M1b', 'pfet_01v8_lvt', -400, -450, 120, 0.5, 24, 'gatep', 'vip', 'source', 'source')
+s.mos('M2a', 'pfet_01v8_lvt', -200, -450, 120, 0.5, 24, 'foldp', 'vin', 'source', 'source')
+s.mos('M2b', 'pfet_01v8_lvt', 0, -450, 120, 0.5, 24, 'gaten', 'vin', 'source', 'source')
+s.text('L 0.5 and 120 um2 per side for 1.6 mV of pair offset.\nAbout 20 uA per half. Wells on the common source.', -600, -390)
+s.text('Cascodes', 300, -580, 0.4)
+s.mos('M5', 'nfet_01v8_lvt', 300, -450, 10, 0.5, 2, 'ap', 'vcasn', 'foldp', 'vss')
+s.mos('M6', 'nfet_01v8_lvt', 500, -450, 10, 0.5, 2, 'an', 'vcasn', 'foldn', 'vss')
+s.mos('M11', 'nfet_01v8_lvt', 700, -450, 6.4, 0.5, 1, 'gatep', 'vcasn', 'dropp', 'vss')
+s.mos('M12', 'nfet_01v8_lvt', 900, -450, 6.4, 0.5, 1, 'gaten', 'vcasn', 'dropn', 'vss')
+s.text('M11 and M12 run at the density of M5 and M6,\nso the diode drains sit at the folding-node voltage.', 300, -390)
+s.text('K = 3 mirrors', -600, -250, 0.4)
+s.mos('M3b', 'nfet_01v8_lvt', -600, -120, 40, 0.8, 4, 'dropp', 'gatep', 'vss', 'vss')
+s.mos('M3a', 'nfet_01v8_lvt', -400, -120, 120, 0.8, 12, 'foldp', 'gatep', 'vss', 'vss')
+s.mos('M4a', 'nfet_01v8_lvt', -200, -120, 120, 0.8, 12, 'foldn', 'gaten', 'vss', 'vss')
+s.mos('M4b', 'nfet_01v8_lvt', 0, -120, 40, 0.8, 4, 'dropn', 'gaten', 'vss', 'vss')
+s.text('32 um2 per diode at L 0.8 gives VGS about 0.51 V and a diode\nnode near 1.6 ns. L 3 at W/L 15 would give 0.52 V but 6 ns.\nA larger diode lowers offset and slows recovery.', -600, -60)
+s.write('lilvane_preamp')
+symbol('lilvane_preamp', [('vdd', 'inout'), ('vss', 'inout'), ('vip', 'in'), ('vin', 'in')],
+       [('ap', 'out'), ('an', 'out'), ('foldp', 'inout'), ('foldn', 'inout'), ('vbp', 'in'), ('vbl', 'in'), ('vcasn', 'in')])
+
+# trim DAC
+s = Sheet()
+s.pins([('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'vbp'), ('ipin', 'vcasp'), ('ipin', 'trim0'), ('ipin', 'trim1'),
+        ('ipin', 'trim2'), ('ipin', 'trim3'), ('ipin', 'trim4'), ('iopin', 'foldp'), ('iopin', 'foldn')], -900, -1000)
+s.text('Reference branch', -600, -1120, 0.4)
+s.mos('Mreference', 'pfet_01v8', -600, -1000, 2, 1, 1, 'reference', 'vbp', 'vdd', 'vdd')
+s.mos('Mreferencediode', 'nfet_01v8_lvt', -600, -850, 11, 2, 11, 'reference', 'reference', 'vss', 'vss')
+s.mos('Mreferencesink', 'nfet_01v8_lvt', -400, -850, 8, 2, 8, 'unitgate', 'reference', 'vss', 'vss')
+s.mos('Mreferenceunit0', 'pfet_01v8', -200, -1000, 2.5, 6, 1, 'unitgate', 'unitgate', 'vdd', 'vdd')
+s.mos('Mreferenceunit1', 'pfet_01v8', 0, -1000, 2.5, 6, 1, 'unitgate', 'unitgate', 'vdd', 'vdd')
+s.text('One 2 um finger of the tail (1/64), then 8:11, then two units.\nSo I_unit = I_tail / 176, and the step is 2 I_unit / Gm.\nThe 8:11 ratio was set from the trip points at 27 C.', -600, -790)
+places = [(300, -1000), (300, -640), (300, -280), (2300, -1000), (2300, -640)]
+for b in range(5):
+    n = 2 ** b
+    x0, row = places[b]
+    s.text(f'Group {b}, {n} unit{"s" if n > 1 else ""}', x0 - 40, row - 100, 0.4)
+    for u in range(n):
+        s.mos(f'Munit{b}_{u}', 'pfet_01v8', x0 + 200 * (u % 8), row + 180 * (u // 8), 2.5, 6, 1, f'drain{b}', 'unitgate', 'vdd', 'vdd')
+    yc = row + 180 * ((n - 1) // 8) + 180
+    s.mos(f'Mcascode{b}', 'pfet_01v8_lvt', x0, yc, 1.0 * n, 0.5, n, f'steer{b}', 'vcasp', f'drain{b}', 'vdd')
+    s.mos(f'Mswitchp{b}', 'pfet_01v8_lvt', x0 + 200, yc, 1.0 * n, 0.35, n, 'foldp', f'trim{b}', f'steer{b}', f'steer{b}')
+    s.mos(f'Mswitchn{b}', 'pfet_01v8_lvt', x0 + 400, yc, 1.0 * n, 0.35, n, 'foldn', f'trimb{b}', f'steer{b}', f'steer{b}')
+    s.mos(f'Minverterp{b}', 'pfet_01v8', x0 + 600, yc, 0.84, 0.15, 1, f'trimb{b}', f'trim{b}', 'vdd', 'vdd')
+    s.mos(f'Minvertern{b}', 'nfet_01v8', x0 + 800, yc, 0.42, 0.15, 1, f'trimb{b}', f'trim{b}', 'vss', 'vss')
+s.text('Unit pfet_01v8 2.5 / 6, 15 um2, near 0.47 uA and gm/I 9,\nfor 1.4 % one-sigma current matching.', 1900, -1120)
+s.text('Cascode, switches and inverter scale with the group.\nThe switch wells sit on steer, so their threshold has no body effect.\nBit high sends the group to foldn, which raises an\nand moves the trip point up.', 1300, -300)
+s.write('lilvane_trimdac')
+symbol('lilvane_trimdac', [('vdd', 'inout'), ('vss', 'inout'), ('vbp', 'in'), ('vcasp', 'in'), ('trim0', 'in'), ('trim1', 'in'),
+                           ('trim2', 'in'), ('trim3', 'in'), ('trim4', 'in')], [('foldp', 'inout'), ('foldn', 'inout')])
