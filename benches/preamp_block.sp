@@ -28,8 +28,9 @@ xloadp 0 ap 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6
 xloadn 0 an 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
 
 .control
-save v(ap) v(an) v(foldp) v(x2.gatep) v(x2.source) i(vddpre) i(vddbias) i(vdddac)
+save v(ap) v(an) v(foldp) v(x2.gatep) v(x2.source) v(vddpre) i(vddpre) i(vddbias) i(vdddac)
 + @m.x2.xm0.msky130_fd_pr__pfet_01v8[id] @m.x2.xm13.msky130_fd_pr__pfet_01v8[id] @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.x3.xmreference.msky130_fd_pr__pfet_01v8[id] @m.x3.xmunit4_0.msky130_fd_pr__pfet_01v8[id]
 
 * operating point at -1 mV
 op
@@ -39,12 +40,15 @@ let dac_ua = -i(vdddac)*1e6
 let tail_ua = @m.x2.xm0.msky130_fd_pr__pfet_01v8[id]*1e6
 let keepalive_ua = @m.x2.xm13.msky130_fd_pr__pfet_01v8[id]*1e6
 let cascode_ua = @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let reference_ratio = tail_ua/(@m.x3.xmreference.msky130_fd_pr__pfet_01v8[id]*1e6)
+let unit_ratio = tail_ua/(@m.x3.xmunit4_0.msky130_fd_pr__pfet_01v8[id]*1e6)
 let output_cm = (v(ap)+v(an))/2
 let fold_v = v(foldp)
 let diode_v = v(x2.gatep)
 let pair_headroom_v = v(x2.source)-v(x2.gatep)
+let tail_headroom_v = v(vddpre)-v(x2.source)
 let offset_out = v(ap)-v(an)
-print tail_ua preamp_ua bias_ua dac_ua keepalive_ua cascode_ua output_cm fold_v diode_v pair_headroom_v
+print tail_ua preamp_ua bias_ua dac_ua keepalive_ua cascode_ua output_cm fold_v diode_v pair_headroom_v tail_headroom_v reference_ratio unit_ratio
 
 * gain and bandwidth
 ac dec 40 1e5 1e10

@@ -31,7 +31,7 @@ xloadn 0 an 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6
 save v(ap) v(an)
 
 * code 0
-dc vdifference -0.025 0.025 0.0001
+dc vdifference -0.025 0.025 0.0005
 let output = v(ap)-v(an)
 meas dc trip0 when output=0 cross=1
 set trip0_value = $&trip0
@@ -42,7 +42,7 @@ alterparam bit1=1
 alterparam bit2=1
 alterparam bit3=1
 reset
-dc vdifference -0.025 0.025 0.0001
+dc vdifference -0.025 0.025 0.0005
 let output = v(ap)-v(an)
 meas dc trip15 when output=0 cross=1
 set trip15_value = $&trip15
@@ -54,7 +54,7 @@ alterparam bit2=0
 alterparam bit3=0
 alterparam bit4=1
 reset
-dc vdifference -0.025 0.025 0.0001
+dc vdifference -0.025 0.025 0.0005
 let output = v(ap)-v(an)
 meas dc trip16 when output=0 cross=1
 set trip16_value = $&trip16
@@ -65,7 +65,7 @@ alterparam bit1=1
 alterparam bit2=1
 alterparam bit3=1
 reset
-dc vdifference -0.025 0.025 0.0001
+dc vdifference -0.025 0.025 0.0005
 let output = v(ap)-v(an)
 meas dc trip31 when output=0 cross=1
 set trip31_value = $&trip31

@@ -158,7 +158,7 @@ loads the resistor midpoint lightly and the loop
 needs no capacitor across R.} 600 -740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=R1
 W=0.35
-L=20
+L=28
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -167,15 +167,15 @@ C {devices/lab_pin.sym} 1000 -770 0 1 {name=l30 lab=cm}
 C {devices/lab_pin.sym} 980 -800 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 -650 0 0 {name=R2
 W=0.35
-L=20
+L=28
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1000 -680 0 1 {name=l32 lab=an}
 C {devices/lab_pin.sym} 1000 -620 0 1 {name=l33 lab=cm}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l34 lab=vss}
-T {About 19 kohm each. Gain Gm R
-about 22, time constant under 2 ns.} 1050 -720 0 0 0.25 0.25 {}
+T {About 27 kohm each. Gain Gm R
+about 31, time constant near 1.6 ns.} 1050 -720 0 0 0.25 0.25 {}
 T {Input pair} -600 -580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -450 0 0 {name=M1a
 W=120
@@ -193,7 +193,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -620 -450 0 0 {name=l35 lab=vip}
 C {devices/lab_pin.sym} -580 -480 0 1 {name=l36 lab=source}
-C {devices/lab_pin.sym} -580 -450 0 1 {name=l37 lab=source}
+C {devices/lab_pin.sym} -580 -450 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -580 -420 0 1 {name=l38 lab=foldn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -450 0 0 {name=M1b
 W=120
@@ -211,7 +211,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -420 -450 0 0 {name=l39 lab=vip}
 C {devices/lab_pin.sym} -380 -480 0 1 {name=l40 lab=source}
-C {devices/lab_pin.sym} -380 -450 0 1 {name=l41 lab=source}
+C {devices/lab_pin.sym} -380 -450 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -380 -420 0 1 {name=l42 lab=gatep}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -450 0 0 {name=M2a
 W=120
@@ -229,7 +229,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -220 -450 0 0 {name=l43 lab=vin}
 C {devices/lab_pin.sym} -180 -480 0 1 {name=l44 lab=source}
-C {devices/lab_pin.sym} -180 -450 0 1 {name=l45 lab=source}
+C {devices/lab_pin.sym} -180 -450 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} -180 -420 0 1 {name=l46 lab=foldp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M2b
 W=120
@@ -247,10 +247,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l47 lab=vin}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l48 lab=source}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l49 lab=source}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 20 -420 0 1 {name=l50 lab=gaten}
 T {L 0.5 and 120 um2 per side for 1.6 mV of pair offset.
-About 20 uA per half. Wells on the common source.} -600 -390 0 0 0.25 0.25 {}
+About 20 uA per half. Wells on vdd: the body effect lifts
+the common source, which keeps the pair saturated
+at 0.3 V of input common mode, ff and 85 C.} -600 -390 0 0 0.25 0.25 {}
 T {Cascodes} 300 -580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -450 0 0 {name=M5
 W=10
@@ -328,9 +330,9 @@ T {M11 and M12 run at the density of M5 and M6,
 so the diode drains sit at the folding-node voltage.} 300 -390 0 0 0.25 0.25 {}
 T {K = 3 mirrors} -600 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -120 0 0 {name=M3b
-W=40
-L=0.8
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -346,9 +348,9 @@ C {devices/lab_pin.sym} -580 -150 0 1 {name=l68 lab=dropp}
 C {devices/lab_pin.sym} -580 -120 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} -580 -90 0 1 {name=l70 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -120 0 0 {name=M3a
-W=120
-L=0.8
-nf=12
+W=48
+L=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -364,9 +366,9 @@ C {devices/lab_pin.sym} -380 -150 0 1 {name=l72 lab=foldp}
 C {devices/lab_pin.sym} -380 -120 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} -380 -90 0 1 {name=l74 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -120 0 0 {name=M4a
-W=120
-L=0.8
-nf=12
+W=48
+L=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -382,9 +384,9 @@ C {devices/lab_pin.sym} -180 -150 0 1 {name=l76 lab=foldn}
 C {devices/lab_pin.sym} -180 -120 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} -180 -90 0 1 {name=l78 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=M4b
-W=40
-L=0.8
-nf=4
+W=16
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,7 +401,7 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l79 lab=gaten}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l80 lab=dropn}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l82 lab=vss}
-T {32 um2 per diode at L 0.8 gives VGS about 0.51 V and a diode
-node near 1.6 ns. L 3 at W/L 15 would give 0.52 V but 6 ns.
+T {16 um2 per diode at L 1 gives VGS about 0.56 V. The small
+diode node recovers within 15 ns after 300 mV to 0.01 mV.
 A larger diode lowers offset and slows recovery.} -600 -60 0 0 0.25 0.25 {}
 T {Generated by xschem/generate/cells.py} -900 -1000 0 0 0.3 0.3 {}
