@@ -1,0 +1,51 @@
+import pytest
+
+from tools.results_table import read_values, table, worst
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def record(value, where="tt_027C_1v80 vcm=0.3"):
+    return {"row": "r", "where": where, "value": str(value), "unit": "mV", "netlist": "schematic"}
+
+
+def test_worst_of_a_max_row_in_both_orders():
+    row = {"max": 1.0}
+    assert worst(row, [record(0.7), record(1.4)])["value"] == "1.4"
+    assert worst(row, [record(1.4), record(0.7)])["value"] == "1.4"
+
+
+def test_worst_of_a_min_row_in_both_orders():
+    row = {"min": 10.0}
+    assert worst(row, [record(9.6), record(14.8)])["value"] == "9.6"
+    assert worst(row, [record(14.8), record(9.6)])["value"] == "9.6"
+
+
+def test_typical_column_and_worst_corner():
+    rows = {"r": {"max": 1.0, "unit": "mV"}}
+    lines = table(rows, [record(0.8), record(1.3, "ff_085C_1v98 vcm=0.3")])
+    assert lines[2] == "| r | at most 1 | mV | 0.8 | 1.3 | ff_085C_1v98 vcm=0.3 | schematic |"
+
+
+def test_row_not_run_is_said():
+    lines = table({"r": {"max": 1.0}, "s": {"min": 0}}, [record(0.8)])
+    assert "not run" in lines[3]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_values(tmp_path / "values.csv")
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER)
+    with pytest.raises(ValueError):
+        read_values(path)
+
+
+def test_garbled_value_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "r,tt_027C_1v80,1.2.3,mV,schematic\n")
+    with pytest.raises(ValueError):
+        read_values(path)
