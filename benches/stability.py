@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -57,6 +58,6 @@ for voltage, current in ((1, 0), (0, 1)):
     session.command("destroy all")
 
 gain = tian(*runs)
-print(f"loop_gain_db = {20 * __import__('math').log10(abs(gain[0])):.3f}")
+print(f"loop_gain_db = {20 * math.log10(abs(gain[0])):.3f}")
 print(f"unity_mhz = {unity_frequency(frequency, gain) / 1e6:.3f}")
 print(f"phase_margin_deg = {phase_margin(frequency, gain):.3f}")

@@ -32,6 +32,9 @@ class Session:
         self.library = ctypes.CDLL(ctypes.util.find_library("ngspice") or library)
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.callbacks = SEND_CHAR(self._print), SEND_STAT(lambda *_: 0), CONTROLLED_EXIT(self._exit)
         self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
 
@@ -69,9 +72,6 @@ class Session:
 
     def names(self):
         """The names of the vectors in the current plot."""
-        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
-        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
-        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         listed, found = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot()), []
         while listed and listed[len(found)]:
             found.append(listed[len(found)].decode())
