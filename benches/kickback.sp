@@ -6,10 +6,11 @@
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 
-* Inputs held at +1 mV through 1 kohm, so any disturbance at the pins is the circuit's own
+* Inputs through 1 kohm held at +1 mV, then +50 mV from 130 ns and +300 mV from 250 ns, so any disturbance at
+* the pins 40 ns or more after each step is the circuit's own. The diode equalizer kicks harder at large inputs.
 vcommon common 0 {vcm}
-vhalf_plus source_plus common 0.5m
-vhalf_minus source_minus common -0.5m
+vhalf_plus source_plus common pwl(0 0.5m 130n 0.5m 130.1n 25m 250n 25m 250.1n 150m)
+vhalf_minus source_minus common pwl(0 -0.5m 130n -0.5m 130.1n -25m 250n -25m 250.1n -150m)
 rsource_plus source_plus inp 1k
 rsource_minus source_minus inn 1k
 
@@ -31,11 +32,22 @@ xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvan
 cload_plus outp 0 20f
 cload_minus outn 0 20f
 
-* Disturbance across each source resistor
-.tran 20p 130n
+* Disturbance across each source resistor at each input
+.tran 20p 370n
 .meas tran kick_plus_high max par('v(inp) - v(source_plus)') from=50n to=130n
 .meas tran kick_plus_low min par('v(inp) - v(source_plus)') from=50n to=130n
 .meas tran kick_minus_high max par('v(inn) - v(source_minus)') from=50n to=130n
 .meas tran kick_minus_low min par('v(inn) - v(source_minus)') from=50n to=130n
-.meas tran kickback_mv param='1e3*max(max(kick_plus_high, -kick_plus_low), max(kick_minus_high, -kick_minus_low))'
+.meas tran kickback_small_mv param='1e3*max(max(kick_plus_high, -kick_plus_low), max(kick_minus_high, -kick_minus_low))'
+.meas tran kick_plus_high50 max par('v(inp) - v(source_plus)') from=170n to=250n
+.meas tran kick_plus_low50 min par('v(inp) - v(source_plus)') from=170n to=250n
+.meas tran kick_minus_high50 max par('v(inn) - v(source_minus)') from=170n to=250n
+.meas tran kick_minus_low50 min par('v(inn) - v(source_minus)') from=170n to=250n
+.meas tran kickback_50_mv param='1e3*max(max(kick_plus_high50, -kick_plus_low50), max(kick_minus_high50, -kick_minus_low50))'
+.meas tran kick_plus_high300 max par('v(inp) - v(source_plus)') from=290n to=370n
+.meas tran kick_plus_low300 min par('v(inp) - v(source_plus)') from=290n to=370n
+.meas tran kick_minus_high300 max par('v(inn) - v(source_minus)') from=290n to=370n
+.meas tran kick_minus_low300 min par('v(inn) - v(source_minus)') from=290n to=370n
+.meas tran kickback_300_mv param='1e3*max(max(kick_plus_high300, -kick_plus_low300), max(kick_minus_high300, -kick_minus_low300))'
+.meas tran kickback_mv param='max(kickback_small_mv, max(kickback_50_mv, kickback_300_mv))'
 .end

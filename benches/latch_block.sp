@@ -22,7 +22,7 @@ rdrivep sourcep ap 20k
 rdriven sourcen an 20k
 
 xlatch vdd 0 clk ap an lp ln lilvane_latch
-xsr vdd 0 lp ln outp outn lilvane_sr
+xsr vdd 0 lp ln outp outn decided lilvane_sr
 
 * estimated wire loads
 cwireap ap 0 2f

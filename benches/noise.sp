@@ -31,7 +31,7 @@ vlatch_common latch_common 0 1.0
 vlatch_clock latch_clock_source 0 pulse(0 {vdd} 100p 100p 100p 5n 10n)
 rlatch_clock latch_clock_source latch_clock 1k
 xlatch vdd 0 latch_clock latch_common latch_common latch_lp latch_ln lilvane_latch
-xsr vdd 0 latch_lp latch_ln latch_outp latch_outn lilvane_sr
+xsr vdd 0 latch_lp latch_ln latch_outp latch_outn latch_decided lilvane_sr
 clatch_plus latch_outp 0 20f
 clatch_minus latch_outn 0 20f
 

@@ -20,14 +20,23 @@ lowest = comparator.trip(0, untrimmed - 15.5 * STEP - 3e-3, untrimmed - 15.5 * S
 highest = comparator.trip(CODES - 1, untrimmed + 15.5 * STEP - 3e-3, untrimmed + 15.5 * STEP + 3e-3)
 step = (highest - lowest) / (CODES - 1)
 
-# Trimmed trip point
+# Trimmed trip point, static and then in clocked operation, which is what the trim leaves in use
 code = trim_code(untrimmed, step, CODES)
 expected = untrimmed + (code - (CODES - 1) / 2) * step
-trimmed = comparator.trip(code, expected - step, expected + step)
+static = comparator.trip(code, expected - step, expected + step)
+trimmed = comparator.refine(code, static)
+
+# The tester keeps the code whose clocked trip point is nearest zero, so a neighbour is tried past half a step
+neighbour = code - 1 if trimmed > 0 else code + 1
+if abs(trimmed) > step / 2 and 0 <= neighbour < CODES:
+    other = comparator.refine(neighbour, trimmed - step if trimmed > 0 else trimmed + step)
+    if abs(other) < abs(trimmed):
+        code, trimmed = neighbour, other
 
 print(f"offset_mv = {untrimmed * 1e3:.4f}")
 print(f"step_mv = {step * 1e3:.4f}")
 print(f"code = {code}")
+print(f"static_trimmed_mv = {static * 1e3:.4f}")
 print(f"trimmed_mv = {trimmed * 1e3:.4f}")
 print(f"residual_mv = {abs(trimmed) * 1e3:.4f}")
 print(f"evaluations = {comparator.evaluations}")

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,9 +13,12 @@ from measure.probe import insert_loop_probe
 ROOT = Path(__file__).resolve().parent.parent
 folder = Path(os.environ["SIGNOFF_DIR"])
 
-# Probe at the preamplifier's common-mode feedback net
-netlist, sense = insert_loop_probe(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "lilvane_preamp")
+# Probe at the preamplifier's common-mode feedback net, inside the flat extracted core where the core is drawn
+cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+drawn = re.search(r"(?is)^\.subckt\s+lilvane_core\b(?:(?!^\.ends).)*?\blilvane_preamp\b", cells, re.M) is None
+netlist, sense = insert_loop_probe(cells, "lilvane_core" if drawn else "lilvane_preamp")
 (folder / "cells_probed.spice").write_text(netlist)
+probe = "xdut.xcore" if drawn else "xdut.xcore.xpreamp"
 
 deck = folder / "stability.sp"
 deck.write_text(f"""* Lilvane common-mode feedback loop gain by double injection
@@ -45,12 +49,12 @@ for line in ("set num_threads=1", "set ngbehavior=hsa", f"source {deck}"):
 # Voltage injection, then current injection
 runs = []
 for voltage, current in ((1, 0), (0, 1)):
-    session.command(f"alter v.xdut.xcore.xpreamp.vprobe acmag = {voltage}")
-    session.command(f"alter i.xdut.xcore.xpreamp.iprobe acmag = {current}")
+    session.command(f"alter v.{probe}.vprobe acmag = {voltage}")
+    session.command(f"alter i.{probe}.iprobe acmag = {current}")
     session.command("ac dec 20 1k 100g")
     names = session.names()
-    node = [name for name in names if name.lower().endswith(f"xpreamp.{sense}_probe".lower())]
-    branch = [name for name in names if name.lower().endswith("xpreamp.vprobe#branch")]
+    node = [name for name in names if name.lower() == f"{probe}.{sense}_probe".lower()]
+    branch = [name for name in names if name.lower() == f"v.{probe}.vprobe#branch".lower()]
     if len(node) != 1 or len(branch) != 1:
         raise SimulationError(f"the probe's vectors are not in the AC run: {node} {branch}")
     runs.append((session.vector(node[0]), session.vector(branch[0])))

@@ -41,6 +41,50 @@ Trim step too large when hot and fast
 No model bin for a short low-threshold PMOS
    pfet_01v8_lvt at L 0.15 um has no model bin, so the DAC switches did not simulate. They use L 0.35 um.
 
+Input pair out of saturation at fs, 85 C
+   At fs, 85 C, 1.62 V and vcm 0.3 V the b halves of the input pair had 81 mV of drain voltage against 96 mV of
+   saturation voltage (bench ``headroom``, -15 mV of margin), because the fast pfet_01v8_lvt puts the common source at
+   0.64 V while the slow K-mirror diode sat at 0.56 V. The loads were in triode and the common-mode device was off.
+   The step reached 1.29 mV. The diodes are now five times wider for their length, which puts them about 70 mV lower,
+   and the folding nodes are set by a resistor rather than a triode device, so they stay near 0.2 V at every
+   temperature instead of rising to 0.37 V when hot and eating the mirror cascodes' drain voltage.
+
+Mirror cascodes at high-resistance corners
+   With the folding-node level set by a res_high_po resistor, fast NMOS with high-resistance passives at 85 C left
+   M11 and M12 with 40 mV of margin (bench ``headroom`` at the crossing ``ff_085C_1v98_rchigh``). The resistor was
+   shortened from 25 to 21 um, which gives 84 mV there and at least 85 mV at the low-resistance crossing.
+
+Offset against memory in the K mirrors
+   Three sizes of mirror diode were tried for the offset, each with the keep-alive current still in place (bench
+   ``preamp_block`` and ``offset_share`` at the typical corner). 80 / 1 gave 1.74 mV of estimated offset and 7.7 mV
+   of memory 15 ns after a 300 mV input. 64 / 0.8 gave 1.93 mV and 1.9 mV of memory. 48 / 0.6 gave 0.13 mV of memory
+   but 2.27 mV and only 39 mV of headroom. Doubling the keep-alive current halved the memory and cost 11 mV of
+   headroom. No size met the headroom, the offset and the memory together. ``doc/offset.rst`` has the whole table.
+   The fix is the diode equalizer below.
+
+Diode equalizer
+   Two NMOS switches short the mirror diodes and the folding nodes from the latch decision until the clock falls,
+   driven by a flag that the SR stage raises once either latch output has fallen. The memory 15 ns after 300 mV fell
+   from 7.7 mV to 0.06 mV at the typical corner, and to at most 0.085 mV at the five corners. Shorting the diodes
+   alone left 1.3 mV at ss, -40 C, and shorting the folding nodes alone left 2.1 mV, so both are needed.
+
+Gain lost to the equalizer
+   After release the mirrors have 10 ns to recover before the next decision. With 80 / 1 diodes and the drawn core's
+   wiring the preamplifier reached only 81 % of its static output by then at fs, 85 C (bench ``preamp_block`` with
+   the wiring added), so in clocked operation the trim step was 13 % larger than a static search showed (1.04 mV
+   against 0.92 mV at fs, 85 C, vcm 0.3 on the extracted core). The keep-alive sources were removed, since the
+   equalizer now does their job and they made each mirror count 1.3 times more in the offset. The diodes became
+   56 / 0.7 and the tail 100 uA, which gives 93 % recovery there. The offset, trim, residual and decision benches now
+   take their trip points in clocked operation, as the comparator is used.
+
+Common-mode device out of range and output common mode too low
+   The wider common-mode device that the larger cascode current needed brought the loop's phase margin to 55 degrees
+   at ss, -40 C (bench ``stability``), and its larger gate voltage put the output common mode at 0.66 V at ss,
+   1.62 V. The latch input pair then took 2.3 ns to decide on the schematic. The load resistors went from 28 to
+   21 um, the fixed load now carries 13 to 16 uA so the common-mode device carries 4 to 16 uA at every corner, and
+   the common-mode devices are 10 / 1.25. The margin is at least 60 degrees on the schematic at every corner and
+   crossing, and the output common mode at least 0.77 V.
+
 Latch and SR stage
 ------------------
 
@@ -49,6 +93,17 @@ Decision repeated at ff, 85 C
    outputs dip together before regenerating, so +1 mV after -25 mV at ff, 85 C and a latch input common mode of 1.3 V
    was decided negative (bench ``latch_block``). Two inverters per side in front of the NAND gates, the first of
    minimum size, fixed it for about 60 ps. A smaller latch tail, tried first, changed nothing.
+
+Layout
+------
+
+First drawn core
+   The first drawing of the core ran every net to a metal 3 track above its row and up metal 4 spines at the cell's
+   edges. On the extracted core at the typical corner the decision took 2.18 ns against 0.54 ns on the schematic, and
+   the trip point at code 16 moved from +0.41 mV to -1.39 mV, enough to fail the whole-circuit function bench. The
+   clock and the decision flag coupled into one half only (lp to clkb 13.0 fF against 0.5 fF on ln, ap to clk 4.7 fF
+   against none on an). The second drawing places every row from its axis outward and routes each pair of nets as a
+   mirror image, which brought the static trip point back to +0.29 mV and the decision to 1.34 ns.
 
 Benches
 -------
@@ -66,3 +121,8 @@ Latch noise at its metastable point
 Noise of the bench's source resistors
    The first noise bench counted the thermal noise of the 1 kohm source resistors, which belongs to the signal source.
    They are noiseless in that bench (``noisy=0``), which lowered the estimate by about 8 uV at 85 C.
+
+Test pattern inside a clocked evaluation
+   The decision bench's pattern of +-1 mV steps started 5 ns after the first clock edge. A single evaluation ends
+   there, but a clocked one runs through a second cycle and saw the first +1 mV step, which read as a 1 mV shift of
+   the trip point. The pattern now starts after the third edge.

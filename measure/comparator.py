@@ -10,13 +10,19 @@ PERIOD = 20e-9
 FIRST_EDGE = 0.5e-9
 EVALUATION = 5e-9
 
-# The pattern on top of the trip point starts 5 ns after the first edge, so that an evaluation never sees it.
+# The pattern on top of the trip point starts 5 ns after the third edge, so that neither a single evaluation nor a
+# clocked one, which decides at the second edge, ever sees it.
 PATTERN = [+1e-3, -1e-3, +1e-3, -1e-3]
+LEAD = 2
+
+# A 50 ps limit on the time step moved trip points by less than 10 uV against 20 ps, in half the time.
+MAXIMUM_STEP = 50e-12
 
 DECK = """* Lilvane analog macro for trip-point searches and timed decisions
 .param vcm=0.45
 .include "{header}"
 .include "{netlist}"
+{includes}
 .include "{root}/spice/lilvane.spice"
 
 * Supply and reference
@@ -54,7 +60,7 @@ def pattern(sign):
     """PWL points of half the differential pattern, with 100 ps edges 5 ns after each rising edge."""
     points, level = [(0.0, 0.0)], 0.0
     for index, value in enumerate(PATTERN):
-        start = FIRST_EDGE + index * PERIOD + 5e-9
+        start = FIRST_EDGE + (index + LEAD) * PERIOD + 5e-9
         points += [(start, level), (start + 100e-12, sign * value / 2)]
         level = sign * value / 2
     return " ".join(f"{time:.4g} {value:.6g}" for time, value in points)
@@ -63,11 +69,12 @@ def pattern(sign):
 class Comparator:
     """The analog macro in one ngspice session: its trim code and input are changed with alter, never re-read."""
 
-    def __init__(self, folder, header, netlist, root, vdd):
+    def __init__(self, folder, header, netlist, root, vdd, includes=()):
         self.folder, self.vdd = Path(folder), float(vdd)
         trim = "\n".join(f"vtrim{bit} trim{bit}_source 0 0\nrtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(BITS))
         deck = self.folder / "comparator.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=root, plus=pattern(+1), minus=pattern(-1),
+        includes = "\n".join(f'.include "{Path(root) / name}"' for name in includes)
+        deck.write_text(DECK.format(header=header, netlist=netlist, includes=includes, root=root, plus=pattern(+1), minus=pattern(-1),
                                     edge=f"{FIRST_EDGE:.4g}", trim=trim))
         self.session = Session(open(self.folder / "ngspice.log", "w"))
         for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", f"source {deck}"):
@@ -84,36 +91,66 @@ class Comparator:
         self.session.command(f"alter vplus dc = {differential / 2:.9g}")
         self.session.command(f"alter vminus dc = {-differential / 2:.9g}")
 
-    def decide(self, differential):
-        """One evaluation from an operating point in reset: true where outp ends high."""
+    def decide(self, differential, clocked=False):
+        """One evaluation from an operating point in reset: true where outp ends high.
+
+        A clocked evaluation is the second of two cycles at the same input, so the decision sees the preamplifier
+        as it runs at 50 MHz, after the previous decision's equalization and 10 ns of release.
+        """
         self.set_input(differential)
-        self.session.command(f"tran 20p {FIRST_EDGE + EVALUATION:.4g}")
-        self.evaluations += 1
-        plus, minus = self.session.value("v(outp)"), self.session.value("v(outn)")
-        self.session.command("destroy all")
-        if abs(plus - minus) < self.vdd / 2:
-            raise SimulationError(f"undecided at {differential:.6g} V: outp {plus:.3f} V, outn {minus:.3f} V")
-        return plus > minus
+        edge = FIRST_EDGE + PERIOD * clocked
+
+        # An input within a few microvolts of the trip point can hold the latch metastable past the usual window, so
+        # an undecided evaluation runs again to the end of the clock's high phase.
+        for stop in (edge + EVALUATION, edge + PERIOD / 2 - 0.5e-9):
+            self.session.command(f"tran 20p {stop:.4g} 0 {MAXIMUM_STEP:.4g}")
+            self.evaluations += 1
+            plus, minus = self.session.value("v(outp)"), self.session.value("v(outn)")
+            self.session.command("destroy all")
+            if abs(plus - minus) >= self.vdd / 2:
+                return plus > minus
+        raise SimulationError(f"undecided at {differential:.6g} V: outp {plus:.3f} V, outn {minus:.3f} V")
 
     def trip(self, code, low, high, resolution=10e-6):
         self.set_code(code)
         return trip_point(self.decide, low, high, resolution)
 
+    def refine(self, code, estimate, resolution=10e-6, window=0.2e-3):
+        """The trip point in clocked operation, by a clocked search in a window about an estimate."""
+        self.set_code(code)
+        return trip_point(lambda differential: self.decide(differential, clocked=True),
+                          estimate - window, estimate + window, resolution)
+
+    def trip_clocked(self, code, low, high, resolution=10e-6):
+        """The trip point in clocked operation: a search from the operating point, then a narrow clocked one.
+
+        The preamplifier's diode and folding nodes are equalized after each decision and released 10 ns before the
+        next, so in clocked operation the trip point differs from the static one by a part of the mirror's settling.
+        """
+        return self.refine(code, self.trip(code, low, high, resolution), resolution)
+
     def timed_decisions(self, trip, code):
         """Clock, outp and outn over the pattern of +-1 mV decisions about the trip point."""
         self.set_code(code)
         self.set_input(trip)
-        stop = FIRST_EDGE + len(PATTERN) * PERIOD + 5e-9
+        stop = FIRST_EDGE + (len(PATTERN) + LEAD) * PERIOD + 5e-9
         self.session.command(f"tran 10p {stop:.4g} 0 10p")
         waves = {name: self.session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)")}
         self.session.command("destroy all")
         return waves
 
 
-def from_environment():
-    """A Comparator set up from the variables that the sign-off tool gives a command bench."""
+def from_environment(includes=()):
+    """A Comparator set up from the variables that the sign-off tool gives a command bench.
+
+    includes names netlists, relative to the project's root, that the tool does not supply.
+    """
     needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
     if missing := [name for name in needed if not os.environ.get(name)]:
         raise SystemExit(f"missing {', '.join(missing)}: run this bench through signoff")
     root = Path(__file__).resolve().parent.parent
-    return Comparator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root, os.environ["SIGNOFF_VDD"])
+    missing = [name for name in includes if not (root / name).is_file()]
+    if missing:
+        raise SystemExit(f"missing {', '.join(missing)}: run make first")
+    return Comparator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root,
+                      os.environ["SIGNOFF_VDD"], includes)

@@ -16,9 +16,10 @@ def _logical_lines(text):
 
 
 def insert_loop_probe(text, subckt, suffix="_probe"):
-    """The netlist with a double-injection probe at the net that joins a subcircuit's resistors to MOS gates.
+    """The netlist with a double-injection probe at the net that joins two of a subcircuit's resistors to MOS gates.
 
-    That net is the common-mode feedback node of a resistive sense. Its gates move to a new net, and a voltage
+    That net is the common-mode feedback node of a resistive sense. The outputs at the resistors' other ends may
+    drive gates too (the latch, in a flat extracted core), but each of them ends only one resistor. Its gates move to a new net, and a voltage
     source vprobe from the gate side to the resistor side, and a current source iprobe into the gate side, join them.
     Both sources are 0 V and 0 A, with AC magnitudes of 0 until a run alters them.
     """
@@ -36,11 +37,12 @@ def insert_loop_probe(text, subckt, suffix="_probe"):
         model = next((index for index, word in enumerate(words) if "sky130_fd_pr__" in word.lower()), None)
         if words and words[0][0] in "xXmMrR" and model:
             devices[k] = (words, model)
-    resistor_nets = {net for words, model in devices.values() if "__res_" in words[model].lower() for net in words[1:3]}
+    ends = [net for words, model in devices.values() if "__res_" in words[model].lower() for net in words[1:3]]
+    resistor_nets = {net for net in ends if ends.count(net) > 1}
     gate_nets = {words[2] for words, model in devices.values() if re.search(r"__[np]fet_", words[model].lower())}
     shared = sorted(resistor_nets & gate_nets)
     if len(shared) != 1:
-        raise ProbeError(f"{subckt} has {len(shared)} nets that join resistors to gates ({', '.join(shared) or 'none'}), not one")
+        raise ProbeError(f"{subckt} has {len(shared)} nets that join two resistors to gates ({', '.join(shared) or 'none'}), not one")
     sense = shared[0]
     gate = sense + suffix
 

@@ -1,6 +1,5 @@
-* Lilvane macro
-
-.include lilvane_core.spice
+* Lilvane macro. The core, lilvane_core, comes from the sign-off tool: its extracted layout, or its schematic
+* in spice/lilvane_core.spice with --schematic.
 
 * Everything but the test counter, for benches in which the counter does not act
 .subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn

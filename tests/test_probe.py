@@ -38,11 +38,19 @@ def test_other_subcircuits_stay():
     assert "XM1 a cm b b sky130_fd_pr__nfet_01v8 L=1 W=1" in text.split("\n")
 
 
+def test_outputs_that_drive_gates_are_not_the_sense_net():
+    latch = "XM4 xn ap tail vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6\nXM5 xp an tail vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6\n"
+    text, sense = insert_loop_probe(PREAMP.replace(".ends amp", latch + ".ends amp"), "amp")
+    assert sense == "cm"
+    assert "XM4 xn ap tail vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6" in text.split("\n")
+
+
 def test_missing_or_ambiguous_net_fails():
     with pytest.raises(ProbeError, match="0 nets"):
         insert_loop_probe(PREAMP.replace("XR1 ap cm", "XR1 ap cx").replace("XR2 cm an", "XR2 cx an"), "amp")
     with pytest.raises(ProbeError, match="2 nets"):
-        insert_loop_probe(PREAMP.replace("XM3 ap bias", "XM3 ap ap"), "amp")
+        second = "XR3 ap cx vss sky130_fd_pr__res_high_po_0p35 L=10\nXR4 cx an vss sky130_fd_pr__res_high_po_0p35 L=10\n"
+        insert_loop_probe(PREAMP.replace("XM3 ap bias", "XM3 ap cx").replace(".ends amp", second + ".ends amp"), "amp")
     with pytest.raises(ProbeError, match="0 times"):
         insert_loop_probe(PREAMP, "nothing")
     with pytest.raises(ProbeError, match="no .ends"):

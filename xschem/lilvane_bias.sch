@@ -90,7 +90,7 @@ T {10 uA from the ibias pin. L 2 units of 2.5 uA,
 C {sky130_fd_pr/pfet_01v8.sym} -200 -500 0 0 {name=Mdiodep
 W=16
 L=1
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -108,8 +108,8 @@ C {devices/lab_pin.sym} -180 -470 0 1 {name=l20 lab=vbp}
 T {One eighth of the preamplifier tail
 (2 um fingers), so the tail is 80 uA.} -300 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=Mdiodel
-W=12
-L=2
+W=17
+L=3
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,24 +184,15 @@ C {devices/lab_pin.sym} 480 -300 0 0 {name=l33 lab=vcasn}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l34 lab=vcasn}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l36 lab=stack}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -150 0 0 {name=Mbottomn
-W=0.42
-L=1.9
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+C {sky130_fd_pr/res_high_po.sym} 500 -150 0 0 {name=Rstack
+W=0.35
+L=21
+model=res_high_po
 spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 -150 0 0 {name=l37 lab=vcasn}
-C {devices/lab_pin.sym} 520 -180 0 1 {name=l38 lab=stack}
-C {devices/lab_pin.sym} 520 -150 0 1 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 520 -120 0 1 {name=l40 lab=vss}
+mult=1}
+C {devices/lab_pin.sym} 500 -180 0 1 {name=l37 lab=stack}
+C {devices/lab_pin.sym} 500 -120 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=l39 lab=vss}
 T {5 uA from vbp. The top device has the
 density of the preamplifier cascodes, and the
 bottom one, in triode, holds stack near 0.3 V,

@@ -16,11 +16,12 @@ C {devices/iopin.sym} -900 -590 0 0 {name=p8 lab=foldn}
 C {devices/ipin.sym} -900 -560 0 0 {name=p9 lab=vbp}
 C {devices/ipin.sym} -900 -530 0 0 {name=p10 lab=vbl}
 C {devices/ipin.sym} -900 -500 0 0 {name=p11 lab=vcasn}
+C {devices/ipin.sym} -900 -470 0 0 {name=p12 lab=equalize}
 T {Tail} -600 -920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -800 0 0 {name=M0
-W=128
+W=160
 L=1
-nf=64
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -37,52 +38,11 @@ C {devices/lab_pin.sym} -580 -800 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -580 -770 0 1 {name=l4 lab=source}
 T {80 uA, eight bias diodes. W/L 128
 keeps VSD at saturation near 0.13 V.} -600 -740 0 0 0.25 0.25 {}
-T {Diode keep-alive} -300 -920 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -800 0 0 {name=M13
-W=24
-L=2
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -320 -800 0 0 {name=l5 lab=vbp}
-C {devices/lab_pin.sym} -280 -830 0 1 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} -280 -800 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} -280 -770 0 1 {name=l8 lab=gatep}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -800 0 0 {name=M14
-W=24
-L=2
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -120 -800 0 0 {name=l9 lab=vbp}
-C {devices/lab_pin.sym} -80 -830 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} -80 -800 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} -80 -770 0 1 {name=l12 lab=gaten}
-T {About 3.5 uA into each diode, so the cut-off half never
-turns fully off after a large input. Without it 0.5 mV of
-memory is left 15 ns after 300 mV. L 2 keeps its
-mismatch near 0.1 mV at the input.} -300 -740 0 0 0.25 0.25 {}
 T {Loads} 200 -920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=M7
-W=33
-L=2
-nf=11
+W=26
+L=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -93,14 +53,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -800 0 0 {name=l13 lab=vbl}
-C {devices/lab_pin.sym} 220 -830 0 1 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 220 -800 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 220 -770 0 1 {name=l16 lab=ap}
+C {devices/lab_pin.sym} 180 -800 0 0 {name=l5 lab=vbl}
+C {devices/lab_pin.sym} 220 -830 0 1 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 220 -800 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 220 -770 0 1 {name=l8 lab=ap}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=M8
-W=33
-L=2
-nf=11
+W=26
+L=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,16 +71,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -800 0 0 {name=l17 lab=vbl}
-C {devices/lab_pin.sym} 420 -830 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 420 -800 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 420 -770 0 1 {name=l20 lab=an}
+C {devices/lab_pin.sym} 380 -800 0 0 {name=l9 lab=vbl}
+C {devices/lab_pin.sym} 420 -830 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 420 -800 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 420 -770 0 1 {name=l12 lab=an}
 T {Fixed part, about 80 % of the output
 current. 66 um2 keeps load offset small.} 200 -740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=M9
-W=4
-L=1
-nf=1
+W=10
+L=1.25
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,14 +91,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l21 lab=cm}
-C {devices/lab_pin.sym} 620 -830 0 1 {name=l22 lab=vdd}
-C {devices/lab_pin.sym} 620 -800 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 620 -770 0 1 {name=l24 lab=ap}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l13 lab=cm}
+C {devices/lab_pin.sym} 620 -830 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 620 -800 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 620 -770 0 1 {name=l16 lab=ap}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=M10
-W=4
-L=1
-nf=1
+W=10
+L=1.25
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -149,38 +109,38 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 -800 0 0 {name=l25 lab=cm}
-C {devices/lab_pin.sym} 820 -830 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 820 -800 0 1 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 820 -770 0 1 {name=l28 lab=an}
+C {devices/lab_pin.sym} 780 -800 0 0 {name=l17 lab=cm}
+C {devices/lab_pin.sym} 820 -830 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 820 -800 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 820 -770 0 1 {name=l20 lab=an}
 T {Common-mode part. Small on purpose, so its gate
 loads the resistor midpoint lightly and the loop
 needs no capacitor across R.} 600 -740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=R1
 W=0.35
-L=28
+L=21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=l29 lab=ap}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=l30 lab=cm}
-C {devices/lab_pin.sym} 980 -800 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 1000 -830 0 1 {name=l21 lab=ap}
+C {devices/lab_pin.sym} 1000 -770 0 1 {name=l22 lab=cm}
+C {devices/lab_pin.sym} 980 -800 0 0 {name=l23 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 -650 0 0 {name=R2
 W=0.35
-L=28
+L=21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -680 0 1 {name=l32 lab=an}
-C {devices/lab_pin.sym} 1000 -620 0 1 {name=l33 lab=cm}
-C {devices/lab_pin.sym} 980 -650 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1000 -680 0 1 {name=l24 lab=an}
+C {devices/lab_pin.sym} 1000 -620 0 1 {name=l25 lab=cm}
+C {devices/lab_pin.sym} 980 -650 0 0 {name=l26 lab=vss}
 T {About 27 kohm each. Gain Gm R
 about 31, time constant near 1.6 ns.} 1050 -720 0 0 0.25 0.25 {}
 T {Input pair} -600 -580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -450 0 0 {name=M1a
-W=120
+W=180
 L=0.5
-nf=24
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,14 +151,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -620 -450 0 0 {name=l35 lab=vip}
-C {devices/lab_pin.sym} -580 -480 0 1 {name=l36 lab=source}
-C {devices/lab_pin.sym} -580 -450 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} -580 -420 0 1 {name=l38 lab=foldn}
+C {devices/lab_pin.sym} -620 -450 0 0 {name=l27 lab=vip}
+C {devices/lab_pin.sym} -580 -480 0 1 {name=l28 lab=source}
+C {devices/lab_pin.sym} -580 -450 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} -580 -420 0 1 {name=l30 lab=foldn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -450 0 0 {name=M1b
-W=120
+W=180
 L=0.5
-nf=24
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -209,14 +169,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -420 -450 0 0 {name=l39 lab=vip}
-C {devices/lab_pin.sym} -380 -480 0 1 {name=l40 lab=source}
-C {devices/lab_pin.sym} -380 -450 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} -380 -420 0 1 {name=l42 lab=gatep}
+C {devices/lab_pin.sym} -420 -450 0 0 {name=l31 lab=vip}
+C {devices/lab_pin.sym} -380 -480 0 1 {name=l32 lab=source}
+C {devices/lab_pin.sym} -380 -450 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} -380 -420 0 1 {name=l34 lab=gatep}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -450 0 0 {name=M2a
-W=120
+W=180
 L=0.5
-nf=24
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -227,14 +187,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -220 -450 0 0 {name=l43 lab=vin}
-C {devices/lab_pin.sym} -180 -480 0 1 {name=l44 lab=source}
-C {devices/lab_pin.sym} -180 -450 0 1 {name=l45 lab=vdd}
-C {devices/lab_pin.sym} -180 -420 0 1 {name=l46 lab=foldp}
+C {devices/lab_pin.sym} -220 -450 0 0 {name=l35 lab=vin}
+C {devices/lab_pin.sym} -180 -480 0 1 {name=l36 lab=source}
+C {devices/lab_pin.sym} -180 -450 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} -180 -420 0 1 {name=l38 lab=foldp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M2b
-W=120
+W=180
 L=0.5
-nf=24
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -245,10 +205,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -450 0 0 {name=l47 lab=vin}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l48 lab=source}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 20 -420 0 1 {name=l50 lab=gaten}
+C {devices/lab_pin.sym} -20 -450 0 0 {name=l39 lab=vin}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=l40 lab=source}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l42 lab=gaten}
 T {L 0.5 and 120 um2 per side for 1.6 mV of pair offset.
 About 20 uA per half. Wells on vdd: the body effect lifts
 the common source, which keeps the pair saturated
@@ -268,10 +228,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -450 0 0 {name=l51 lab=vcasn}
-C {devices/lab_pin.sym} 320 -480 0 1 {name=l52 lab=ap}
-C {devices/lab_pin.sym} 320 -450 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 320 -420 0 1 {name=l54 lab=foldp}
+C {devices/lab_pin.sym} 280 -450 0 0 {name=l43 lab=vcasn}
+C {devices/lab_pin.sym} 320 -480 0 1 {name=l44 lab=ap}
+C {devices/lab_pin.sym} 320 -450 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 320 -420 0 1 {name=l46 lab=foldp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -450 0 0 {name=M6
 W=10
 L=0.5
@@ -286,10 +246,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -450 0 0 {name=l55 lab=vcasn}
-C {devices/lab_pin.sym} 520 -480 0 1 {name=l56 lab=an}
-C {devices/lab_pin.sym} 520 -450 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 520 -420 0 1 {name=l58 lab=foldn}
+C {devices/lab_pin.sym} 480 -450 0 0 {name=l47 lab=vcasn}
+C {devices/lab_pin.sym} 520 -480 0 1 {name=l48 lab=an}
+C {devices/lab_pin.sym} 520 -450 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 520 -420 0 1 {name=l50 lab=foldn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -450 0 0 {name=M11
 W=6.4
 L=0.5
@@ -304,10 +264,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -450 0 0 {name=l59 lab=vcasn}
-C {devices/lab_pin.sym} 720 -480 0 1 {name=l60 lab=gatep}
-C {devices/lab_pin.sym} 720 -450 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 720 -420 0 1 {name=l62 lab=dropp}
+C {devices/lab_pin.sym} 680 -450 0 0 {name=l51 lab=vcasn}
+C {devices/lab_pin.sym} 720 -480 0 1 {name=l52 lab=gatep}
+C {devices/lab_pin.sym} 720 -450 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 720 -420 0 1 {name=l54 lab=dropp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -450 0 0 {name=M12
 W=6.4
 L=0.5
@@ -322,17 +282,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 -450 0 0 {name=l63 lab=vcasn}
-C {devices/lab_pin.sym} 920 -480 0 1 {name=l64 lab=gaten}
-C {devices/lab_pin.sym} 920 -450 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} 920 -420 0 1 {name=l66 lab=dropn}
+C {devices/lab_pin.sym} 880 -450 0 0 {name=l55 lab=vcasn}
+C {devices/lab_pin.sym} 920 -480 0 1 {name=l56 lab=gaten}
+C {devices/lab_pin.sym} 920 -450 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 920 -420 0 1 {name=l58 lab=dropn}
 T {M11 and M12 run at the density of M5 and M6,
 so the diode drains sit at the folding-node voltage.} 300 -390 0 0 0.25 0.25 {}
 T {K = 3 mirrors} -600 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -120 0 0 {name=M3b
-W=16
-L=1
-nf=2
+W=56
+L=0.7
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -343,14 +303,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -620 -120 0 0 {name=l67 lab=gatep}
-C {devices/lab_pin.sym} -580 -150 0 1 {name=l68 lab=dropp}
-C {devices/lab_pin.sym} -580 -120 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} -580 -90 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} -620 -120 0 0 {name=l59 lab=gatep}
+C {devices/lab_pin.sym} -580 -150 0 1 {name=l60 lab=dropp}
+C {devices/lab_pin.sym} -580 -120 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} -580 -90 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -120 0 0 {name=M3a
-W=48
-L=1
-nf=6
+W=168
+L=0.7
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,14 +321,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -420 -120 0 0 {name=l71 lab=gatep}
-C {devices/lab_pin.sym} -380 -150 0 1 {name=l72 lab=foldp}
-C {devices/lab_pin.sym} -380 -120 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} -380 -90 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} -420 -120 0 0 {name=l63 lab=gatep}
+C {devices/lab_pin.sym} -380 -150 0 1 {name=l64 lab=foldp}
+C {devices/lab_pin.sym} -380 -120 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} -380 -90 0 1 {name=l66 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -120 0 0 {name=M4a
-W=48
-L=1
-nf=6
+W=168
+L=0.7
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -379,14 +339,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -220 -120 0 0 {name=l75 lab=gaten}
-C {devices/lab_pin.sym} -180 -150 0 1 {name=l76 lab=foldn}
-C {devices/lab_pin.sym} -180 -120 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} -180 -90 0 1 {name=l78 lab=vss}
+C {devices/lab_pin.sym} -220 -120 0 0 {name=l67 lab=gaten}
+C {devices/lab_pin.sym} -180 -150 0 1 {name=l68 lab=foldn}
+C {devices/lab_pin.sym} -180 -120 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} -180 -90 0 1 {name=l70 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=M4b
-W=16
-L=1
-nf=2
+W=56
+L=0.7
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -397,11 +357,52 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -120 0 0 {name=l79 lab=gaten}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l80 lab=dropn}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l82 lab=vss}
+C {devices/lab_pin.sym} -20 -120 0 0 {name=l71 lab=gaten}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l72 lab=dropn}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l74 lab=vss}
 T {16 um2 per diode at L 1 gives VGS about 0.56 V. The small
 diode node recovers within 15 ns after 300 mV to 0.01 mV.
 A larger diode lowers offset and slows recovery.} -600 -60 0 0 0.25 0.25 {}
+T {Diode equalizer} 200 -250 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M15
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -120 0 0 {name=l75 lab=equalize}
+C {devices/lab_pin.sym} 220 -150 0 1 {name=l76 lab=gatep}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 220 -90 0 1 {name=l78 lab=gaten}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M16
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -120 0 0 {name=l79 lab=equalize}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l80 lab=foldp}
+C {devices/lab_pin.sym} 420 -120 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 420 -90 0 1 {name=l82 lab=foldn}
+T {Short the mirror diodes and the folding nodes from the latch
+decision to the end of the evaluation, so a large input leaves
+no memory in the slow diode nodes. Both are needed. Each switch
+puts its charge on both sides alike.} 200 -60 0 0 0.25 0.25 {}
 T {Generated by xschem/generate/cells.py} -900 -1000 0 0 0.3 0.3 {}

@@ -18,7 +18,7 @@ C {devices/iopin.sym} -900 -730 0 0 {name=p10 lab=foldp}
 C {devices/iopin.sym} -900 -700 0 0 {name=p11 lab=foldn}
 T {Reference branch} -600 -1120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -1000 0 0 {name=Mreference
-W=2
+W=8
 L=1
 nf=1
 mult=1
@@ -54,9 +54,9 @@ C {devices/lab_pin.sym} -580 -880 0 1 {name=l6 lab=reference}
 C {devices/lab_pin.sym} -580 -850 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -580 -820 0 1 {name=l8 lab=referencestack}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -850 0 0 {name=Mreferencesinktop
-W=8.75
+W=2.84
 L=0.5
-nf=9
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,9 +90,9 @@ C {devices/lab_pin.sym} -580 -730 0 1 {name=l14 lab=referencestack}
 C {devices/lab_pin.sym} -580 -700 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -580 -670 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=Mreferencesink
-W=8.75
+W=2.84
 L=2
-nf=9
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
