@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/lilvane.toml
 CORE_CONFIG := signoff/lilvane_core.toml
 
-.PHONY: all netlists sim test montecarlo crossings clean
+.PHONY: all netlists sim test montecarlo crossings plots clean
 
 all: netlists rtl layout
 
@@ -35,6 +35,10 @@ test: all
 # Offset sigma over 100 mismatch samples at the typical corner, seed 1, outside CI
 montecarlo: all
 	signoff sim $(CONFIG) offset --corner tt_027C_1v80 --samples 100 --seed 1 --out build/montecarlo
+
+# The layout picture in doc/, made from the built GDS
+plots: build/layout/lilvane_core.gds tools/layout_png.py
+	klayout -zz -rd gds=build/layout/lilvane_core.gds -rd png=doc/lilvane_core_layout.png -r tools/layout_png.py
 
 # Each block's shortest bench once at the crossings outside the locked corners, outside CI
 CROSSINGS := ss_085C_1v62 ff_m40C_1v62 ff_085C_1v62 fs_m40C_1v98 sf_085C_1v62 \

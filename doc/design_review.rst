@@ -49,7 +49,9 @@ failing case, its severity, the fix, and the run in this project that can show i
      - medium
      - The skewed section is chosen by its parameters and run among the crossings. The input pair's wells are tied
        to vdd, so the body effect lifts the common source and gives the pair about 0.1 V more drain voltage.
-     - Closed in later work. The crossing runs are not made yet, and ``crossings`` stands in ``signoff/pending``.
+     - The skewed sections are locked corners now (``fs_085C_1v62``, ``sf_m40C_1v98``), row ``preamp_headroom``
+       holds every signal-path device 50 mV above saturation there, and the crossings are recorded in
+       ``doc/crossings.rst``. See R1 below.
    * - 6
      - Residual offset at ss 85 C and ff -40 C on a sample whose correction crosses the MSB carry, with small DAC
        units.
@@ -73,8 +75,8 @@ failing case, its severity, the fix, and the run in this project that can show i
      - Decision time must come from the extracted core, and kind models runs no extraction.
      - medium
      - The drawn core gets a ``layout`` key and an analog configuration of its own.
-     - Closed in later work, once the core is drawn. Row ``decision_time`` is met on the schematic today, and
-       ``layout`` stands in ``signoff/pending`` until the extracted core is run.
+     - ``decision_time`` and every other row that uses the whole macro run on the extracted core, and
+       ``signoff/lilvane_core.toml`` runs DRC, LVS, extraction and row ``core_decision_time``.
    * - 10
      - CPU time of the trim and residual benches, at 1.5 to 2.2 s per 40 ns of the circuit and 10 s to load models.
      - high
@@ -84,8 +86,10 @@ failing case, its severity, the fix, and the run in this project that can show i
      - A +300 mV input for 20 ns, then -1 mV 15 ns before the edge. The b half of the input pair cuts off, its diode
        decays, and the missing current could make the latch repeat the old decision. A 50 mV overdrive hides this.
      - high
-     - A keep-alive current of about 3.5 uA holds each diode on, and the diode is small. Bench ``preamp_block`` gives
-       0.007 mV of memory 15 ns after 300 mV at the typical corner on the schematic. The function bench uses 300 mV.
+     - First a keep-alive current of about 3.5 uA held each diode on with a small diode. The larger diodes that the
+       headroom later needed are cleared by a diode equalizer instead (N2, E1 to E5), and the keep-alive is gone.
+       Bench ``preamp_block`` gives at most 0.03 mV of memory 15 ns after 300 mV at the five corners on the
+       schematic. The function bench uses 300 mV.
      - The overdrive sequence of bench ``function`` at +-50 mV and +-300 mV (rows ``function_typical`` and
        ``function``); the memory figures of bench ``preamp_block``.
    * - S2
@@ -103,3 +107,147 @@ failing case, its severity, the fix, and the run in this project that can show i
        never do. The untrimmed offset search starts at +-10 mV.
      - ``measure/search.py`` and its tests in ``tests/test_search.py``; benches ``offset``, ``trim`` and
        ``residual``.
+
+Review of the first landing
+---------------------------
+
+The first landing was run at the kit's skewed sections, at the other ends of temperature and supply, and with 100
+offset samples. Four cases failed or were close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Trim step 1.29 mV at fs, 85 C, 1.62 V, vcm 0.3. The b halves of the input pair had 81 mV of drain voltage
+       against 96 mV of saturation voltage, the loads were in triode and the common-mode device carried 0.6 uA.
+     - high
+     - The mirror diodes are 56 / 0.7 instead of 16 / 1, which puts them about 70 mV lower, and the folding nodes
+       are set by a resistor so they stay near 0.2 V over temperature. The fixed load carries less than the smallest
+       cascode current, so the common-mode devices keep 4 to 16 uA at every corner.
+     - Row ``preamp_headroom`` (bench ``headroom``, VDS minus VDSAT of every signal-path device, at least 50 mV, at
+       five corners, both temperatures and both common-mode ends); trim rows at ``fs_085C_1v62``.
+   * - R2
+     - Offset sigma 2.40 mV in CI against 2.5, the mirrors about as large as the input devices.
+     - medium
+     - Each group's share was measured (bench ``offset_share``) and the cut spread over the input pair, the mirrors
+       and the loads, with the keep-alive sources removed. ``doc/offset.rst`` has the shares and the choices.
+     - Row ``offset_sigma``; ``make montecarlo`` (100 samples, seed 1), recorded in ``doc/offset.rst``.
+   * - R3
+     - Step ratio of 1.45 over the corners against the 1.55 that the trim limits leave.
+     - medium
+     - The step was measured at the five corners in clocked operation and the DAC ratio centred on 0.80 mV.
+     - Rows ``trim_range`` and ``trim_step``; the ratio and margins in the README.
+   * - R4
+     - ``.ci/run`` installed into whatever ``python3`` came first, which a distribution may refuse.
+     - low
+     - CI makes a virtual environment under ``build/`` and puts it first on PATH.
+     - CI on a clean clone.
+
+Reading of the next step
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Scaling the unit current moves every corner alike, so centring alone cannot give 10.5 mV of range and 0.95 mV
+       of step together with a ratio of 1.45.
+     - medium
+     - The headroom repair brought the static ratio to 1.32. The step is centred in clocked operation and the ratio
+       and both margins are recorded.
+     - Trim rows at five corners; the README's trim figures.
+   * - N2
+     - Cutting the offset in the mirrors alone needs five times the gate area, a 3 ns diode time constant and about
+       0.3 mV of memory after 50 mV.
+     - high
+     - Confirmed: 80 / 1 diodes left 7.7 mV of memory after 300 mV. The cut is spread over the input pair (W 180),
+       the mirrors and the loads, and a diode equalizer clears the memory (see E1 to E5).
+     - Row ``preamp_headroom``; bench ``preamp_block`` (memory); the table in ``doc/offset.rst``; the overdrive
+       sequence of bench ``function``.
+   * - N3
+     - The flat extracted core breaks the stability bench's probe inside ``lilvane_preamp`` and the noise bench's
+       latch instances.
+     - high
+     - The stability bench puts its probe into the flat core at the net that joins two resistors to gates. The noise
+       bench takes its latch and SR from their schematics, which stay listed as cells, and probes the core's own
+       nets. The headroom and offset-share benches use the preamplifier's schematic.
+     - Rows ``preamp_stability`` and ``input_noise``, run on the extracted core.
+   * - N4
+     - The core's own configuration needs the bias and DAC, or a quarter more current flows in the cascodes.
+     - medium
+     - Its bench includes the bias, trim DAC and test-switch schematics from ``build/xschem`` as plain SPICE, with the
+       DAC at code 16.
+     - Row ``core_decision_time`` of ``signoff/lilvane_core.toml``.
+   * - N5
+     - CI time once every row runs the extracted core, and a layout fault that keeps every size passes LVS.
+     - medium
+     - The core extracts to about 200 devices. The layout fault wires one input unit to the other half, which LVS
+       sees in both devices' widths.
+     - The CI wall time in the README; ``tests/faults/layout_input_unit_crossed.patch``, caught by ``lvs``.
+
+Review of the changed preamplifier
+----------------------------------
+
+The diode equalizer changes the preamplifier's topology, so a reviewer who had no part in it read the change and ran
+its own cases on the schematic before the layout followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With the folding-node level set by a resistor, fast NMOS with high-resistance passives at 85 C leaves M11 and
+       M12 with 40 to 49 mV of margin. No locked corner pairs them.
+     - medium
+     - The resistor is 21 um instead of 25, which gives at least 84 mV at those crossings.
+     - Bench ``headroom`` at the crossings ``ff_085C_1v98_rchigh`` and ``sf_085C_1v98_rchigh`` in
+       ``doc/crossings.rst``.
+   * - E2
+     - The trip-point benches start from an operating point, where the diode nodes hold their full differential. In
+       clocked operation they were equalized and have 10 ns to recover, so the offset moves by up to 0.1 mV and the
+       step grows by 4 to 5 %.
+     - medium
+     - The benches refine each trip point they report by a clocked search (the second of two cycles at the same
+       input): both middle codes in ``offset``, the trimmed code in ``residual``, codes 0, 15, 16 and 31 in
+       ``trim``, whose static steps are scaled by the clocked span. The mirrors were made faster to shrink the
+       effect.
+     - Rows ``offset_sigma``, ``trim_range``, ``trim_step``, ``residual_offset`` and ``decision_time``.
+   * - E3
+     - Kickback at large inputs: 0.36 mV at 50 mV and 3.25 mV at 300 mV, against 0.04 and 0.03 mV without the
+       equalizer, because the diode nodes jump at the decision and couple through the input devices' drains.
+     - low
+     - The kickback bench holds 1, 50 and 300 mV and the stretch row reports the largest. It stays unmet at
+       300 mV.
+     - Stretch row ``kickback``.
+   * - E4
+     - The design reasons beside the sizes in ``xschem/generate/cells.py`` described the old sizes.
+     - low
+     - Rewritten with the sizes.
+     - Reading.
+   * - E5
+     - The stability bench failed once the core was taken from its layout.
+     - medium
+     - As N3.
+     - Row ``preamp_stability``.
+
+The reviewer also ran and found sound: the decision flag rises only after the latch outputs split, 2.2 ns after the
+edge at 1 mV at ss, -40 C and 3.5 ns at 2 uV, and an undecided latch leaves the switches open. The trip point moves by
+at most 10 uV after a 300 mV or 50 mV input at three corners, the switches' charge adds about 7 uV at the pins at
+1 mV, and the headroom at the locked corners is at least 60 mV.

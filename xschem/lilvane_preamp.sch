@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} -620 -800 0 0 {name=l1 lab=vbp}
 C {devices/lab_pin.sym} -580 -830 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -580 -800 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} -580 -770 0 1 {name=l4 lab=source}
-T {80 uA, eight bias diodes. W/L 128
-keeps VSD at saturation near 0.13 V.} -600 -740 0 0 0.25 0.25 {}
+T {100 uA, ten bias diodes. W/L 160 leaves
+0.24 V of margin at vcm 0.6, ss and -40 C.} -600 -740 0 0 0.25 0.25 {}
 T {Loads} 200 -920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=M7
 W=26
@@ -75,8 +75,9 @@ C {devices/lab_pin.sym} 380 -800 0 0 {name=l9 lab=vbl}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 420 -800 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l12 lab=an}
-T {Fixed part, about 80 % of the output
-current. 66 um2 keeps load offset small.} 200 -740 0 0 0.25 0.25 {}
+T {Fixed part, 15 uA. The cascode current spans
+19 to 33 uA over corners, so the common-mode
+parts carry 4 to 16 uA and stay in range.} 200 -740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=M9
 W=10
 L=1.25
@@ -113,9 +114,9 @@ C {devices/lab_pin.sym} 780 -800 0 0 {name=l17 lab=cm}
 C {devices/lab_pin.sym} 820 -830 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 820 -800 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 820 -770 0 1 {name=l20 lab=an}
-T {Common-mode part. Small on purpose, so its gate
-loads the resistor midpoint lightly and the loop
-needs no capacitor across R.} 600 -740 0 0 0.25 0.25 {}
+T {Common-mode part. Small gate area, so the
+resistor midpoint is lightly loaded and the loop
+keeps 60 degrees with no capacitor across R.} 600 -740 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=R1
 W=0.35
 L=21
@@ -134,8 +135,8 @@ mult=1}
 C {devices/lab_pin.sym} 1000 -680 0 1 {name=l24 lab=an}
 C {devices/lab_pin.sym} 1000 -620 0 1 {name=l25 lab=cm}
 C {devices/lab_pin.sym} 980 -650 0 0 {name=l26 lab=vss}
-T {About 27 kohm each. Gain Gm R
-about 31, time constant near 1.6 ns.} 1050 -720 0 0 0.25 0.25 {}
+T {About 20 kohm each.
+Gain Gm R about 30.} 1050 -720 0 0 0.25 0.25 {}
 T {Input pair} -600 -580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -450 0 0 {name=M1a
 W=180
@@ -209,10 +210,10 @@ C {devices/lab_pin.sym} -20 -450 0 0 {name=l39 lab=vin}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l40 lab=source}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 20 -420 0 1 {name=l42 lab=gaten}
-T {L 0.5 and 120 um2 per side for 1.6 mV of pair offset.
-About 20 uA per half. Wells on vdd: the body effect lifts
-the common source, which keeps the pair saturated
-at 0.3 V of input common mode, ff and 85 C.} -600 -390 0 0 0.25 0.25 {}
+T {L 0.5 and 90 um2 per half device for 1.24 mV of pair offset.
+About 25 uA per half. Wells on vdd: the body effect lifts the
+common source, which keeps the b halves 55 mV above
+saturation at fs, 85 C and 0.3 V of input common mode.} -600 -390 0 0 0.25 0.25 {}
 T {Cascodes} 300 -580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -450 0 0 {name=M5
 W=10
@@ -361,9 +362,10 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l71 lab=gaten}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l72 lab=dropn}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l74 lab=vss}
-T {16 um2 per diode at L 1 gives VGS about 0.56 V. The small
-diode node recovers within 15 ns after 300 mV to 0.01 mV.
-A larger diode lowers offset and slows recovery.} -600 -60 0 0 0.25 0.25 {}
+T {W/L 80 puts each diode about 70 mV lower than 16 / 1 did,
+for the b halves of the input pair. 39 um2 per diode gives
+1.24 mV of offset and a diode time constant near 2.3 ns,
+short enough to recover in the 10 ns after equalization.} -600 -60 0 0 0.25 0.25 {}
 T {Diode equalizer} 200 -250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M15
 W=2
