@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} -580 -880 0 1 {name=l6 lab=reference}
 C {devices/lab_pin.sym} -580 -850 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -580 -820 0 1 {name=l8 lab=referencestack}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -850 0 0 {name=Mreferencesinktop
-W=2.58
+W=2.62
 L=0.5
 nf=2
 mult=1
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} -580 -730 0 1 {name=l14 lab=referencestack}
 C {devices/lab_pin.sym} -580 -700 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} -580 -670 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -700 0 0 {name=Mreferencesink
-W=2.58
+W=2.62
 L=2
 nf=2
 mult=1
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} -20 -1000 0 0 {name=l25 lab=unitgate}
 C {devices/lab_pin.sym} 20 -1030 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 20 -1000 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 -970 0 1 {name=l28 lab=unitgate}
-T {One 8 um finger of the tail (1/20), then 2.58:11, then two units.
+T {One 8 um finger of the tail (1/20), then 2.62:11, then two units.
 So I_unit is about I_tail / 170, and the step is 2 I_unit / Gm.
 The ratio was set from the clocked trip points at the five corners
 for equal margins on range and step. The L 0.5 cascodes hold

@@ -75,12 +75,12 @@ s.pins([('iopin', 'vdd'), ('iopin', 'vss'), ('ipin', 'vbp'), ('ipin', 'vcasp'), 
 s.text('Reference branch', -600, -1120, 0.4)
 s.mos('Mreference', 'pfet_01v8', -600, -1000, 8, 1, 1, 'reference', 'vbp', 'vdd', 'vdd')
 s.mos('Mreferencetop', 'nfet_01v8_lvt', -600, -850, 11, 0.5, 11, 'reference', 'reference', 'referencestack', 'vss')
-s.mos('Mreferencesinktop', 'nfet_01v8_lvt', -400, -850, 2.58, 0.5, 2, 'unitgate', 'reference', 'sinkstack', 'vss')
+s.mos('Mreferencesinktop', 'nfet_01v8_lvt', -400, -850, 2.62, 0.5, 2, 'unitgate', 'reference', 'sinkstack', 'vss')
 s.mos('Mreferencediode', 'nfet_01v8_lvt', -600, -700, 11, 2, 11, 'referencestack', 'reference', 'vss', 'vss')
-s.mos('Mreferencesink', 'nfet_01v8_lvt', -400, -700, 2.58, 2, 2, 'sinkstack', 'reference', 'vss', 'vss')
+s.mos('Mreferencesink', 'nfet_01v8_lvt', -400, -700, 2.62, 2, 2, 'sinkstack', 'reference', 'vss', 'vss')
 s.mos('Mreferenceunit0', 'pfet_01v8', -200, -1000, 2.5, 6, 1, 'unitgate', 'unitgate', 'vdd', 'vdd')
 s.mos('Mreferenceunit1', 'pfet_01v8', 0, -1000, 2.5, 6, 1, 'unitgate', 'unitgate', 'vdd', 'vdd')
-s.text('One 8 um finger of the tail (1/20), then 2.58:11, then two units.\nSo I_unit is about I_tail / 170, and the step is 2 I_unit / Gm.\nThe ratio was set from the clocked trip points at the five corners\nfor equal margins on range and step. The L 0.5 cascodes hold\nboth mirror drains alike over supply and corner.', -600, -790)
+s.text('One 8 um finger of the tail (1/20), then 2.62:11, then two units.\nSo I_unit is about I_tail / 170, and the step is 2 I_unit / Gm.\nThe ratio was set from the clocked trip points at the five corners\nfor equal margins on range and step. The L 0.5 cascodes hold\nboth mirror drains alike over supply and corner.', -600, -790)
 places = [(300, -1000), (300, -640), (300, -280), (2300, -1000), (2300, -640)]
 for b in range(5):
     n = 2 ** b
