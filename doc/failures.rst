@@ -88,6 +88,12 @@ Common-mode device out of range and output common mode too low
 Latch and SR stage
 ------------------
 
+SR stage slowed by its drawn wiring
+   On the extracted core the decision took 0.99 ns at the typical corner and 2.18 ns at ss, -40 C, vcm 0.6, against
+   0.49 and 1.04 ns on the schematic. Removing the SR stage's wiring capacitance from a copy of the extraction brought
+   0.99 ns to 0.68 ns, more than any other group. Every SR device is now twice its first width, which gives 0.85 ns
+   and 2.23 ns at those points in CI.
+
 Decision repeated at ff, 85 C
    The SR stage's NAND inputs sat directly on lp and ln. Their load depends on the stored state, and both latch
    outputs dip together before regenerating, so +1 mV after -25 mV at ff, 85 C and a latch input common mode of 1.3 V
@@ -104,6 +110,24 @@ First drawn core
    clock and the decision flag coupled into one half only (lp to clkb 13.0 fF against 0.5 fF on ln, ap to clk 4.7 fF
    against none on an). The second drawing places every row from its axis outward and routes each pair of nets as a
    mirror image, which brought the static trip point back to +0.29 mV and the decision to 1.34 ns.
+
+Dynamic offset of the drawn core
+   The second drawing still moved the trip point in clocked operation from +0.43 mV on the schematic to +1.01 mV
+   (bench ``decision``, typical corner), an offset that a static search does not see. Averaging each coupling
+   capacitor with its mirror image in a copy of the extraction brought it to 0.45 mV, and averaging only those of the
+   decision flag to 0.52 mV: the flag lay beside gaten and foldn only, because each equalizing switch was one finger
+   on one side of the axis and the channel tracks were ordered by name. The third drawing splits each switch into two
+   mirrored halves, orders the tracks by symmetry and shields each sensitive pair with vss tracks. The clocked trip
+   point is now +0.25 mV against a static +0.19 mV.
+
+Kickback with the equalizer
+   The stretch row ``kickback`` now holds the inputs at 1, 50 and 300 mV. On the extracted core in CI the
+   disturbance at the pins is 0.59 to 1.31 mV at 1 mV, up to 3.0 mV at 50 mV and up to 31 mV at 300 mV (fs, 85 C,
+   vcm 0.3), against 0.12 to 0.16 mV at 1 mV for the first landing's schematic. After a large input the cut-off
+   diode node sits near ground, and the equalizer lifts it by several hundred millivolts at the next decision, which
+   couples into the pins through the gate-drain overlap of the 180 um input devices. The drawn core's wiring adds to
+   the small-input figure. Not mended: a small standing current into each diode would bound the swing, at some cost
+   in headroom and offset. The row is a stretch goal and gates nothing.
 
 Benches
 -------

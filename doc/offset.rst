@@ -195,4 +195,36 @@ Mismatch runs
 -------------
 
 ``make montecarlo`` runs bench ``offset`` over 100 samples at the typical corner with seed 1, the seed that CI uses
-for its 30 samples, and takes about 8 minutes on 8 cores. Its results are kept here.
+for its 30 samples. Each sample's offset is the clocked trip point halfway between codes 15 and 16, on the extracted
+core with the bias, DAC and test switches as schematics. It takes about 20 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Sigma (mV)
+   * - First landing, schematic, static search, seed 1 (run in the review of the first landing)
+     - 100
+     - 2.27
+   * - First landing, schematic, static search, seed 11 (run in the review of the first landing)
+     - 100
+     - 1.87
+   * - First landing, CI, seed 1
+     - 30
+     - 2.40
+   * - 80 / 1 diodes with keep-alive, schematic, static search
+     - 100
+     - 1.75
+   * - Design of commit d837d9e, extracted core, clocked (``make montecarlo``)
+     - 100
+     - 1.72
+   * - Same design, extracted core, static search in the same run
+     - 100
+     - 1.73
+   * - Commit 34fa31c, CI, seed 1, extracted core, clocked
+     - 30
+     - 1.84
+
+The 100-sample figure of the chosen design, 1.72 mV, meets the aim of 1.9 mV. The estimate from the shares, 1.79 mV,
+agrees within the spread that 100 samples leave (about 7 %).
