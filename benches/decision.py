@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import FIRST_EDGE, LEAD, PATTERN, PERIOD, from_environment
+from measure.comparator import FIRST_EDGE, PATTERN_DELAY, PATTERN, PERIOD, from_environment
 from measure.figures import crossing
 
 CODE = 16
@@ -18,7 +18,7 @@ time, half = waves["time"], comparator.vdd / 2
 # Each decision after the first flips the outputs, so both outputs cross mid-supply
 delays = []
 for index in range(1, len(PATTERN)):
-    edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + (index + LEAD + 1) * PERIOD - 2e-9, True)
+    edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + (index + PATTERN_DELAY + 1) * PERIOD - 2e-9, True)
     rising, falling = ("v(outp)", "v(outn)") if PATTERN[index] > 0 else ("v(outn)", "v(outp)")
     valid = max(crossing(time, waves[rising], half, edge, True), crossing(time, waves[falling], half, edge, False))
     delays.append(valid - edge)

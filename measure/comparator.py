@@ -13,9 +13,10 @@ EVALUATION = 5e-9
 # The pattern on top of the trip point starts 5 ns after the third edge, so that neither a single evaluation nor a
 # clocked one, which decides at the second edge, ever sees it.
 PATTERN = [+1e-3, -1e-3, +1e-3, -1e-3]
-LEAD = 2
+PATTERN_DELAY = 2
 
-# A 50 ps limit on the time step moved trip points by less than 10 uV against 20 ps, in half the time.
+# In a check at the typical corner, a 50 ps limit on the time step moved the trip point by 8 uV against 20 ps,
+# in half the time.
 MAXIMUM_STEP = 50e-12
 
 DECK = """* Lilvane analog macro for trip-point searches and timed decisions
@@ -60,7 +61,7 @@ def pattern(sign):
     """PWL points of half the differential pattern, with 100 ps edges 5 ns after each rising edge."""
     points, level = [(0.0, 0.0)], 0.0
     for index, value in enumerate(PATTERN):
-        start = FIRST_EDGE + (index + LEAD) * PERIOD + 5e-9
+        start = FIRST_EDGE + (index + PATTERN_DELAY) * PERIOD + 5e-9
         points += [(start, level), (start + 100e-12, sign * value / 2)]
         level = sign * value / 2
     return " ".join(f"{time:.4g} {value:.6g}" for time, value in points)
@@ -133,7 +134,7 @@ class Comparator:
         """Clock, outp and outn over the pattern of +-1 mV decisions about the trip point."""
         self.set_code(code)
         self.set_input(trip)
-        stop = FIRST_EDGE + (len(PATTERN) + LEAD) * PERIOD + 5e-9
+        stop = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * PERIOD + 5e-9
         self.session.command(f"tran 10p {stop:.4g} 0 10p")
         waves = {name: self.session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)")}
         self.session.command("destroy all")
