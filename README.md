@@ -77,8 +77,9 @@ of a row is the kit's corner section, with the temperature and common mode that 
 The core's configuration ended SIGNOFF PASS (DRC with the KLayout deck and Magic's full rules, LVS, extraction, its
 row and the layout fault). The main configuration ended SIGNOFF OPEN with every miss in `signoff/pending`. The CI wall
 time was 1731 s on 8 cores, of which the main configuration's rows took 1533 s, its planted fault 101 s and the core's
-configuration about 100 s. A machine with 2 cores would take about four times as long. Another job ran at the lowest
-priority on the same machine during that run.
+configuration about 100 s. Another job ran at the lowest priority on the same machine during that run. A second
+clean-clone run on commit 9346f0e, which changed only documents and the pending list, took 1551 s with nothing else
+running and ended with the same two verdicts. A machine with 2 cores would take about four times as long.
 
 The trim step in clocked operation spans 0.70 mV (the smallest range, 10.86 mV over 15.5 steps, at fs, -40 C, vcm 0.3)
 to 0.925 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. That is 8.6 % of margin
