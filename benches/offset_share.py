@@ -53,8 +53,7 @@ def moved(source):
 gain = moved("vinput")
 shares = {}
 for name, model, width, length, source in preamp:
-    shares["x" + name[1:].lower() if name.lower().startswith("xx") else name.lower()] = \
-        input_referred_mv(moved(f"v.xpreamp.{source}"), gain, sigma_vt_mv(model, width, length))
+    shares[name.lower()] = input_referred_mv(moved(f"v.xpreamp.{source}"), gain, sigma_vt_mv(model, width, length))
 
 # Latch input pair, at the latch input and divided by the preamplifier's gain
 for name, model, width, length, source in latch:

@@ -117,18 +117,14 @@ class Comparator:
         return trip_point(self.decide, low, high, resolution)
 
     def refine(self, code, estimate, resolution=10e-6, window=0.2e-3):
-        """The trip point in clocked operation, by a clocked search in a window about an estimate."""
-        self.set_code(code)
-        return trip_point(lambda differential: self.decide(differential, clocked=True),
-                          estimate - window, estimate + window, resolution)
-
-    def trip_clocked(self, code, low, high, resolution=10e-6):
-        """The trip point in clocked operation: a search from the operating point, then a narrow clocked one.
+        """The trip point in clocked operation, by a clocked search in a window about an estimate.
 
         The preamplifier's diode and folding nodes are equalized after each decision and released 10 ns before the
         next, so in clocked operation the trip point differs from the static one by a part of the mirror's settling.
         """
-        return self.refine(code, self.trip(code, low, high, resolution), resolution)
+        self.set_code(code)
+        return trip_point(lambda differential: self.decide(differential, clocked=True),
+                          estimate - window, estimate + window, resolution)
 
     def timed_decisions(self, trip, code):
         """Clock, outp and outn over the pattern of +-1 mV decisions about the trip point."""

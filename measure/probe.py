@@ -15,24 +15,31 @@ def _logical_lines(text):
     return lines
 
 
+def _subckt_span(lines, subckt, error):
+    """The indices of a subcircuit's .subckt and .ends lines. It must be defined once and end before any other."""
+    starts = [k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(subckt)}\s", line)]
+    if len(starts) != 1:
+        raise error(f"the netlist defines .subckt {subckt} {len(starts)} times")
+    end = next((k for k in range(starts[0] + 1, len(lines)) if re.match(r"(?i)\.(ends|subckt)\b", lines[k])), None)
+    if end is None or not re.match(r"(?i)\.ends\b", lines[end]):
+        raise error(f".subckt {subckt} has no .ends")
+    return starts[0], end
+
+
 def insert_loop_probe(text, subckt, suffix="_probe"):
     """The netlist with a double-injection probe at the net that joins two of a subcircuit's resistors to MOS gates.
 
     That net is the common-mode feedback node of a resistive sense. The outputs at the resistors' other ends may
-    drive gates too (the latch, in a flat extracted core), but each of them ends only one resistor. Its gates move to a new net, and a voltage
-    source vprobe from the gate side to the resistor side, and a current source iprobe into the gate side, join them.
+    drive gates too (the latch, in a flat extracted core), but each of them ends only one resistor. The sense net's
+    gates move to a new net, and a voltage source vprobe from the gate side to the resistor side, and a current
+    source iprobe into the gate side, join them.
     Both sources are 0 V and 0 A, with AC magnitudes of 0 until a run alters them.
     """
     lines = _logical_lines(text)
-    starts = [k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(subckt)}\s", line)]
-    if len(starts) != 1:
-        raise ProbeError(f"the netlist defines .subckt {subckt} {len(starts)} times")
-    end = next((k for k in range(starts[0] + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[k])), None)
-    if end is None:
-        raise ProbeError(f".subckt {subckt} has no .ends")
+    start, end = _subckt_span(lines, subckt, ProbeError)
 
     devices = {}
-    for k in range(starts[0] + 1, end):
+    for k in range(start + 1, end):
         words = lines[k].split()
         model = next((index for index, word in enumerate(words) if "sky130_fd_pr__" in word.lower()), None)
         if words and words[0][0] in "xXmMrR" and model:

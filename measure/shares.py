@@ -1,7 +1,7 @@
 import math
 import re
 
-from .probe import _logical_lines
+from .probe import _logical_lines, _subckt_span
 
 # One-sigma threshold mismatch constants of the kit's models_global.spice, mV um
 MATCHING = {"pfet_01v8_lvt": 10.9, "pfet_01v8": 5.9, "nfet_01v8": 3.4, "nfet_01v8_lvt": 5.5}
@@ -24,15 +24,10 @@ def gate_sources(text, subckt):
     Returns the new text and, for each device, its name, model, W, L and the name of its source.
     """
     lines = _logical_lines(text)
-    starts = [k for k, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(subckt)}\s", line)]
-    if len(starts) != 1:
-        raise ShareError(f"the netlist defines .subckt {subckt} {len(starts)} times")
-    end = next((k for k in range(starts[0] + 1, len(lines)) if re.match(r"(?i)\.(ends|subckt)\b", lines[k])), None)
-    if end is None or not re.match(r"(?i)\.ends\b", lines[end]):
-        raise ShareError(f".subckt {subckt} has no .ends")
+    start, end = _subckt_span(lines, subckt, ShareError)
 
     devices, added = [], []
-    for k in range(starts[0] + 1, end):
+    for k in range(start + 1, end):
         words = lines[k].split()
         match = next((re.search(r"sky130_fd_pr__([np]fet_\w+)", word) for word in words[1:6]
                       if re.search(r"sky130_fd_pr__[np]fet_", word)), None)
