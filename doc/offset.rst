@@ -17,7 +17,8 @@ threshold mismatch from the kit's matching constants (A / sqrt(W L), with A of 1
 pfet_01v8, 5.5 for nfet_01v8_lvt and 3.4 for nfet_01v8), is the device's share at the input. The latch input pair's
 share is its own mismatch divided by the preamplifier's gain. The shares add as a root sum of squares. The load
 resistors, the DAC units and the bias are left out, and they are small. The table gives the shares at the typical
-corner on the schematic, from ``signoff sim signoff/lilvane.toml offset_share --corner tt_027C_1v80``.
+corner on the schematic, from ``signoff sim signoff/lilvane.toml offset_share --corner tt_027C_1v80``, on the first
+landing's commit and on commit 0e32b26.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,7 @@ corner on the schematic, from ``signoff sim signoff/lilvane.toml offset_share --
      - 0.13
    * - Common-mode devices
      - 0.30
-     - 0.23
+     - 0.28
    * - Cascodes
      - 0.09
      - 0.12
@@ -45,7 +46,7 @@ corner on the schematic, from ``signoff sim signoff/lilvane.toml offset_share --
      - 0.21
    * - Total of all devices
      - 2.40
-     - 1.78
+     - 1.79
 
 The first landing's keep-alive sources added 0.2 mV of their own and, by raising the diode current without raising
 the signal, made each mirror count 1.3 times more. They are gone, because the equalizer now clears what they were
@@ -189,7 +190,8 @@ All are schematic figures.
 No size met all three without help. A diode small enough to leave 0.3 mV of memory failed the headroom, and one
 large enough for the headroom and a low offset left several millivolts of memory. The equalizer removed the memory
 limit, and the time constant then had to be short enough for the recovery instead. The chosen point raises the tail
-to 100 uA, which makes the mirrors faster at the same offset, and drops the keep-alive.
+to 100 uA, which makes the mirrors faster at the same offset, and drops the keep-alive. The common-mode devices were
+then shortened from 12 / 1.5 to 10 / 1.25 for the loop's phase margin, which took the total from 1.78 to 1.79 mV.
 
 Mismatch runs
 -------------
