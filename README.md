@@ -79,7 +79,8 @@ row and the layout fault). The main configuration ended SIGNOFF OPEN with every 
 time was 1731 s on 8 cores, of which the main configuration's rows took 1533 s, its planted fault 101 s and the core's
 configuration about 100 s. Another job ran at the lowest priority on the same machine during that run. A second
 clean-clone run on commit 9346f0e, which changed only documents and the pending list, took 1551 s with nothing else
-running and ended with the same two verdicts. A machine with 2 cores would take about four times as long.
+running and ended with the same two verdicts, and a third on commit 0e32b26, which shares the subcircuit lookup
+of the measurement code and drops an unused method, took 1523 s with the same verdicts. A machine with 2 cores would take about four times as long.
 
 The trim step in clocked operation spans 0.70 mV (the smallest range, 10.86 mV over 15.5 steps, at fs, -40 C, vcm 0.3)
 to 0.925 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. That is 8.6 % of margin
