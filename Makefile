@@ -6,8 +6,9 @@ CELLS := lilvane_bias lilvane_preamp lilvane_trimdac lilvane_latch lilvane_sr li
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/lilvane.toml
 CORE_CONFIG := signoff/lilvane_core.toml
+CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98 fs_085C_1v62 sf_m40C_1v98
 
-.PHONY: all netlists sim test montecarlo crossings plots clean
+.PHONY: all netlists sim test montecarlo yield crossings input_timing overdrive plots clean
 
 all: netlists rtl layout
 
@@ -36,6 +37,18 @@ test: all
 montecarlo: all
 	signoff sim $(CONFIG) offset --corner tt_027C_1v80 --samples 100 --seed 1 --out build/montecarlo
 
+# The tester's trim procedure on 10,000 model dies at each corner, outside CI. The model's parameters come from the
+# block simulations of bench model at that corner, which also finds the transistors' trip points.
+YIELD_RUNS := $(CORNERS:%=yield_%)
+
+.PHONY: $(YIELD_RUNS)
+yield: $(YIELD_RUNS)
+	python3 model/trim_yield.py $(CORNERS:%=build/yield/%/model_parameters.json) --dies 10000 --seed 1
+
+$(YIELD_RUNS): yield_%: all
+	signoff sim $(CONFIG) model --corner $* -j 1 --out build/yield/$*
+	cp build/yield/$*/spec/model/$*_vcm_0.45/model_parameters.json build/yield/$*/
+
 # The layout picture in doc/, made from the built GDS
 plots: build/layout/lilvane_core.gds tools/layout_png.py
 	klayout -zz -rd gds=build/layout/lilvane_core.gds -rd png=doc/lilvane_core_layout.png -r tools/layout_png.py
@@ -50,6 +63,22 @@ crossings: all
 		signoff sim crossings/lilvane_crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner \
 			|| exit 1; \
 	done
+
+# The small decision after a large input against the time the input changes, outside CI
+input_timing: all
+	for corner in $(CORNERS); do for vcm in 0.3 0.6; do \
+		signoff sim $(CONFIG) input_timing --corner $$corner --at vcm=$$vcm -j 1 \
+			--out build/input_timing/$${corner}_vcm$$vcm || exit 1; \
+	done; done
+
+# Decision time against overdrive down to 10 uV at five corners, outside CI. make -j 3 runs three corners at once.
+OVERDRIVE_RUNS := $(CORNERS:%=overdrive_%)
+
+.PHONY: $(OVERDRIVE_RUNS)
+overdrive: $(OVERDRIVE_RUNS)
+
+$(OVERDRIVE_RUNS): overdrive_%: all
+	signoff sim $(CONFIG) overdrive --corner $* --at vcm=0.45 -j 1 --out build/overdrive/$*
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ CODE = 16
 
 # Netlists that the configuration does not supply, such as the bias and DAC schematics for the core's own row
 comparator = from_environment(sys.argv[1:])
-static = comparator.trip(CODE, -10e-3, 10e-3)
+static = comparator.find_threshold(CODE)
 trip = comparator.refine(CODE, static)
 waves = comparator.timed_decisions(trip, CODE)
 time, half = waves["time"], comparator.vdd / 2

@@ -8,17 +8,17 @@
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 
-* Inputs through 1 kohm, changing 5 ns after each rising edge. Decisions 0 to 14 are
-* +1 -1 -1 +1 +1 mV, +50 then -1, -50 then +1, +300 then -1, -300 then +1, +1, -1.
+* Inputs through 1 kohm, changing 8 ns after each rising edge, the latest that the input timing requirement allows.
+* Decisions 0 to 14 are +1 -1 -1 +1 +1 mV, +50 then -1, -50 then +1, +300 then -1, -300 then +1, +1, -1.
 vcommon common 0 {vcm}
 vhalf_plus source_plus common pwl(
-+ 0 0.5m 15n 0.5m 15.1n -0.5m 55n -0.5m 55.1n 0.5m 95n 0.5m 95.1n 25m 115n 25m 115.1n -0.5m
-+ 135n -0.5m 135.1n -25m 155n -25m 155.1n 0.5m 175n 0.5m 175.1n 150m 195n 150m 195.1n -0.5m
-+ 215n -0.5m 215.1n -150m 235n -150m 235.1n 0.5m 275n 0.5m 275.1n -0.5m 295n -0.5m 295.1n 0)
++ 0 0.5m 18n 0.5m 18.1n -0.5m 58n -0.5m 58.1n 0.5m 98n 0.5m 98.1n 25m 118n 25m 118.1n -0.5m
++ 138n -0.5m 138.1n -25m 158n -25m 158.1n 0.5m 178n 0.5m 178.1n 150m 198n 150m 198.1n -0.5m
++ 218n -0.5m 218.1n -150m 238n -150m 238.1n 0.5m 278n 0.5m 278.1n -0.5m 295n -0.5m 295.1n 0)
 vhalf_minus source_minus common pwl(
-+ 0 -0.5m 15n -0.5m 15.1n 0.5m 55n 0.5m 55.1n -0.5m 95n -0.5m 95.1n -25m 115n -25m 115.1n 0.5m
-+ 135n 0.5m 135.1n 25m 155n 25m 155.1n -0.5m 175n -0.5m 175.1n -150m 195n -150m 195.1n 0.5m
-+ 215n 0.5m 215.1n 150m 235n 150m 235.1n -0.5m 275n -0.5m 275.1n 0.5m 295n 0.5m 295.1n 50m)
++ 0 -0.5m 18n -0.5m 18.1n 0.5m 58n 0.5m 58.1n -0.5m 98n -0.5m 98.1n -25m 118n -25m 118.1n 0.5m
++ 138n 0.5m 138.1n 25m 158n 25m 158.1n -0.5m 178n -0.5m 178.1n -150m 198n -150m 198.1n 0.5m
++ 218n 0.5m 218.1n 150m 238n 150m 238.1n -0.5m 278n -0.5m 278.1n 0.5m 295n 0.5m 295.1n 50m)
 rsource_plus source_plus inp 1k
 rsource_minus source_minus inn 1k
 
@@ -58,7 +58,7 @@ linearize v(outp) v(outn) v(done) v(ones0) v(ones1) v(ones2) v(ones3) v(ones4) v
 let half = v(vdd)[0] / 2
 let errors = 0
 
-* Normal decisions, read 9 ns after each rising edge
+* Normal decisions, read 9 ns after each rising edge. The input change 1 ns before cannot move a decided latch.
 compose expected values 1 0 0 1 1 1 0 0 1 1 0 0 1 1 0
 let k = 0
 while k lt length(expected)

@@ -3,19 +3,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import from_environment
+from measure.comparator import CODES, from_environment
 from measure.figures import offset
+
+# Expected growth of a step in clocked operation, for a bracket only
+CLOCKED_SCALE = 1.025
 
 comparator = from_environment()
 
-# Untrimmed trip points, static from a bracket of +-10 mV, then clocked
-static_below = comparator.trip(15, -10e-3, 10e-3)
-static_above = comparator.trip(16, static_below - 0.5e-3, static_below + 2e-3)
-below = comparator.refine(15, static_below)
-above = comparator.refine(16, static_above)
+# Untrimmed trip points, static from the latch's threshold, then clocked
+middle = CODES // 2
+static = comparator.static_trips([middle - 1])
+above = comparator.refine(middle, static[middle])
+below = comparator.refine(middle - 1, above + (static[middle - 1] - static[middle]) * CLOCKED_SCALE, step=15e-6)
 
-print(f"static_offset_mv = {offset(static_below, static_above) * 1e3:.4f}")
+print(f"static_offset_mv = {offset(static[middle - 1], static[middle]) * 1e3:.4f}")
 print(f"trip15_mv = {below * 1e3:.4f}")
 print(f"trip16_mv = {above * 1e3:.4f}")
 print(f"offset_mv = {offset(below, above) * 1e3:.4f}")
 print(f"evaluations = {comparator.evaluations}")
+print(f"operating_points = {comparator.operating_points}")

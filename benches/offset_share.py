@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.ngspice import Session
-from measure.shares import gate_sources, input_referred_mv, root_sum_square, sigma_vt_mv
+from measure.shares import SHIFTED_DECK, gate_sources, input_referred_mv, root_sum_square, sigma_vt_mv
 
 GROUPS = {"pair": ["xm1a", "xm1b", "xm2a", "xm2b"], "mirrors": ["xm3a", "xm3b", "xm4a", "xm4b"],
           "loads": ["xm7", "xm8"], "cmfb": ["xm9", "xm10"],
@@ -17,23 +17,7 @@ netlist, latch = gate_sources(netlist, "lilvane_latch")
 (folder / "cells_shifted.spice").write_text(netlist)
 
 deck = folder / "offset_share.sp"
-deck.write_text(f"""* Lilvane offset shares: output moved by 1 mV in series with each gate, against 1 mV at the input
-.param vcm=0.45
-.include "{os.environ['SIGNOFF_HEADER']}"
-.include "{folder / 'cells_shifted.spice'}"
-
-vsupply vdd 0 {{vdd}}
-ireference vdd ibias 10u
-vcommon common 0 {{vcm}}
-vinput vip common dc 0
-rsourcen common vin 1k
-xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
-xpreamp vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 lilvane_preamp
-xtrimdac vdd 0 vbp vcasp 0 0 0 0 vdd foldp foldn lilvane_trimdac
-xlatch vdd 0 0 ap an lp ln lilvane_latch
-xsr vdd 0 lp ln outp outn decided lilvane_sr
-.end
-""")
+deck.write_text(SHIFTED_DECK.format(vcm=0.45, header=os.environ["SIGNOFF_HEADER"], cells=folder / "cells_shifted.spice"))
 
 session = Session(open(folder / "ngspice.log", "w"))
 for line in ("set num_threads=1", "set ngbehavior=hsa", f"source {deck}", "op"):

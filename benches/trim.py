@@ -6,32 +6,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.comparator import CODES, from_environment
 from measure.figures import steps, trim_range
 
-# Expected step at 27 C, for the first brackets only
-STEP = 0.82e-3
+# Expected growth of the span in clocked operation, for brackets only
+CLOCKED_SCALE = 1.025
 
 comparator = from_environment()
 
-# Every code, each bracket starting at the last trip point
-trips = [comparator.trip(0, -16 * STEP - 5e-3, -16 * STEP + 5e-3)]
-for code in range(1, CODES):
-    trips.append(comparator.trip(code, trips[-1] - 0.2 * STEP, trips[-1] + 2 * STEP))
+# Every code's static trip point from the latch's threshold
+found = comparator.static_trips(range(CODES))
+trips = [found[code] for code in range(CODES)]
+
+# The threshold method against searches at three more codes, each bracket about its figure
+checked = {code: comparator.trip(code, trips[code] - 20e-6, trips[code] + 20e-6) for code in (0, CODES // 2 - 1, CODES - 1)}
+check = max(abs(checked[code] - trips[code]) for code in checked)
 
 # The end and middle codes again in clocked operation. A clocked search of every code would take four times as
 # long, so the static steps are scaled by the ratio of the clocked span to the static one. The ratio is the part
 # of the signal that the mirrors recover in the 10 ns after equalization, and it is the same at every code.
-ends = [0, CODES // 2 - 1, CODES // 2, CODES - 1]
-clocked = [comparator.refine(code, trips[code]) for code in ends]
-scale = (clocked[-1] - clocked[0]) / (trips[-1] - trips[0])
+middle = CODES // 2
+clocked = {middle: comparator.refine(middle, trips[middle])}
+for code, step in ((middle - 1, 15e-6), (CODES - 1, 60e-6), (0, 15e-6)):
+    known = max(clocked, key=lambda other: abs(other - middle))
+    scale = CLOCKED_SCALE if known == middle else (clocked[known] - clocked[middle]) / (trips[known] - trips[middle])
+    estimate = clocked[middle] + (trips[code] - trips[middle]) * scale
+    clocked[code] = comparator.refine(code, estimate, step=step)
+ends = sorted(clocked)
+scale = (clocked[CODES - 1] - clocked[0]) / (trips[-1] - trips[0])
 
 for code, trip in enumerate(trips):
     print(f"trip{code}_mv = {trip * 1e3:.4f}")
-for code, trip in zip(ends, clocked):
-    print(f"clocked_trip{code}_mv = {trip * 1e3:.4f}")
+for code in ends:
+    print(f"clocked_trip{code}_mv = {clocked[code] * 1e3:.4f}")
 every = steps(trips)
+print(f"threshold_check_uv = {check * 1e6:.2f}")
 print(f"clocked_scale = {scale:.5f}")
 print(f"static_step_max_mv = {max(every) * 1e3:.4f}")
 print(f"static_range_mv = {trim_range(trips) * 1e3:.4f}")
 print(f"step_max_mv = {max(every) * scale * 1e3:.4f}")
 print(f"step_min_mv = {min(every) * scale * 1e3:.4f}")
-print(f"range_mv = {trim_range(clocked) * 1e3:.4f}")
+print(f"range_mv = {trim_range([clocked[code] for code in ends]) * 1e3:.4f}")
 print(f"evaluations = {comparator.evaluations}")
+print(f"operating_points = {comparator.operating_points}")

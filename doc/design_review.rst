@@ -251,3 +251,95 @@ The reviewer also ran and found sound: the decision flag rises only after the la
 edge at 1 mV at ss, -40 C and 3.5 ns at 2 uV, and an undecided latch leaves the switches open. The trip point moves by
 at most 10 uV after a 300 mV or 50 mV input at three corners, the switches' charge adds about 7 uV at the pins at
 1 mV, and the headroom at the locked corners is at least 60 mV.
+
+Review of the drawn core
+------------------------
+
+The landing with the diode equalizer and the drawn core was run again on a clean clone with an empty HOME, and a SAR
+residue sequence and an overdrive sweep were run on the extracted core beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI's cost. 187 CPU minutes on eight cores, most of it in the trim (64) and residual (62) benches, and 113
+       minutes of wall time held to two cores against the landing's 120, before the model, counter and flow.
+     - high
+     - A static trip point is where the preamplifier's output reaches the latch's threshold, whatever the code, so
+       one search at code 16 fixes the threshold and every other static trip point is an operating point or two.
+       Clocked searches start from a predicted trip point and step outwards, and the timed decisions use a 20 ps
+       step. No row, corner, sample, code or resolution was dropped.
+     - The CPU minutes of each bench and of the whole CI in the README, and its wall time held to two cores.
+       Figure ``threshold_check_uv`` of bench ``trim`` compares the threshold's trip points with searches at codes
+       0, 15 and 31 at every corner.
+   * - D2
+     - The input changing late in the cycle after a large residue. A small input of the other sign that arrives
+       at the clock's fall or later is decided wrongly, because the equalizer releases the mirrors while the old
+       large input still cuts the b half off.
+     - high
+     - The input's timing requirement: the input must have settled 8 ns after the rising edge. The sweep of bench
+       ``input_timing`` at the five corners and both common-mode ends on the extracted core is right at every
+       change time up to 9 ns. Widening the window belongs with the 2x speed option.
+     - Bench ``function`` changes its inputs 8 ns after each edge (rows ``function_typical`` and ``function``);
+       ``make input_timing``, recorded in ``doc/input_timing.rst``.
+   * - D4
+     - Decision time at 10 uV, ss, -40 C, 1.62 V, vcm 0.6, extracted, 3.53 to 3.60 ns. Met, but 2.2 ns at 1 mV
+       leaves a 2x speed option short at the slow corner.
+     - low
+     - None now. The speed option must bring the extracted decision at 1 mV under about 2 ns at ss, -40 C first.
+     - ``make overdrive`` and the model's decision time against overdrive in ``doc/model.rst``.
+
+Reading of the model step
+-------------------------
+
+The plan for the behavioural model, its fault and the cost of CI was read against the specification before the
+work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A fault inside the trim DAC also changes the group currents that the model measures, so model and
+       transistors move together and ``model_trip_error`` does not catch it.
+     - high
+     - The planted fault swaps trim bits 3 and 4 at the macro's DAC instance, which the model's block simulations
+       do not use. Their core simulation wires its own DAC in order.
+     - ``tests/faults/trim_bits_swapped.patch``, caught by ``model_trip_error`` (6.43 mV at the typical corner).
+   * - T2
+     - Model parameters from schematic blocks against the extracted macro. The layout moves the clocked trip point
+       and the mirrors' recovery, and at codes 0 and 31 a 2 % step error is already 0.28 mV.
+     - high
+     - The gains, transconductances, recovery, output offset and the latch's threshold come from the extracted
+       core with the bias and DAC at fixed inputs and code 16. The latch's threshold, about -0.25 mV at the input,
+       is where the timed decisions' decision time diverges. The error budget is in ``doc/model.rst``.
+     - Row ``model_trip_error`` at five corners.
+   * - T3
+     - A CPU target of 110 minutes does not close if only the static searches get cheaper.
+     - medium
+     - A target of 120 CPU minutes, with the function, offset, decision and kickback benches looked at too. The
+       offset and decision benches share the cheaper searches, and the decision bench's timed step is 20 ps. The
+       function and kickback benches run one transient each and were kept as they are.
+     - The CPU minutes by bench in the README.
+   * - T4
+     - The tester's trim from counts. Most dies read 64 at one code and 0 at the next, and keeping either blindly
+       leaves up to a whole step.
+     - medium
+     - The tester counts both codes around the transition and keeps the one nearer 32.
+     - ``make yield``, recorded in ``doc/model.rst``.
+   * - T5
+     - The model row and its fault checked at five corners only in the final CI.
+     - medium
+     - The model bench and its fault were run at the five corners as soon as the model worked at one.
+     - ``model_trip_error``; the runs recorded in ``doc/model.rst``.

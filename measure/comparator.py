@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 from .ngspice import Session, SimulationError
-from .search import trip_point
+from .search import level_point, trip_near, trip_point
 
 CODES = 32
 BITS = 5
@@ -14,6 +14,17 @@ EVALUATION = 5e-9
 # clocked one, which decides at the second edge, ever sees it.
 PATTERN = [+1e-3, -1e-3, +1e-3, -1e-3]
 PATTERN_DELAY = 2
+
+# The preamplifier's outputs, the latch's inputs
+PREAMPLIFIER = ("v(xdut.xcore.ap)", "v(xdut.xcore.an)")
+
+# First guesses only: the preamplifier's gain and the step per code
+GAIN = 30.0
+STEP = 0.8e-3
+
+# The timed decisions' step limit. At ss, -40 C and vcm 0.6 a 20 ps limit gave 2.2086 ns against 2.2089 ns at 10 ps,
+# in three quarters of the time.
+TIMED_STEP = 20e-12
 
 # In a check at the typical corner, a 50 ps limit on the time step moved the trip point by 8 uV against 20 ps,
 # in half the time.
@@ -70,17 +81,18 @@ def pattern(sign):
 class Comparator:
     """The analog macro in one ngspice session: its trim code and input are changed with alter, never re-read."""
 
-    def __init__(self, folder, header, netlist, root, vdd, includes=()):
+    def __init__(self, folder, header, netlist, root, vdd, includes=(), session=None):
         self.folder, self.vdd = Path(folder), float(vdd)
         trim = "\n".join(f"vtrim{bit} trim{bit}_source 0 0\nrtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(BITS))
         deck = self.folder / "comparator.sp"
         includes = "\n".join(f'.include "{Path(root) / name}"' for name in includes)
         deck.write_text(DECK.format(header=header, netlist=netlist, includes=includes, root=root, plus=pattern(+1), minus=pattern(-1),
                                     edge=f"{FIRST_EDGE:.4g}", trim=trim))
-        self.session = Session(open(self.folder / "ngspice.log", "w"))
+        self.session = session or Session(open(self.folder / "ngspice.log", "w"))
         for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", f"source {deck}"):
             self.session.command(line)
-        self.evaluations = 0
+        self.evaluations = self.operating_points = 0
+        self.threshold = self.gain = None
 
     def set_code(self, code):
         if not 0 <= code < CODES:
@@ -112,32 +124,74 @@ class Comparator:
                 return plus > minus
         raise SimulationError(f"undecided at {differential:.6g} V: outp {plus:.3f} V, outn {minus:.3f} V")
 
+    def preamp_output(self, differential):
+        """The preamplifier's differential output at the operating point, with the clock low and the latch in reset."""
+        self.set_input(differential)
+        self.session.command("op")
+        self.operating_points += 1
+        plus, minus = (self.session.value(name) for name in PREAMPLIFIER)
+        self.session.command("destroy all")
+        return plus - minus
+
+    def find_threshold(self, code=CODES // 2, step=0.25e-3, resolution=10e-6):
+        """The static trip point of one code by a search, which also fixes the latch's threshold.
+
+        The latch sees only the preamplifier's outputs, so a static decision turns where their difference crosses the
+        latch's own threshold, whatever the code. The search starts about the input at which the difference is zero
+        and widens where the threshold lies further out.
+        """
+        self.set_code(code)
+        zero, self.gain = level_point(self.preamp_output, 0.0, 0.0, GAIN, resolution)
+        trip = trip_near(self.decide, zero, step, resolution)
+        self.threshold = self.preamp_output(trip)
+        return trip
+
+    def static_trip(self, code, estimate, resolution=10e-6):
+        """The static trip point of a code, where the operating point's output reaches the latch's threshold."""
+        if self.threshold is None:
+            raise SimulationError("the latch's threshold is not known yet: call find_threshold first")
+        self.set_code(code)
+        trip, self.gain = level_point(self.preamp_output, self.threshold, estimate, self.gain, resolution)
+        return trip
+
+    def static_trips(self, codes, reference=CODES // 2, resolution=10e-6):
+        """Static trip points of several codes from one search at the reference code, taken outwards from it."""
+        trips = {reference: self.find_threshold(reference, resolution=resolution)}
+        above = sorted(code for code in codes if code > reference)
+        below = sorted((code for code in codes if code < reference), reverse=True)
+        for order in (above, below):
+            step, known = STEP, reference
+            for code in order:
+                trips[code] = self.static_trip(code, trips[known] + (code - known) * step, resolution)
+                step, known = (trips[code] - trips[known]) / (code - known), code
+        return trips
+
     def trip(self, code, low, high, resolution=10e-6):
         self.set_code(code)
         return trip_point(self.decide, low, high, resolution)
 
-    def refine(self, code, estimate, resolution=10e-6, window=0.2e-3):
-        """The trip point in clocked operation, by a clocked search in a window about an estimate.
+    def refine(self, code, estimate, step=30e-6, resolution=10e-6, widenings=9):
+        """The trip point in clocked operation, by a clocked search outwards from an estimate.
 
         The preamplifier's diode and folding nodes are equalized after each decision and released 10 ns before the
         next, so in clocked operation the trip point differs from the static one by a part of the mirror's settling.
         """
         self.set_code(code)
-        return trip_point(lambda differential: self.decide(differential, clocked=True),
-                          estimate - window, estimate + window, resolution)
+        return trip_near(lambda differential: self.decide(differential, clocked=True), estimate, step, resolution,
+                         widenings)
 
     def timed_decisions(self, trip, code):
         """Clock, outp and outn over the pattern of +-1 mV decisions about the trip point."""
         self.set_code(code)
         self.set_input(trip)
         stop = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * PERIOD + 5e-9
-        self.session.command(f"tran 10p {stop:.4g} 0 10p")
+        self.session.command(f"tran {TIMED_STEP:.4g} {stop:.4g} 0 {TIMED_STEP:.4g}")
         waves = {name: self.session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)")}
         self.session.command("destroy all")
         return waves
 
 
-def from_environment(includes=()):
+def from_environment(includes=(), session=None):
     """A Comparator set up from the variables that the sign-off tool gives a command bench.
 
     includes names netlists, relative to the project's root, that the tool does not supply.
@@ -150,4 +204,4 @@ def from_environment(includes=()):
     if missing:
         raise SystemExit(f"missing {', '.join(missing)}: run make first")
     return Comparator(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], root,
-                      os.environ["SIGNOFF_VDD"], includes)
+                      os.environ["SIGNOFF_VDD"], includes, session)

@@ -63,3 +63,23 @@ def input_referred_mv(shift_output, input_output, sigma_mv):
 
 def root_sum_square(values):
     return math.sqrt(sum(value * value for value in values))
+
+
+# The preamplifier's schematic with its gates moved, at the DAC's code 16 with the latch and SR as its load
+SHIFTED_DECK = """* Lilvane offset shares: output moved by 1 mV in series with each gate, against 1 mV at the input
+.param vcm={vcm}
+.include "{header}"
+.include "{cells}"
+
+vsupply vdd 0 {{vdd}}
+ireference vdd ibias 10u
+vcommon common 0 {{vcm}}
+vinput vip common dc 0
+rsourcen common vin 1k
+xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
+xpreamp vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 lilvane_preamp
+xtrimdac vdd 0 vbp vcasp 0 0 0 0 vdd foldp foldn lilvane_trimdac
+xlatch vdd 0 0 ap an lp ln lilvane_latch
+xsr vdd 0 lp ln outp outn decided lilvane_sr
+.end
+"""
