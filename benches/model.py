@@ -5,12 +5,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, FIRST_EDGE, PERIOD, from_environment
-from measure.figures import crossing
+from measure.comparator import CODES, FIRST_EDGE, PERIOD, TIMED_STEP, from_environment
+from measure.figures import crossing, regeneration_fit
 from measure.ngspice import Session, SimulationError
 from measure.shares import SHIFTED_DECK, gate_sources, sigma_vt_mv
 from model.lilvane import Comparator as Model
@@ -25,7 +24,6 @@ TEST_CURRENT = 0.5e-6
 
 # Overdrives of the timed decisions, alternating in sign about the clocked zero of the preamplifier's output
 OVERDRIVES = [0.5e-3, 1e-3, 2e-3, 5e-3]
-TIMED_STEP = 20e-12
 
 folder = Path(os.environ.get("SIGNOFF_DIR") or sys.exit("missing SIGNOFF_DIR: run this bench through signoff"))
 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -67,7 +65,8 @@ def alternating(reference):
     return levels, " ".join(f"{time:.4g} {value / 2:.6g}" for time, value in points)
 
 
-# Core with the bias, DAC and test switches at code 16, wired as in the macro but with the DAC's bits in order
+# Core with the bias, DAC and test switches at code 16, wired as in the macro but in a deck of its own, so that a
+# slip in the macro's own wiring does not reach the model's parameters
 CORE = """* Lilvane core at fixed inputs and codes, for the model's parameters
 .param vcm={vcm}
 .include "{header}"
@@ -150,13 +149,15 @@ def sampled(differential=0.0, current=0.0):
 
 
 clocked_gain = (sampled(static_zero + INPUT_STEP) - sampled(static_zero - INPUT_STEP)) / (2 * INPUT_STEP)
-clocked_transresistance = (sampled(static_zero, TEST_CURRENT) - sampled(static_zero, -TEST_CURRENT)) / (2 * TEST_CURRENT)
+clocked_transresistance = sampled(static_zero, TEST_CURRENT) - sampled(static_zero, -TEST_CURRENT)
+clocked_transresistance /= 2 * TEST_CURRENT
 clocked_zero = static_zero - sampled(static_zero) / clocked_gain
 
 # A current into foldn acts as a lower input, else the DAC's sign or the test current's is wrong
 gm_static, gm_clocked = -static_gain / static_transresistance, -clocked_gain / clocked_transresistance
 if gm_static <= 0 or gm_clocked <= 0:
-    raise SimulationError(f"a current into foldn raised the output: Gm {gm_static:.4g} static, {gm_clocked:.4g} clocked")
+    raise SimulationError(f"a current into foldn raised the output: Gm {gm_static:.4g} static, "
+                          f"{gm_clocked:.4g} clocked")
 session.command("remcirc")
 
 # Timed decisions about the clocked zero, each flipping the outputs
@@ -181,24 +182,9 @@ for index in range(1, len(levels)):
         rising, falling = ("v(outp)", "v(outn)") if decided[-1] else ("v(outn)", "v(outp)")
         valid = max(crossing(time, waves[rising], half, edge, True), crossing(time, waves[falling], half, edge, False))
         flips.append(valid - edge - split[-1])
-overdrive, split, decided = np.array(levels[1:]), np.array(split), np.array(decided)
-
-# The latch's threshold is where its decision time diverges, between the highest low and the lowest high decision
-if not decided.any() or decided.all() or overdrive[decided].min() <= overdrive[~decided].max() or not flips:
-    raise SimulationError(f"the timed decisions do not split about one point: {list(zip(overdrive, decided))}")
-low, high = overdrive[~decided].max(), overdrive[decided].min()
-
-
-def fitted(threshold):
-    design = np.column_stack([np.ones_like(overdrive), -np.log(np.abs(overdrive - threshold) / 1e-3)])
-    solution, *_ = np.linalg.lstsq(design, split, rcond=None)
-    return solution, float(np.sum((design @ solution - split) ** 2))
-
-
-margin = 1e-3 * (high - low)
-threshold = minimize_scalar(lambda value: fitted(value)[1], bounds=(low + margin, high - margin), method="bounded",
-                            options={"xatol": 0.1e-6}).x
-(split_at_1mv, tau), residue = fitted(threshold)
+if not flips:
+    raise SimulationError(f"no timed decision flipped the outputs: {list(zip(levels[1:], decided))}")
+threshold, split_at_1mv, tau, residue = regeneration_fit(levels[1:], split, decided)
 latch_delay = split_at_1mv + float(np.mean(flips))
 
 # DAC alone, its folding nodes held at the core's level
@@ -267,8 +253,8 @@ session.command("remcirc")
 # Noise as the noise bench estimates it, from the same deck
 deck = (ROOT / "benches/noise.sp").read_text()
 deck = re.sub(r"(?m)^\.lib .*$|^\.param vcm=.*$", "", deck)
-deck = deck.replace(".include spice/lilvane.spice",
-                    f'.param vcm={vcm}\n.include "{header}"\n.include "{netlist}"\n.include "{ROOT}/spice/lilvane.spice"')
+includes = [f".param vcm={vcm}"] + [f'.include "{name}"' for name in (header, netlist, ROOT / "spice/lilvane.spice")]
+deck = deck.replace(".include spice/lilvane.spice", "\n".join(includes))
 (folder / "noise.sp").write_text(deck)
 said = session.command(f"source {folder / 'noise.sp'}")
 noise = {}
@@ -310,7 +296,7 @@ for bit, current in enumerate(group_currents):
 print(f"output_zero_mv = {clocked_zero * 1e3:.4f}")
 print(f"latch_threshold_mv = {threshold * 1e3:.4f}")
 print(f"latch_tau_ps = {tau * 1e12:.2f}")
-print(f"latch_fit_residue_ps = {np.sqrt(residue / len(split)) * 1e12:.2f}")
+print(f"latch_fit_residue_ps = {residue * 1e12:.2f}")
 print(f"sr_delay_ps = {np.mean(flips) * 1e12:.2f}")
 for code in CODES_COMPARED:
     print(f"model_trip{code}_mv = {float(model.trip(code)) * 1e3:.4f}")

@@ -17,7 +17,8 @@ netlist, latch = gate_sources(netlist, "lilvane_latch")
 (folder / "cells_shifted.spice").write_text(netlist)
 
 deck = folder / "offset_share.sp"
-deck.write_text(SHIFTED_DECK.format(vcm=0.45, header=os.environ["SIGNOFF_HEADER"], cells=folder / "cells_shifted.spice"))
+deck.write_text(SHIFTED_DECK.format(vcm=0.45, header=os.environ["SIGNOFF_HEADER"],
+                                    cells=folder / "cells_shifted.spice"))
 
 session = Session(open(folder / "ngspice.log", "w"))
 for line in ("set num_threads=1", "set ngbehavior=hsa", f"source {deck}", "op"):

@@ -3,7 +3,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import measure.comparator
 from measure.comparator import FIRST_EDGE, PATTERN, PATTERN_DELAY, PERIOD, from_environment
 from measure.figures import crossing
 
@@ -38,8 +37,8 @@ def timed_decisions(comparator, trip, overdrive):
     comparator.set_code(CODE)
     comparator.set_input(trip)
 
-    # The run ends with the last decision's high phase, since a latch within 10 uV of its trip point can take
-    # most of it.
+    # The run lasts to the end of the last decision's high phase, since a decision at 10 uV takes 3.5 ns at ss and
+    # -40 C.
     last = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * PERIOD
     comparator.session.command(f"tran 10p {last + PERIOD / 2 - 0.5e-9:.4g} 0 {TIME_STEP:.4g}")
     time, clock, plus, minus = (comparator.session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)"))
@@ -62,8 +61,8 @@ comparator = from_environment(sys.argv[1:])
 static = comparator.find_threshold(CODE)
 static_evaluations = comparator.evaluations
 
-# Clocked trip point at 10 ps, through the module's MAXIMUM_STEP
-measure.comparator.MAXIMUM_STEP = TIME_STEP
+# Clocked trip point with the timed decisions' step limit
+comparator.maximum_step = TIME_STEP
 trip = comparator.refine(CODE, static, step=SEARCH_STEP, resolution=RESOLUTION)
 clocked_evaluations = comparator.evaluations - static_evaluations
 

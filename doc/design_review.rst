@@ -283,9 +283,9 @@ residue sequence and an overdrive sweep were run on the extracted core beside it
        at the clock's fall or later is decided wrongly, because the equalizer releases the mirrors while the old
        large input still cuts the b half off.
      - high
-     - The input's timing requirement: the input must have settled 8 ns after the rising edge. The sweep of bench
-       ``input_timing`` at the five corners and both common-mode ends on the extracted core is right at every
-       change time up to 9 ns. Widening the window belongs with the 2x speed option.
+     - The input's timing requirement: the input must change no later than 8 ns after the rising edge. The sweep
+       of bench ``input_timing`` at the five corners and both common-mode ends on the extracted core is right at
+       every change time up to 9 ns. Widening the window belongs with the 2x speed option.
      - Bench ``function`` changes its inputs 8 ns after each edge (rows ``function_typical`` and ``function``);
        ``make input_timing``, recorded in ``doc/input_timing.rst``.
    * - D4

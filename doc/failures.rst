@@ -85,6 +85,15 @@ Common-mode device out of range and output common mode too low
    the common-mode devices are 10 / 1.25. The margin is at least 60 degrees on the schematic at every corner and
    crossing, and the output common mode at least 0.77 V.
 
+Small input arriving at the clock's fall
+   A SAR residue sequence on the extracted core decided wrongly where a small input of one sign arrived 10 ns or
+   more after the rising edge that decided a large input of the other sign. The equalizer releases the mirrors at
+   the clock's fall, and where the old large input is still at the pins the b half of the input pair cuts off again,
+   so its diode node cannot recover before the next edge. Bench ``input_timing`` swept the change time on the
+   extracted core at the five corners and both common-mode ends. Every case up to 9 ns was right, so the input must
+   change no later than 8 ns after the rising edge, and bench ``function`` changes its inputs at 8 ns. Widening the
+   window is left to the 2x speed option.
+
 Latch and SR stage
 ------------------
 
@@ -150,3 +159,10 @@ Test pattern inside a clocked evaluation
    The decision bench's pattern of +-1 mV steps started 5 ns after the first clock edge. A single evaluation ends
    there, but a clocked one runs through a second cycle and saw the first +1 mV step, which read as a 1 mV shift of
    the trip point. The pattern now starts after the third edge.
+
+Model bench search that stopped short of a fault
+   The first run of the model bench on the patched copy with trim bits 3 and 4 swapped stopped with "the output never
+   changed", because its bracket of +-50 uV about the model's trip point could widen only six times, to 6.3 mV, while
+   the transistors' trip points had moved by eight steps, 6.4 mV. A row that gives no value fails, so the fault was
+   still caught, but without a figure. Clocked searches now step outwards from their estimate with up to nine
+   doublings of the step, and the fault reads 6.43 mV at the typical corner.

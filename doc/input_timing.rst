@@ -4,13 +4,14 @@ Input timing
 Once the latch has decided, the diode equalizer shorts the preamplifier's K-mirror diode nodes and folding nodes
 until the clock falls, 10 ns after the rising edge. If a large input is still at the pins when the equalizer releases
 them, the b half of the input pair cuts off again and its diode node cannot recover before the next rising edge, so
-a small input of the other sign that follows is decided wrongly. The input must therefore reach its next value
+a small input of the other sign that follows is decided wrongly. The input must therefore change to its next value
 before the clock falls.
 
 Requirement
 -----------
 
-The input must have settled to its next value 8 ns after the rising edge of the clock. At every corner and both
+The input must change to its next value no later than 8 ns after the rising edge of the clock, driven through 1 kohm
+with a 100 ps edge as in the benches. At every corner and both
 common modes the small decisions are right when the input changes up to 9 ns after the edge. The first wrong ones
 come at 10 ns, when the clock falls, and at 11 ns at sf_m40C_1v98. The requirement is 1 ns earlier than the latest
 change time that is right everywhere.
@@ -199,7 +200,7 @@ Function bench
 Bench ``function`` changes every input of its normal decisions 8 ns after the rising edge, so the small decisions
 after +50, -50, +300 and -300 mV meet the requirement at its limit. It still reads each decision 9 ns after its
 edge. In the rerun with waveforms the outputs stay within 6 mV of their rails from an input change at 8 or 9 ns
-until 1 ns after the clock's fall, so the read takes the decision of its own edge. On 2026-12-25 ``signoff sim signoff/lilvane.toml function --corner CORNER --at
-vcm=VCM -j 1`` gave 0 errors at tt_027C_1v80 and fs_085C_1v62 with vcm 0.3 V and at ss_m40C_1v62 with vcm 0.6 V.
+until 1 ns after the clock's fall, so the read takes the decision of its own edge. On 2026-12-25
+``signoff sim signoff/lilvane.toml function --corner CORNER --at vcm=VCM -j 1`` gave 0 errors at tt_027C_1v80 and fs_085C_1v62 with vcm 0.3 V and at ss_m40C_1v62 with vcm 0.6 V.
 These runs also use the extracted core with the bias, trim DAC and test switches as schematics, and the counter
 runs through d_cosim.

@@ -63,8 +63,8 @@ Offset
 
 Each device's share at the input is its sensitivity ratio :math:`|\partial V_\mathrm{out} / \partial V_{GS}| /
 |\partial V_\mathrm{out} / \partial V_\mathrm{in}|` times its one-sigma threshold mismatch, as in
-"Offset, headroom and mirror speed". The latch's input pair enters with the inverse of the preamplifier's gain as its ratio. The
-shares add in power.
+"Offset, headroom and mirror speed". The latch's input pair enters with the inverse of the preamplifier's gain as its
+ratio. The shares add in power.
 
 .. math::
 
@@ -191,9 +191,9 @@ reach the model.
    * - Simulation
      - What it gives
    * - The core's operating point
-     - With the clock low, the differential output for +-0.5 mV at the input and for a differential test current of
-       +-0.5 uA, half into foldn and half out of foldp, gives the static gain :math:`A` and transresistance :math:`R`, and
-       :math:`G_{m,\mathrm{static}} = -A / R`. A current into foldn must act as a lower input, else the bench stops.
+     - With the clock low, the differential output for +-0.5 mV at the input and for a differential test current
+       of +-0.5 uA, half into foldn and half out of foldp, gives the static gain :math:`A` and transresistance
+       :math:`R`, and :math:`G_{m,\mathrm{static}} = -A / R`. A current into foldn must act as a lower input, else the bench stops.
    * - The clocked core simulation
      - Each point is two clock cycles at the same input, and the output is read at the second rising edge, after
        one decision, its equalization and 10 ns of release. The same inputs and test currents give
@@ -290,6 +290,70 @@ The planted fault ``trim_bits_swapped.patch`` wires trim bits 3 and 4 the wrong 
 instance. At the typical corner the transistors' trip points at codes 15 and 16 moved to 5.81 and -6.18 mV while the
 model's stayed at -0.62 and 0.18 mV, so ``trip_error_mv`` read 6.43 mV (run of ``signoff sim signoff/lilvane.toml
 model --corner tt_027C_1v80`` on a patched copy, 2026-12-25).
+
+Decision time against overdrive
+-------------------------------
+
+The model's decision time is the latch's delay at 1 mV plus one regeneration time constant for every factor of
+:math:`e` that the overdrive falls. The transistors' figures come from bench ``overdrive``, which finds the clocked
+trip point at code 16 to 1 uV with a 10 ps step limit (the time step alone moves the trip point by several
+microvolts), then times the pattern of alternating decisions about it at each overdrive with the same limit and
+reports the slowest. Each cell gives the model's time and then the transistors', in ns. The model's parameters come
+from ``make yield`` and the transistors' from ``make overdrive`` (``signoff sim signoff/lilvane.toml overdrive
+--corner CORNER --at vcm=0.45``), both of 2026-12-25 on the extracted core with the bias, trim DAC and test switches
+as schematics. A run of bench ``overdrive`` takes 110 to 138 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 mV
+     - 1 mV
+     - 100 uV
+     - 10 uV
+     - 1 uV, model
+     - :math:`\tau` (ps)
+   * - tt, 27 C, 1.80 V
+     - 0.68 / 0.73
+     - 0.85 / 0.83
+     - 1.01 / 0.97
+     - 1.17 / 1.11
+     - 1.34
+     - 71
+   * - ss, -40 C, 1.62 V
+     - 1.38 / 1.27
+     - 2.09 / 2.12
+     - 2.80 / 2.57
+     - 3.50 / 3.49
+     - 4.21
+     - 307
+   * - ff, 85 C, 1.98 V
+     - 0.52 / 0.57
+     - 0.65 / 0.63
+     - 0.77 / 0.72
+     - 0.89 / 0.80
+     - 1.02
+     - 54
+   * - fs, 85 C, 1.62 V
+     - 0.82 / 0.89
+     - 1.01 / 1.00
+     - 1.21 / 1.17
+     - 1.40 / 1.34
+     - 1.59
+     - 84
+   * - sf, -40 C, 1.98 V
+     - 0.59 / 0.63
+     - 0.73 / 0.72
+     - 0.88 / 0.83
+     - 1.02 / 0.95
+     - 1.16
+     - 62
+
+The model follows the transistors within 0.11 ns at every corner and overdrive but one. At ss, -40 C the transistors'
+time grows by 0.45 ns from 1 mV to 100 uV and by 0.93 ns from 100 uV to 10 uV, which one time constant cannot follow,
+so the model is 0.23 ns slow at 100 uV while it agrees within 0.03 ns at 1 mV and 10 uV. At 10 uV both give 3.5 ns,
+within the specification's 4 ns, and the model puts 1 uV at 4.2 ns. The transistors' clocked trip points of these
+runs, found to 1 uV, are 214, 274, 161, 245 and 190 uV in the order of the table.
 
 The tester's trim procedure
 ---------------------------

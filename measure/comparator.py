@@ -92,6 +92,7 @@ class Comparator:
         for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", f"source {deck}"):
             self.session.command(line)
         self.evaluations = self.operating_points = 0
+        self.maximum_step = MAXIMUM_STEP
         self.threshold = self.gain = None
 
     def set_code(self, code):
@@ -116,7 +117,7 @@ class Comparator:
         # An input within a few microvolts of the trip point can hold the latch metastable past the usual window, so
         # an undecided evaluation runs again to the end of the clock's high phase.
         for stop in (edge + EVALUATION, edge + PERIOD / 2 - 0.5e-9):
-            self.session.command(f"tran 20p {stop:.4g} 0 {MAXIMUM_STEP:.4g}")
+            self.session.command(f"tran 20p {stop:.4g} 0 {self.maximum_step:.4g}")
             self.evaluations += 1
             plus, minus = self.session.value("v(outp)"), self.session.value("v(outn)")
             self.session.command("destroy all")

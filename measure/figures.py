@@ -1,5 +1,8 @@
 import math
 
+import numpy as np
+from scipy.optimize import minimize_scalar
+
 
 class FigureError(ValueError):
     pass
@@ -57,3 +60,32 @@ def crossing(times, values, level, after, rising):
             share = before / (before - now)
             return times[index - 1] + share * (times[index] - times[index - 1])
     raise FigureError(f"nothing crossed {level:.4g} {'upwards' if rising else 'downwards'} after {after:.4g}")
+
+
+def regeneration_fit(overdrives, times, decided):
+    """The latch's threshold, its time at 1 mV from it and its regeneration time constant, from timed decisions.
+
+    Each decision at an overdrive V about a reference takes t = t_1mV - tau ln(|V - V_th| / 1 mV). V_th lies between
+    the highest overdrive that decided low and the lowest that decided high, and is the one that fits best there.
+    Returns V_th, t_1mV, tau and the fit's rms residue.
+    """
+    overdrives, times = np.array(_finite(overdrives, "the fit")), np.array(_finite(times, "the fit"))
+    decided = np.array([bool(value) for value in decided])
+    if not len(overdrives) == len(times) == len(decided) or len(times) < 4:
+        raise FigureError("the fit needs overdrives, times and decisions of one length, four or more")
+    if decided.all() or not decided.any() or overdrives[decided].min() <= overdrives[~decided].max():
+        raise FigureError(f"the decisions do not split about one point: {list(zip(overdrives, decided))}")
+    low, high = overdrives[~decided].max(), overdrives[decided].min()
+
+    def fitted(threshold):
+        design = np.column_stack([np.ones_like(overdrives), -np.log(np.abs(overdrives - threshold) / 1e-3)])
+        solution, *_ = np.linalg.lstsq(design, times, rcond=None)
+        return solution, float(np.sum((design @ solution - times) ** 2))
+
+    margin = 1e-3 * (high - low)
+    threshold = minimize_scalar(lambda value: fitted(value)[1], bounds=(low + margin, high - margin),
+                                method="bounded", options={"xatol": 1e-4 * (high - low)}).x
+    (delay, tau), residue = fitted(threshold)
+    if tau <= 0:
+        raise FigureError(f"the decision time does not grow towards the threshold: tau {tau:.3g} s")
+    return float(threshold), float(delay), float(tau), math.sqrt(residue / len(times))

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.figures import FigureError, crossing, offset, steps, trim_code, trim_range
+from measure.figures import FigureError, crossing, offset, regeneration_fit, steps, trim_code, trim_range
 
 
 def ideal_trips(offset_value=0.0, step=0.8, codes=32):
@@ -89,3 +89,38 @@ def test_missing_or_garbled_inputs_fail():
         offset(1.0, float("inf"))
     with pytest.raises(FigureError):
         trim_range([])
+
+
+def timed(threshold, delay=0.85e-9, tau=80e-12, overdrives=(-0.5e-3, 0.5e-3, -1e-3, 1e-3, -2e-3, 2e-3, -5e-3, 5e-3)):
+    times = [delay - tau * math.log(abs(value - threshold) / 1e-3) for value in overdrives]
+    return list(overdrives), times, [value > threshold for value in overdrives]
+
+
+def test_regeneration_fit_finds_a_known_threshold_of_either_sign():
+    for threshold in (-0.25e-3, 0.0, 0.31e-3):
+        found, delay, tau, residue = regeneration_fit(*timed(threshold))
+        assert found == pytest.approx(threshold, abs=0.5e-6)
+        assert delay == pytest.approx(0.85e-9, rel=1e-4)
+        assert tau == pytest.approx(80e-12, rel=1e-3)
+        assert residue < 1e-15
+
+
+def test_regeneration_fit_does_not_depend_on_the_order_of_the_decisions():
+    overdrives, times, decided = timed(0.2e-3)
+    forward = regeneration_fit(overdrives, times, decided)
+    backward = regeneration_fit(overdrives[::-1], times[::-1], decided[::-1])
+    assert forward == pytest.approx(backward, rel=1e-6)
+
+
+def test_regeneration_fit_refuses_garbled_decisions():
+    overdrives, times, decided = timed(0.0)
+    with pytest.raises(FigureError, match="split"):
+        regeneration_fit(overdrives, times, [True] * len(times))
+    with pytest.raises(FigureError, match="split"):
+        regeneration_fit(overdrives, times, [not value for value in decided])
+    with pytest.raises(FigureError, match="finite"):
+        regeneration_fit(overdrives, times[:-1] + [float("nan")], decided)
+    with pytest.raises(FigureError, match="one length"):
+        regeneration_fit(overdrives, times[:-1], decided)
+    with pytest.raises(FigureError, match="grow"):
+        regeneration_fit(overdrives, [2e-9 - value for value in times], decided)

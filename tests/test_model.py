@@ -1,6 +1,8 @@
 import copy
 import json
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -269,3 +271,13 @@ def test_the_command_line_prints_each_corner(tmp_path, parameters, capsys):
     assert lines["dies"] == "200"
     for corner in ("tt_027C_1v80", "ss_m40C_1v62"):
         assert float(lines[f"{corner}_nearer_max_mv"]) < float(lines[f"{corner}_blind_max_mv"])
+
+
+def test_the_overdrive_curve_rises_as_the_overdrive_falls_and_refuses_a_missing_file(tmp_path):
+    script = Path(__file__).parent.parent / "model" / "overdrive.py"
+    done = subprocess.run([sys.executable, str(script), str(CASE)], capture_output=True, text=True, check=True)
+    times = [float(line.split(" = ")[1]) for line in done.stdout.splitlines()]
+    assert len(times) == 5 and times == sorted(times)
+    assert times[1] == pytest.approx(load(CASE).latch_delay * 1e9, abs=1e-4)
+    missing = subprocess.run([sys.executable, str(script), str(tmp_path / "nokit.json")], capture_output=True, text=True)
+    assert missing.returncode != 0

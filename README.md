@@ -23,6 +23,24 @@ two folding nodes until the clock falls. A large input therefore leaves no memor
 mirrors have the 10 ns of the reset phase to settle on the next input. The trim benches measure the trip point in
 this clocked operation, the second of two cycles at the same input.
 
+## Timing
+
+| Parameter | Value |
+|---|---|
+| Clock | 50 MHz, high 10 ns to evaluate, low 10 ns to reset |
+| Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.21 ns at ss, -40 C, extracted) |
+| Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns |
+
+The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A small
+input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can be
+decided wrongly, because the equalizer releases the mirrors at the fall while the old input still cuts the b half of
+the input pair off. A SAR must therefore take outp once it is valid, 4 ns after the rising edge, and switch its DAC
+before 8 ns. Logic that takes outp on the falling edge and only then switches its DAC is too late. The requirement
+comes from `make input_timing` (bench `input_timing`, the extracted core at the five corners
+and both common-mode ends, 2026-12-25): every decision was right with the input changing up to 9 ns after the edge,
+and the first wrong ones came at 10 ns. The function bench changes its inputs 8 ns after each edge, so rows
+`function_typical` and `function` guard the requirement. "Input timing" in `doc/` holds the sweep.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -39,56 +57,103 @@ this clocked operation, the second of two cycles at the same input.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-25 on commit 34fa31c, made by `signoff run signoff/lilvane_core.toml`
+Figures from the clean-clone CI run of 2026-12-25 on commit 628998a, made by `signoff run signoff/lilvane_core.toml`
 and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the extracted layout in every
-row that uses the whole macro: function, decision time, offset, trim, residual offset, supply current, stability and
-kickback, and the preamplifier term of the noise. The bias, trim DAC and test switches stay schematic there, and the
-counter runs through d_cosim or, in the supply bench, as kit cells. The sign-off tool labels those rows "schematic"
-because some of their cells are. Row `preamp_headroom` runs on the preamplifier's schematic, since its device probes
-do not exist in an extraction, and the latch term of the noise comes from the latch and SR schematics. Row
-`core_decision_time` belongs to the core's own configuration and runs on the extracted core alone, with the bias, DAC
-and test switches included from their netlists. The table is printed by `tools/results_table.py` from each run's
-`spec/values.csv`. The model, logic and flow rows are not built yet and stand in `signoff/pending`. The worst corner
-of a row is the kit's corner section, with the temperature and common mode that the bench set.
+row that uses the whole macro: function, decision time, offset, trim, residual offset, supply current, stability,
+kickback and the model's agreement, and the preamplifier term of the noise. The bias, trim DAC and test switches stay
+schematic there, and the counter runs through d_cosim or, in the supply bench, as kit cells. The sign-off tool labels
+those rows "schematic" because some of their cells are. Row `preamp_headroom` runs on the preamplifier's schematic,
+since its device probes do not exist in an extraction, and the latch term of the noise comes from the latch and SR
+schematics. Row `core_decision_time` belongs to the core's own configuration and runs on the extracted core alone,
+with the bias, DAC and test switches included from their netlists. The table is printed by `tools/results_table.py`
+from each run's `spec/values.csv`. The logic and flow rows are not built yet and stand in `signoff/pending`. The worst
+corner of a row is the kit's corner section, with the temperature and common mode that the bench set.
 
 | Row | Limit | Unit | Typical corner | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
 | function | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
-| decision_time | at most 4 | ns | 0.8463 | 2.209 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
+| decision_time | at most 4 | ns | 0.8486 | 2.21 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
 | offset_sigma | at most 2.5 | mV | 1.835 | 1.835 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
 | trim_range | at least 10 | mV | 11.18 | 10.86 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
-| trim_step | at most 1 | mV | 0.8686 | 0.9252 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| residual_offset | at most 0.8 | mV | 0.4641 | 0.4641 | tt_027C_1v80 temp=85 vcm=0.45 sample 8 | schematic |
+| trim_step | at most 1 | mV | 0.8606 | 0.9237 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
+| residual_offset | at most 0.8 | mV | 0.4656 | 0.4656 | tt_027C_1v80 temp=85 vcm=0.45 sample 8 | schematic |
 | input_noise | at most 250 | uV | 121.1 | 123.9 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
 | supply_current | at most 350 | uA | 248.7 | 248.7 | tt_027C_1v80 vcm=0.45 | schematic |
 | preamp_stability | at least 60 | deg | 66.01 | 64.23 | ss_m40C_1v62 temp=85 vcm=0.45 | schematic |
-| model_trip_error | at most 0.3 | mV | not run | | | |
+| model_trip_error | at most 0.3 | mV | 0.0337 | 0.0637 | fs_085C_1v62 vcm=0.45 | schematic |
 | logic_bench | at most 0 |  | not run | | | |
 | logic_reset | at most 0 |  | not run | | | |
 | flow_violations | at most 0 |  | not run | | | |
 | flow_setup_slack | at least 0 | ns | not run | | | |
 | flow_hold_slack | at least 0 | ns | not run | | | |
 | kickback | at most 0.5 (stretch) | mV | 18.97 | 31.38 | fs_085C_1v62 vcm=0.3 | schematic |
-| trim_step_min | at least 0.01 | mV | 0.7179 | 0.6954 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| trim_step_min | at least 0.01 | mV | 0.719 | 0.6981 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
 | preamp_headroom | at least 50 | mV | 112.4 | 55.24 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| core_decision_time | at most 4 | ns | 0.8346 | 2.209 | ss_m40C_1v62 vcm=0.6 | layout |
+| core_decision_time | at most 4 | ns | 0.8361 | 2.21 | ss_m40C_1v62 vcm=0.6 | layout |
 
 The core's configuration ended SIGNOFF PASS (DRC with the KLayout deck and Magic's full rules, LVS, extraction, its
-row and the layout fault). The main configuration ended SIGNOFF OPEN with every miss in `signoff/pending`. The CI wall
-time was 1731 s on 8 cores, of which the main configuration's rows took 1533 s, its planted fault 101 s and the core's
-configuration about 100 s. Another job ran at the lowest priority on the same machine during that run. A second
-clean-clone run on commit 9346f0e, which changed only documents and the pending list, took 1551 s with nothing else
-running and ended with the same two verdicts, and a third on commit 0e32b26, which shares the subcircuit lookup
-of the measurement code and drops an unused method, took 1523 s with the same verdicts. A machine with 2 cores would take about four times as long.
+row and the layout fault). The main configuration ended SIGNOFF OPEN with every miss in `signoff/pending`, and both
+of its planted faults were caught: the trim steering by `function_typical` and the swapped trim bits by
+`model_trip_error`.
 
 The trim step in clocked operation spans 0.70 mV (the smallest range, 10.86 mV over 15.5 steps, at fs, -40 C, vcm 0.3)
-to 0.925 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. That is 8.6 % of margin
-on the range and 7.5 % on the step. The stretch row `kickback` is unmet: the diode equalizer kicks the inputs through
-the input devices' drains, most of all after a 300 mV input (see `doc/failures.rst`). `make montecarlo` gave an
-offset sigma of 1.72 mV over 100 samples with seed 1, on the extracted core in clocked operation
-(`doc/offset.rst`). Each block's shortest bench at the crossings outside the locked corners is recorded in
-`doc/crossings.rst`.
+to 0.924 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. The static trip points
+of the trim bench come from the latch's threshold (below), and in this run they agreed with searches at codes 0, 15
+and 31 within 15 uV at every corner, temperature and common mode, against a search resolution of 10 uV. The stretch
+row `kickback` is unmet: the diode equalizer kicks the inputs through the input devices' drains, most of all after a
+300 mV input (see "Design failures"). `make montecarlo` gave an offset sigma of 1.72 mV over 100 samples with seed 1,
+on the extracted core in clocked operation ("Offset, headroom and mirror speed"). Each block's shortest bench at the
+crossings outside the locked corners is recorded in "Crossings".
+
+## Behavioural model
+
+`model/lilvane.py` is the comparator in equations: the trip point at each code from the DAC's group currents and the
+clocked transconductance of the input pair (its a and b halves and the share of the K mirrors that recovers in the
+10 ns after equalization), the offset sigma from the device shares, the noise, and the decision time from the
+latch's delay and regeneration time constant. Bench `model` takes every parameter from block simulations at the same
+corner: the extracted core with the bias and DAC at code 16 at its operating point and in clocked operation, timed
+decisions at fixed overdrives for the latch, the DAC alone, and the preamplifier's schematic. It then finds the
+transistors' clocked trip points on the whole macro at codes 0, 15, 16 and 31, starting from the model's. The model
+was within 34 to 64 uV of the transistors at the five corners, against the row's 0.3 mV. "Behavioural model" in
+`doc/` holds the equations, the error budget, the decision time against overdrive beside the transistors' down to
+10 uV, and `make yield`: the tester's trim procedure on 10,000 model dies at each corner, which left no die over
+0.8 mV when the tester keeps the code whose count over 64 decisions is nearer 32.
+
+## Cost of CI
+
+CI must end within the landing's 120 minutes on a machine of two cores. A static trip point is where the
+preamplifier's output reaches the latch's own threshold, and that threshold does not change with the code, so the
+trim, residual, offset and decision benches make one search at code 16 and take every other static trip point from
+one or two operating points in reset. Clocked searches start from a predicted trip point and step outwards, doubling
+the step while they miss, and the timed decisions use a 20 ps step limit instead of 10 ps (2.2086 against 2.2089 ns
+at ss, -40 C). No row, corner, temperature, common mode, sample, code or search resolution was dropped.
+
+The table gives each bench's CPU minutes (user plus system) over every run that its rows make, measured on
+2026-12-25 by `signoff sim signoff/lilvane.toml BENCH -j 8` under `/usr/bin/time` on the eight-core build machine
+with nothing else running, before on commit d49d99e and after on commit 628998a. The benches whose code did not
+change (function, noise, supply, stability, kickback, headroom) show how far two such measurements differ.
+
+| Bench | Runs | Before | After |
+|---|---|---|---|
+| function | 11 | 17.9 | 19.6 |
+| decision | 20 | 12.3 | 8.5 |
+| offset | 30 | 16.8 | 9.3 |
+| trim | 20 | 66.1 | 17.3 |
+| residual | 100 | 65.7 | 28.8 |
+| noise | 10 | 0.6 | 0.8 |
+| supply | 1 | 1.6 | 1.8 |
+| stability | 10 | 0.2 | 0.3 |
+| kickback | 10 | 5.9 | 6.4 |
+| headroom | 20 | 0.2 | 0.2 |
+| model | 5 | not built | 4.9 |
+| all of the above | | 187.4 | 98.0 |
+
+One trim run at the typical corner took 191 s before and 45 s after, and one residual run of ten samples 347 s and
+136 s. The clean-clone CI run of commit 628998a took 108 CPU minutes and 1033 s of wall time on eight cores. Beside
+the benches above it builds the netlists, layout and counter, runs the tests, the core's configuration (DRC, LVS,
+extraction, row `core_decision_time` and the layout fault) and the two planted faults of the main configuration,
+whose model fault reruns bench `model` at five corners.
 
 ## Use
 
@@ -97,6 +162,9 @@ make sim         # the whole circuit at the typical corner, printing its decisio
 make layout      # the core's GDS in build/layout and its LVS schematic in build/lvs
 make test        # builds everything, runs the measurement code's tests and both sign-off configurations
 make montecarlo  # offset over 100 mismatch samples at the typical corner, outside CI
+make yield       # the tester's trim on 10,000 model dies at each corner, parameters from bench model, outside CI
+make overdrive   # decision time against overdrive down to 10 uV, transistors and model, outside CI
+make input_timing  # the small decision after a large input against the time the input changes, outside CI
 make crossings   # each block's shortest bench at the crossings outside the locked corners, outside CI
 make plots       # the layout picture in doc/
 ```
@@ -118,8 +186,9 @@ means that every miss is listed, with its reason, in `signoff/pending`.
 | `rtl/` | The test counter and its build rules |
 | `benches/` | One deck or script per bench of the sign-off configurations, and the block benches |
 | `measure/` | Trip-point search, loop gain, offset shares and figure extraction used by the benches |
+| `model/` | The behavioural model, the tester's trim on model dies and its decision time against overdrive |
 | `signoff/` | The two configurations, the copy of the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners for `make crossings` |
-| `tests/` | Tests of the measurement code, and the planted faults |
+| `tests/` | Tests of the measurement code and the model, their cases, and the planted faults |
 | `tools/` | The results table, the gate-level counter's SPICE writer and the layout picture |
-| `doc/` | Design review, design failures, offset shares, crossings, the layout picture |
+| `doc/` | Design review, design failures, offset shares, crossings, input timing, the behavioural model, the layout picture |
