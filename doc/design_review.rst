@@ -268,8 +268,9 @@ residue sequence and an overdrive sweep were run on the extracted core beside it
      - Fix
      - Covered by
    * - D1
-     - CI's cost. 187 CPU minutes on eight cores, most of it in the trim (64) and residual (62) benches, and 113
-       minutes of wall time held to two cores against the landing's 120, before the model, counter and flow.
+     - CI's cost. 187 CPU minutes and 1540 s on eight cores, most of it in the trim (64) and residual (62)
+       benches, and 223 CPU minutes and 6767 s (113 minutes) held to two cores against the landing's 120, before the
+       model, counter and flow.
      - high
      - A static trip point is where the preamplifier's output reaches the latch's threshold, whatever the code, so
        one search at code 16 fixes the threshold and every other static trip point is an operating point or two.

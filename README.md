@@ -57,7 +57,7 @@ and the first wrong ones came at 10 ns. The function bench changes its inputs 8 
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-25 on commit 628998a, made by `signoff run signoff/lilvane_core.toml`
+Figures from the clean-clone CI runs of 2026-12-25 on commits 628998a and 5530e85, which gave the same values, made by `signoff run signoff/lilvane_core.toml`
 and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the extracted layout in every
 row that uses the whole macro: function, decision time, offset, trim, residual offset, supply current, stability,
 kickback and the model's agreement, and the preamplifier term of the noise. The bias, trim DAC and test switches stay
@@ -150,10 +150,20 @@ change (function, noise, supply, stability, kickback, headroom) show how far two
 | all of the above | | 187.4 | 98.0 |
 
 One trim run at the typical corner took 191 s before and 45 s after, and one residual run of ten samples 347 s and
-136 s. The clean-clone CI run of commit 628998a took 108 CPU minutes and 1033 s of wall time on eight cores. Beside
-the benches above it builds the netlists, layout and counter, runs the tests, the core's configuration (DRC, LVS,
-extraction, row `core_decision_time` and the layout fault) and the two planted faults of the main configuration,
-whose model fault reruns bench `model` at five corners.
+136 s. Beside the benches above, CI builds the netlists, layout and counter, runs the tests, the core's configuration
+(DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the two planted faults of the main
+configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on a clean clone with
+an empty HOME, timed by `/usr/bin/time`) gave:
+
+| Run | Commit | Cores | CPU minutes | Wall time |
+|---|---|---|---|---|
+| Before, recorded in "Design review" | d49d99e | 8 | 187 | 1540 s |
+| Before, recorded in "Design review" | d49d99e | 2 (`taskset -c 0,1`) | 223 | 6767 s |
+| After | 628998a | 8 | 108 | 1033 s |
+| After | 5530e85 | 2 (`taskset -c 0,1`) | 122 | 3798 s |
+
+The two-core run of 5530e85 had nothing else on its two cores and ended, like the others, with SIGNOFF PASS for the
+core and SIGNOFF OPEN for the macro. It leaves 57 of the landing's 120 minutes.
 
 ## Use
 
