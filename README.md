@@ -161,9 +161,14 @@ an empty HOME, timed by `/usr/bin/time`) gave:
 | Before, recorded in "Design review" | d49d99e | 2 (`taskset -c 0,1`) | 223 | 6767 s |
 | After | 628998a | 8 | 108 | 1033 s |
 | After | 5530e85 | 2 (`taskset -c 0,1`) | 122 | 3798 s |
+| After | b1e8ae4 | 8 | 129 | 1155 s |
 
-The two-core run of 5530e85 had nothing else on its two cores and ended, like the others, with SIGNOFF PASS for the
-core and SIGNOFF OPEN for the macro. It leaves 57 of the landing's 120 minutes.
+The two-core run of 5530e85 had nothing else on its two cores and leaves 57 of the landing's 120 minutes. Every run
+after ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, with the same figures. The two eight-core
+runs differ by a fifth in CPU time for the same work (b1e8ae4 changes only documents), so the target of 120 CPU
+minutes was met in one of them and missed by 9 minutes in the other, and by 2 minutes on two cores. The clocked trip
+point at code 16 lay 19 to 79 uV above the static one in every trim run, so starting the clocked searches there
+instead of at the static trip point would save about two clocked evaluations a search, some 5 CPU minutes.
 
 ## Use
 
