@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.comparator import CODES, FIRST_EDGE, PERIOD, TIMED_STEP, from_environment
 from measure.figures import crossing, regeneration_fit
 from measure.ngspice import Session, SimulationError
-from measure.shares import SHIFTED_DECK, gate_sources, sigma_vt_mv
+from measure.shares import SHIFTED_DECK, device_ratios, gate_sources, sigma_vt_mv
 from model.lilvane import Comparator as Model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -239,14 +239,8 @@ def preamp_output(source=None):
 
 
 base, (gm_a, gm_b) = preamp_output()
-gain = preamp_output("vinput")[0] - base
-offset_devices = {}
-for name, model, width, length, source in preamp:
-    moved = preamp_output(f"v.xpreamp.{source}")[0] - base
-    offset_devices[name.lower()] = {"ratio": abs(moved / gain), "sigma_vt": sigma_vt_mv(model, width, length) / 1e3}
-for name, model, width, length, source in latch:
-    if name.lower() in ("xminp", "xminn"):
-        offset_devices[name.lower()] = {"ratio": abs(1e-3 / gain), "sigma_vt": sigma_vt_mv(model, width, length) / 1e3}
+ratios, _ = device_ratios(lambda source: preamp_output(source)[0] - base, preamp, latch)
+offset_devices = {name: {"ratio": ratio, "sigma_vt": sigma / 1e3} for name, (ratio, sigma) in ratios.items()}
 sizes = {name.lower(): width / length for name, model, width, length, source in preamp}
 session.command("remcirc")
 

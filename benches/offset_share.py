@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.ngspice import Session
-from measure.shares import SHIFTED_DECK, gate_sources, input_referred_mv, root_sum_square, sigma_vt_mv
+from measure.shares import SHIFTED_DECK, device_ratios, gate_sources, root_sum_square
 
 GROUPS = {"pair": ["xm1a", "xm1b", "xm2a", "xm2b"], "mirrors": ["xm3a", "xm3b", "xm4a", "xm4b"],
           "loads": ["xm7", "xm8"], "cmfb": ["xm9", "xm10"],
@@ -34,16 +34,9 @@ def moved(source):
     return output
 
 
-# Preamplifier devices, each at its own gate
-gain = moved("vinput")
-shares = {}
-for name, model, width, length, source in preamp:
-    shares[name.lower()] = input_referred_mv(moved(f"v.xpreamp.{source}"), gain, sigma_vt_mv(model, width, length))
-
-# Latch input pair, at the latch input and divided by the preamplifier's gain
-for name, model, width, length, source in latch:
-    if name.lower() in GROUPS["latch"]:
-        shares[name.lower()] = sigma_vt_mv(model, width, length) / abs(gain / 1e-3)
+# Each preamplifier device at its own gate, and the latch's input pair behind the preamplifier's gain
+ratios, gain = device_ratios(moved, preamp, latch, GROUPS["latch"])
+shares = {name: ratio * sigma for name, (ratio, sigma) in ratios.items()}
 
 for name, value in sorted(shares.items()):
     print(f"device_{name}_mv = {value:.4f}")

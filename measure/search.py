@@ -43,7 +43,6 @@ def trip_point(decide, low, high, resolution, widenings=6):
     return bisect(decide, low, high, resolution)
 
 
-
 def trip_near(decide, estimate, step, resolution, widenings=9):
     """The input at which decide(input) turns from false to true, searched outwards from an estimate.
 
@@ -64,6 +63,7 @@ def trip_near(decide, estimate, step, resolution, widenings=9):
     low, high = (outside, inside) if inside_high else (inside, outside)
 
     return bisect(decide, low, high, resolution)
+
 
 def level_point(measure, level, guess, slope, resolution, attempts=8):
     """The input at which a smooth, monotonic measure(input) reaches level, and the measure's slope there.

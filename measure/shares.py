@@ -61,6 +61,24 @@ def input_referred_mv(shift_output, input_output, sigma_mv):
     return abs(shift_output / input_output) * sigma_mv
 
 
+def device_ratios(moved, preamp, latch, latch_inputs=("xminp", "xminn")):
+    """Each device's output moved by 1 mV at its gate over the output moved by 1 mV at the input, with its one-sigma
+    threshold mismatch in mV, and the output moved at the input.
+
+    moved(source) is the output's change for 1 mV on a source of the shifted netlist. The latch's input pair sits
+    behind the preamplifier, so its ratio is the inverse of the preamplifier's gain.
+    """
+    gain = moved("vinput")
+    ratios = {}
+    for name, model, width, length, source in preamp:
+        ratios[name.lower()] = (input_referred_mv(moved(f"v.xpreamp.{source}"), gain, 1.0),
+                                sigma_vt_mv(model, width, length))
+    for name, model, width, length, source in latch:
+        if name.lower() in latch_inputs:
+            ratios[name.lower()] = (input_referred_mv(1e-3, gain, 1.0), sigma_vt_mv(model, width, length))
+    return ratios, gain
+
+
 def root_sum_square(values):
     return math.sqrt(sum(value * value for value in values))
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.shares import ShareError, gate_sources, input_referred_mv, root_sum_square, sigma_vt_mv
+from measure.shares import ShareError, device_ratios, gate_sources, input_referred_mv, root_sum_square, sigma_vt_mv
 
 AMPLIFIER = """.subckt amp vdd vss vip vin ap an
 XM1a ap vip tail vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=60 nf=6
@@ -74,3 +74,21 @@ def test_root_sum_square():
     assert root_sum_square([3, 4]) == pytest.approx(5)
     assert root_sum_square([4, 3]) == pytest.approx(5)
     assert root_sum_square([]) == 0
+
+
+def test_device_ratios_divide_each_gate_by_the_input():
+    outputs = {"vinput": -30e-3, "v.xpreamp.vshift_xm1a": 9e-3, "v.xpreamp.vshift_xm3a": -27e-3}
+    preamp = [("XM1a", "pfet_01v8_lvt", 180, 0.5, "vshift_xm1a"), ("XM3a", "nfet_01v8_lvt", 168, 0.7, "vshift_xm3a")]
+    latch = [("XMinp", "nfet_01v8_lvt", 4, 0.15, "vshift_xminp"), ("XMtail", "nfet_01v8", 2, 0.15, "vshift_xmtail")]
+    ratios, gain = device_ratios(outputs.__getitem__, preamp, latch)
+    assert gain == -30e-3
+    assert ratios["xm1a"] == pytest.approx((0.3, 10.9 / math.sqrt(90)))
+    assert ratios["xm3a"] == pytest.approx((0.9, 5.5 / math.sqrt(168 * 0.7)))
+    assert ratios["xminp"] == pytest.approx((1 / 30, 5.5 / math.sqrt(0.6)))
+    assert "xmtail" not in ratios
+
+
+def test_device_ratios_refuse_a_dead_input():
+    with pytest.raises(ShareError):
+        device_ratios({"vinput": 0.0, "v.xpreamp.vshift_xm1a": 1e-3}.__getitem__,
+                      [("XM1a", "pfet_01v8_lvt", 180, 0.5, "vshift_xm1a")], [])
