@@ -1,7 +1,9 @@
+import math
 import os
 from pathlib import Path
 
 from .ngspice import Session, SimulationError
+from .figures import crossing
 from .search import level_point, trip_near, trip_point
 
 CODES = 32
@@ -68,14 +70,26 @@ cload_minus outn 0 20f
 """
 
 
-def pattern(sign):
-    """PWL points of half the differential pattern, with 100 ps edges 5 ns after each rising edge."""
+def pattern(sign, overdrive=1e-3):
+    """PWL points of half the differential pattern at an overdrive, with 100 ps edges 5 ns after each rising edge."""
     points, level = [(0.0, 0.0)], 0.0
     for index, value in enumerate(PATTERN):
         start = FIRST_EDGE + (index + PATTERN_DELAY) * PERIOD + 5e-9
-        points += [(start, level), (start + 100e-12, sign * value / 2)]
-        level = sign * value / 2
+        following = sign * math.copysign(overdrive, value) / 2
+        points += [(start, level), (start + 100e-12, following)]
+        level = following
     return " ".join(f"{time:.4g} {value:.6g}" for time, value in points)
+
+
+def decision_delays(waves, vdd):
+    """Clock edge to valid outputs at each decision of the pattern after the first, which flips both outputs."""
+    time, half, delays = waves["time"], vdd / 2, []
+    for index in range(1, len(PATTERN)):
+        edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + (index + PATTERN_DELAY + 1) * PERIOD - 2e-9, True)
+        rising, falling = ("v(outp)", "v(outn)") if PATTERN[index] > 0 else ("v(outn)", "v(outp)")
+        valid = max(crossing(time, waves[rising], half, edge, True), crossing(time, waves[falling], half, edge, False))
+        delays.append(valid - edge)
+    return delays
 
 
 class Comparator:
@@ -181,12 +195,14 @@ class Comparator:
         return trip_near(lambda differential: self.decide(differential, clocked=True), estimate, step, resolution,
                          widenings)
 
-    def timed_decisions(self, trip, code):
-        """Clock, outp and outn over the pattern of +-1 mV decisions about the trip point."""
+    def timed_decisions(self, trip, code, overdrive=1e-3, step=TIMED_STEP, window=5e-9):
+        """Clock, outp and outn over the pattern of decisions about the trip point, to a window after its last edge."""
+        self.session.command(f"alter @vpattern_plus[pwl] = [ {pattern(+1, overdrive)} ]")
+        self.session.command(f"alter @vpattern_minus[pwl] = [ {pattern(-1, overdrive)} ]")
         self.set_code(code)
         self.set_input(trip)
-        stop = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * PERIOD + 5e-9
-        self.session.command(f"tran {TIMED_STEP:.4g} {stop:.4g} 0 {TIMED_STEP:.4g}")
+        stop = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * PERIOD + window
+        self.session.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         waves = {name: self.session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)")}
         self.session.command("destroy all")
         return waves

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 from measure import comparator
+from measure.figures import FigureError
 
 
 def test_outside_signoff_the_bench_refuses_to_start(monkeypatch):
@@ -16,3 +18,34 @@ def test_a_missing_extra_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(SystemExit, match="nokit_bias.spice"):
         comparator.from_environment(["build/xschem/nokit_bias.spice"])
+
+
+def waves_with(delays, vdd=1.8, step=10e-12):
+    """A clock and outputs that flip the given delays after the edge that decides each input of the pattern."""
+    edges = [comparator.FIRST_EDGE + (index + comparator.PATTERN_DELAY + 1) * comparator.PERIOD
+             for index in range(len(comparator.PATTERN))]
+    time = np.arange(0.0, edges[-1] + 10e-9, step)
+    clock = np.where(((time - comparator.FIRST_EDGE) % comparator.PERIOD) < comparator.PERIOD / 2, vdd, 0.0)
+    clock[time < comparator.FIRST_EDGE] = 0.0
+    plus = np.zeros_like(time)
+    for edge, delay, value in zip(edges, [0.5e-9] + list(delays), comparator.PATTERN):
+        plus[time >= edge + delay] = vdd if value > 0 else 0.0
+    return {"time": time, "v(clk)": clock, "v(outp)": plus, "v(outn)": vdd - plus}
+
+
+def test_decision_delays_of_a_known_pattern():
+    delays = comparator.decision_delays(waves_with([0.8e-9, 2.2e-9, 1.1e-9]), 1.8)
+    assert delays == pytest.approx([0.8e-9, 2.2e-9, 1.1e-9], abs=20e-12)
+
+
+def test_decision_delays_fail_when_an_output_never_flips():
+    waves = waves_with([0.8e-9, 2.2e-9, 1.1e-9])
+    waves["v(outp)"] = np.full_like(waves["time"], 1.8)
+    with pytest.raises(FigureError):
+        comparator.decision_delays(waves, 1.8)
+
+
+def test_the_default_pattern_is_one_millivolt_and_scales_with_the_overdrive():
+    default, scaled = comparator.pattern(+1).split(), comparator.pattern(-1, 10e-6).split()
+    assert [float(value) for value in default[5::4]] == [0.5e-3, -0.5e-3, 0.5e-3, -0.5e-3]
+    assert [float(value) for value in scaled[5::4]] == [-5e-6, 5e-6, -5e-6, 5e-6]
