@@ -216,7 +216,8 @@ reach the model.
      - The deck of bench ``noise`` itself.
 
 The latch's threshold is the part of the offset that the preamplifier's output does not show. At the typical corner
-the sampled output is zero at 0.43 mV, and the latch decides at 0.18 mV, about -7 mV of preamplifier output. A model
+the sampled output is zero at 0.43 mV, and the fitted threshold puts the trip point at 0.18 mV (the transistors' is
+0.22 mV), about -7 mV of preamplifier output, in bench ``model`` of ``make yield`` on the extracted core. A model
 without it would be off by a quarter of a millivolt at every code.
 
 The bench then loads the whole macro and finds the transistors' clocked trip points at codes 0, 15, 16 and 31, the

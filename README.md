@@ -28,7 +28,7 @@ this clocked operation, the second of two cycles at the same input.
 | Parameter | Value |
 |---|---|
 | Clock | 50 MHz, high 10 ns to evaluate, low 10 ns to reset |
-| Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.21 ns at ss, -40 C, extracted) |
+| Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.21 ns at ss, -40 C, extracted core, row `decision_time` in the results below) |
 | Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns |
 
 The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A small
@@ -57,7 +57,8 @@ and the first wrong ones came at 10 ns. The function bench changes its inputs 8 
 
 ## Results
 
-Figures from the clean-clone CI runs of 2026-12-25 on commits 628998a and 5530e85, which gave the same values, made by `signoff run signoff/lilvane_core.toml`
+Figures from the clean-clone CI runs of 2026-12-25 on commits 628998a, 5530e85 and 683b27c, which gave the same values,
+made by `signoff run signoff/lilvane_core.toml`
 and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the extracted layout in every
 row that uses the whole macro: function, decision time, offset, trim, residual offset, supply current, stability,
 kickback and the model's agreement, and the preamplifier term of the noise. The bias, trim DAC and test switches stay
@@ -110,15 +111,16 @@ crossings outside the locked corners is recorded in "Crossings".
 
 `model/lilvane.py` is the comparator in equations: the trip point at each code from the DAC's group currents and the
 clocked transconductance of the input pair (its a and b halves and the share of the K mirrors that recovers in the
-10 ns after equalization), the offset sigma from the device shares, the noise, and the decision time from the
-latch's delay and regeneration time constant. Bench `model` takes every parameter from block simulations at the same
-corner: the extracted core with the bias and DAC at code 16 at its operating point and in clocked operation, timed
-decisions at fixed overdrives for the latch, the DAC alone, and the preamplifier's schematic. It then finds the
-transistors' clocked trip points on the whole macro at codes 0, 15, 16 and 31, starting from the model's. The model
-was within 34 to 64 uV of the transistors at the five corners, against the row's 0.3 mV. "Behavioural model" in
-`doc/` holds the equations, the error budget, the decision time against overdrive beside the transistors' down to
-10 uV, and `make yield`: the tester's trim procedure on 10,000 model dies at each corner, which left no die over
-0.8 mV when the tester keeps the code whose count over 64 decisions is nearer 32.
+10 ns after equalization), the offset sigma from the device shares, the noise, and the decision time from the latch's
+delay and regeneration time constant. Bench `model` takes every parameter from block simulations at the same corner:
+the extracted core with the bias and DAC at code 16 at its operating point and in clocked operation, timed decisions
+at fixed overdrives for the latch, the DAC alone, and the preamplifier's schematic. It then finds the transistors'
+clocked trip points on the whole macro at codes 0, 15, 16 and 31, starting from the model's. In the CI runs of the
+results above (row `model_trip_error`, extracted core) the model was within 34 to 64 uV of the transistors at the five
+corners, against the row's 0.3 mV. "Behavioural model" in `doc/` holds the equations, the error budget, the decision
+time against overdrive beside the transistors' down to 10 uV, and `make yield` of 2026-12-25: the tester's trim
+procedure on 10,000 model dies at each corner, from parameters that bench `model` measured on the extracted core,
+which left no die over 0.8 mV when the tester keeps the code whose count over 64 decisions is nearer 32.
 
 ## Cost of CI
 
@@ -162,11 +164,13 @@ an empty HOME, timed by `/usr/bin/time`) gave:
 | After | 628998a | 8 | 108 | 1033 s |
 | After | 5530e85 | 2 (`taskset -c 0,1`) | 122 | 3798 s |
 | After | b1e8ae4 | 8 | 129 | 1155 s |
+| After | 683b27c | 8 | 124 | 1100 s |
 
 The two-core run of 5530e85 had nothing else on its two cores and leaves 57 of the landing's 120 minutes. Every run
-after ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, with the same figures. The two eight-core
-runs differ by a fifth in CPU time for the same work (b1e8ae4 changes only documents), so the target of 120 CPU
-minutes was met in one of them and missed by 9 minutes in the other, and by 2 minutes on two cores. The clocked trip
+after ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, with the same figures. The eight-core runs
+differ by a fifth in CPU time for the same work (b1e8ae4 changes only documents, and 683b27c only shares code between
+benches), so the target of 120 CPU minutes was met in one of them and missed by 4 to 9 minutes in the others, and by
+2 minutes on two cores. The clocked trip
 point at code 16 lay 19 to 79 uV above the static one in every trim run, so starting the clocked searches there
 instead of at the static trip point would save about two clocked evaluations a search, some 5 CPU minutes.
 
