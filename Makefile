@@ -49,9 +49,24 @@ $(YIELD_RUNS): yield_%: all
 	signoff sim $(CONFIG) model --corner $* -j 1 --out build/yield/$*
 	cp build/yield/$*/spec/model/$*_vcm_0.45/model_parameters.json build/yield/$*/
 
-# The layout picture in doc/, made from the built GDS
-plots: build/layout/lilvane_core.gds tools/layout_png.py
+# The datasheet's curves from the results of make trip_curves, overdrive, yield and montecarlo, which it does not
+# rerun, and the pictures of the layout and the preamplifier
+plots: build/layout/lilvane_core.gds tools/layout_png.py tools/plots.py tools/schematic_png.py xschem/lilvane_preamp.sch
+	python3 tools/plots.py --build build --out doc
 	klayout -zz -rd gds=build/layout/lilvane_core.gds -rd png=doc/lilvane_core_layout.png -r tools/layout_png.py
+	@mkdir -p build/plots $(HOME)/.xschem
+	xschem -x -q --rcfile xschemrc --tcl 'set dark_colorscheme 0' \
+		--command 'xschem print svg build/plots/lilvane_preamp.svg 1850 1000; exit' xschem/lilvane_preamp.sch
+	python3 tools/schematic_png.py build/plots/lilvane_preamp.svg doc/lilvane_preamp_schematic.png --width 1200
+
+# Clocked trip points of all 32 codes at five corners for the datasheet, outside CI. make -j 2 runs two at once.
+TRIP_CURVE_RUNS := $(CORNERS:%=trip_curve_%)
+
+.PHONY: trip_curves $(TRIP_CURVE_RUNS)
+trip_curves: $(TRIP_CURVE_RUNS)
+
+$(TRIP_CURVE_RUNS): trip_curve_%: all
+	signoff sim $(CONFIG) trip_curve --corner $* --at vcm=0.45 -j 1 --out build/trip_curve/$*
 
 # Each block's shortest bench once at the crossings outside the locked corners, outside CI
 CROSSINGS := ss_085C_1v62 ff_m40C_1v62 ff_085C_1v62 fs_m40C_1v98 sf_085C_1v62 \

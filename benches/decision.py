@@ -10,7 +10,7 @@ CODE = 16
 # Netlists that the configuration does not supply, such as the bias and DAC schematics for the core's own row
 comparator = from_environment(sys.argv[1:])
 static = comparator.find_threshold(CODE)
-trip = comparator.refine(CODE, static)
+trip = comparator.clocked_trip(CODE, static)
 delays = decision_delays(comparator.timed_decisions(trip, CODE), comparator.vdd)
 for index, delay in enumerate(delays, 1):
     print(f"decision{index}_ns = {delay * 1e9:.4f}")

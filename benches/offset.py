@@ -3,18 +3,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, from_environment
+from measure.comparator import CLOCKED_SCALE, CODES, from_environment
 from measure.figures import offset
-
-# Expected growth of a step in clocked operation, for a bracket only
-CLOCKED_SCALE = 1.025
 
 comparator = from_environment()
 
 # Untrimmed trip points, static from the latch's threshold, then clocked
 middle = CODES // 2
 static = comparator.static_trips([middle - 1])
-above = comparator.refine(middle, static[middle])
+above = comparator.clocked_trip(middle, static[middle])
 below = comparator.refine(middle - 1, above + (static[middle - 1] - static[middle]) * CLOCKED_SCALE, step=15e-6)
 
 print(f"static_offset_mv = {offset(static[middle - 1], static[middle]) * 1e3:.4f}")

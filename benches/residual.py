@@ -18,7 +18,7 @@ step = (trips[CODES - 1] - trips[0]) / (CODES - 1)
 code = trim_code(untrimmed, step, CODES)
 expected = untrimmed + (code - (CODES - 1) / 2) * step
 static = comparator.static_trip(code, expected)
-trimmed = comparator.refine(code, static)
+trimmed = comparator.clocked_trip(code, static)
 
 # The tester keeps the code whose clocked trip point is nearest zero, so a neighbour is tried past half a step
 neighbour = code - 1 if trimmed > 0 else code + 1

@@ -3,11 +3,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, from_environment
+from measure.comparator import CLOCKED_SCALE, CODES, from_environment
 from measure.figures import steps, trim_range
-
-# Expected growth of the span in clocked operation, for brackets only
-CLOCKED_SCALE = 1.025
 
 comparator = from_environment()
 
@@ -24,7 +21,7 @@ check = max(abs(checked[code] - trips[code]) for code in checked)
 # long, so the static steps are scaled by the ratio of the clocked span to the static one. The ratio is the part
 # of the signal that the mirrors recover in the 10 ns after equalization, and it is the same at every code.
 middle = CODES // 2
-clocked = {middle: comparator.refine(middle, trips[middle])}
+clocked = {middle: comparator.clocked_trip(middle, trips[middle])}
 for code, step in ((middle - 1, 15e-6), (CODES - 1, 60e-6), (0, 15e-6)):
     known = max(clocked, key=lambda other: abs(other - middle))
     scale = CLOCKED_SCALE if known == middle else (clocked[known] - clocked[middle]) / (trips[known] - trips[middle])

@@ -237,9 +237,10 @@ its own cases on the schematic before the layout followed.
        300 mV.
      - Stretch row ``kickback``.
    * - E4
-     - The design reasons beside the sizes in ``xschem/generate/cells.py`` described the old sizes.
+     - The design reasons beside the sizes in the script that then typed out three leaf cells described the old
+       sizes.
      - low
-     - Rewritten with the sizes.
+     - Rewritten with the sizes. The drawn cells of D3 keep them beside the devices.
      - Reading.
    * - E5
      - The stability bench failed once the core was taken from its layout.
@@ -289,6 +290,19 @@ residue sequence and an overdrive sweep were run on the extracted core beside it
        every change time up to 9 ns. Widening the window belongs with the 2x speed option.
      - Bench ``function`` changes its inputs 8 ns after each edge (rows ``function_typical`` and ``function``);
        ``make input_timing``, recorded in ``doc/input_timing.rst``.
+   * - D3
+     - Every leaf cell was placed symbols joined by net labels, with no wire, and three were typed out by a script.
+       The preamplifier showed 24 devices in rows, and the recycling folded cascode could not be read from it.
+     - medium
+     - All six leaf cells are drawn with wires, signal left to right, supplies at top and bottom, labels only for
+       supplies, bias lines and ports, and the reasons for the sizes beside the devices. The preamplifier shows the
+       tail over the split input pair, the folding nodes, the cascoded K = 3 mirrors with the equalizer, and the
+       loads with their common-mode part. The bias, trim DAC and test-switch drawings were placed by a one-off
+       script outside the project and are kept as sources from now on. The script that typed out the old cells is
+       gone.
+     - Each cell's netlist from ``make netlists`` is byte for byte the one before, and Netgen (``netgen -batch lvs``
+       with the kit's setup, old netlist against new) printed "Circuits match uniquely" for all six, 2026-12-26.
+       The preamplifier's drawing is in the datasheet.
    * - D4
      - Decision time at 10 uV, ss, -40 C, 1.62 V, vcm 0.6, extracted, 3.53 to 3.60 ns. Met, but 2.2 ns at 1 mV
        leaves a 2x speed option short at the slow corner.

@@ -138,6 +138,16 @@ Kickback with the equalizer
    the small-input figure. Not mended: a small standing current into each diode would bound the swing, at some cost
    in headroom and offset. The row is a stretch goal and gates nothing.
 
+Test counter
+------------
+
+Unreset register hidden by the RTL
+   A copy of the counter whose register of the last code seen had no reset passed the first reset test, which ran on
+   the RTL alone. Icarus takes an unknown condition in an ``if`` as false, so the unknown register never reached the
+   outputs. The reset test now runs on the flow's synthesised netlist too, with the kit's functional cell models,
+   and there the same copy gave 74 samples with unknown outputs. Its first sample, 1 ns after rst_n fell, also read
+   unknown on the gates, where the reset takes several unit delays to clear done, so it is now taken after 5 ns.
+
 Benches
 -------
 

@@ -24,6 +24,12 @@ PREAMPLIFIER = ("v(xdut.xcore.ap)", "v(xdut.xcore.an)")
 GAIN = 30.0
 STEP = 0.8e-3
 
+# Clocked trip points lie on a line through the static ones. Over all 32 codes of make trip_curves the slope was
+# 1.014 to 1.034 and the line crossed zero 13 to 55 uV high at the five corners, each within 5 uV of its points.
+# A search started there finds most trip points in one step of 30 uV.
+CLOCKED_SCALE = 1.025
+CLOCKED_SHIFT = 35e-6
+
 # The timed decisions' step limit. At ss, -40 C and vcm 0.6 a 20 ps limit gave 2.2086 ns against 2.2089 ns at 10 ps,
 # in three quarters of the time.
 TIMED_STEP = 20e-12
@@ -194,6 +200,10 @@ class Comparator:
         self.set_code(code)
         return trip_near(lambda differential: self.decide(differential, clocked=True), estimate, step, resolution,
                          widenings)
+
+    def clocked_trip(self, code, static, step=30e-6, resolution=10e-6):
+        """The trip point in clocked operation, by a search that starts where the static one predicts it."""
+        return self.refine(code, CLOCKED_SCALE * static + CLOCKED_SHIFT, step, resolution)
 
     def timed_decisions(self, trip, code, overdrive=1e-3, step=TIMED_STEP, window=5e-9):
         """Clock, outp and outn over the pattern of decisions about the trip point, to a window after its last edge."""

@@ -49,3 +49,33 @@ def test_the_default_pattern_is_one_millivolt_and_scales_with_the_overdrive():
     default, scaled = comparator.pattern(+1).split(), comparator.pattern(-1, 10e-6).split()
     assert [float(value) for value in default[5::4]] == [0.5e-3, -0.5e-3, 0.5e-3, -0.5e-3]
     assert [float(value) for value in scaled[5::4]] == [-5e-6, 5e-6, -5e-6, 5e-6]
+
+
+class Line(comparator.Comparator):
+    """A comparator without ngspice whose clocked trip point lies at a given input."""
+
+    def __init__(self, trip):
+        self.trip_point, self.tried, self.code = trip, [], None
+
+    def set_code(self, code):
+        self.code = code
+
+    def decide(self, differential, clocked=False):
+        assert clocked
+        self.tried.append(differential)
+        return differential > self.trip_point
+
+
+def test_the_clocked_search_starts_above_the_static_trip_point_and_finds_the_clocked_one():
+    line = Line(trip=2.08e-3)
+    found = line.clocked_trip(7, 2e-3)
+    assert line.code == 7
+    assert line.tried[0] == pytest.approx(1.025 * 2e-3 + 35e-6)
+    assert found == pytest.approx(2.08e-3, abs=10e-6)
+
+
+def test_the_clocked_search_below_zero_scales_the_static_trip_point_outwards():
+    line = Line(trip=-2.02e-3)
+    found = line.clocked_trip(3, -2e-3)
+    assert line.tried[0] == pytest.approx(-1.025 * 2e-3 + 35e-6)
+    assert found == pytest.approx(-2.02e-3, abs=10e-6)

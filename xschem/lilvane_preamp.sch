@@ -5,24 +5,27 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -900 -800 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -900 -770 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -900 -740 0 0 {name=p3 lab=vip}
-C {devices/ipin.sym} -900 -710 0 0 {name=p4 lab=vin}
-C {devices/opin.sym} -900 -680 0 0 {name=p5 lab=ap}
-C {devices/opin.sym} -900 -650 0 0 {name=p6 lab=an}
-C {devices/iopin.sym} -900 -620 0 0 {name=p7 lab=foldp}
-C {devices/iopin.sym} -900 -590 0 0 {name=p8 lab=foldn}
-C {devices/ipin.sym} -900 -560 0 0 {name=p9 lab=vbp}
-C {devices/ipin.sym} -900 -530 0 0 {name=p10 lab=vbl}
-C {devices/ipin.sym} -900 -500 0 0 {name=p11 lab=vcasn}
-C {devices/ipin.sym} -900 -470 0 0 {name=p12 lab=equalize}
-T {Tail} -600 -920 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -800 0 0 {name=M0
+C {devices/iopin.sym} 0 -1260 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -480 0 1 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 -1040 0 0 {name=p3 lab=vip}
+C {devices/ipin.sym} 0 -980 0 0 {name=p4 lab=vin}
+C {devices/opin.sym} 1640 -1000 0 0 {name=p5 lab=ap}
+C {devices/opin.sym} 1640 -1060 0 0 {name=p6 lab=an}
+C {devices/iopin.sym} 0 -780 0 1 {name=p7 lab=foldp}
+C {devices/iopin.sym} 0 -740 0 1 {name=p8 lab=foldn}
+C {devices/ipin.sym} 0 -940 0 0 {name=p9 lab=vbp}
+C {devices/ipin.sym} 0 -900 0 0 {name=p10 lab=vbl}
+C {devices/ipin.sym} 0 -860 0 0 {name=p11 lab=vcasn}
+C {devices/ipin.sym} 0 -820 0 0 {name=p12 lab=equalize}
+T {Tail. 100 uA, ten bias diodes.
+W/L 160 leaves 0.24 V of margin
+at vcm 0.6, ss and -40 C.} 600 -1245 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 460 -1180 0 0 {name=M0
 W=160
 L=1
 nf=20
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -32,18 +35,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -620 -800 0 0 {name=l1 lab=vbp}
-C {devices/lab_pin.sym} -580 -830 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} -580 -800 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} -580 -770 0 1 {name=l4 lab=source}
-T {100 uA, ten bias diodes. W/L 160 leaves
-0.24 V of margin at vcm 0.6, ss and -40 C.} -600 -740 0 0 0.25 0.25 {}
-T {Loads} 200 -920 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -800 0 0 {name=M7
+C {devices/lab_pin.sym} 440 -1180 0 0 {name=l1 lab=vbp}
+T {Fixed loads, 15 uA. The cascode current
+spans 19 to 33 uA over corners, so the
+common-mode loads carry 4 to 16 uA
+and stay in range.} 920 -1345 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 960 -1180 0 0 {name=M7
 W=26
 L=3
 nf=6
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -53,15 +55,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -800 0 0 {name=l5 lab=vbl}
-C {devices/lab_pin.sym} 220 -830 0 1 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 220 -800 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 220 -770 0 1 {name=l8 lab=ap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -800 0 0 {name=M8
+C {devices/lab_pin.sym} 940 -1180 0 0 {name=l2 lab=vbl}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1540 -1180 0 1 {name=M8
 W=26
 L=3
 nf=6
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,78 +71,67 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -800 0 0 {name=l9 lab=vbl}
-C {devices/lab_pin.sym} 420 -830 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 420 -800 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 420 -770 0 1 {name=l12 lab=an}
-T {Fixed part, 15 uA. The cascode current spans
-19 to 33 uA over corners, so the common-mode
-parts carry 4 to 16 uA and stay in range.} 200 -740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=M9
-W=10
-L=1.25
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l13 lab=cm}
-C {devices/lab_pin.sym} 620 -830 0 1 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 620 -800 0 1 {name=l15 lab=vdd}
-C {devices/lab_pin.sym} 620 -770 0 1 {name=l16 lab=ap}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -800 0 0 {name=M10
-W=10
-L=1.25
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 -800 0 0 {name=l17 lab=cm}
-C {devices/lab_pin.sym} 820 -830 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 820 -800 0 1 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 820 -770 0 1 {name=l20 lab=an}
-T {Common-mode part. Small gate area, so the
+C {devices/lab_pin.sym} 1560 -1180 0 1 {name=l3 lab=vbl}
+T {Common-mode loads. Small gate area, so the
 resistor midpoint is lightly loaded and the loop
-keeps 60 degrees with no capacitor across R.} 600 -740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -800 0 0 {name=R1
+keeps 60 degrees with no capacitor across R.} 1260 -1345 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1190 -1180 0 1 {name=M9
+W=10
+L=1.25
+nf=2
+mult=1
+body=vdd
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1310 -1180 0 0 {name=M10
+W=10
+L=1.25
+nf=2
+mult=1
+body=vdd
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 1170 -1070 0 1 {name=R1
 W=0.35
 L=21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -830 0 1 {name=l21 lab=ap}
-C {devices/lab_pin.sym} 1000 -770 0 1 {name=l22 lab=cm}
-C {devices/lab_pin.sym} 980 -800 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -650 0 0 {name=R2
+C {devices/lab_pin.sym} 1190 -1070 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1330 -1070 0 0 {name=R2
 W=0.35
 L=21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1000 -680 0 1 {name=l24 lab=an}
-C {devices/lab_pin.sym} 1000 -620 0 1 {name=l25 lab=cm}
-C {devices/lab_pin.sym} 980 -650 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} 1310 -1070 0 0 {name=l5 lab=vss}
 T {About 20 kohm each.
-Gain Gm R about 30.} 1050 -720 0 0 0.25 0.25 {}
-T {Input pair} -600 -580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -450 0 0 {name=M1a
+Gain Gm R about 30.} 1090 -990 0 0 0.25 0.25 {}
+T {Input pair. L 0.5 and 90 um2 per half device
+for 1.24 mV of pair offset, about 25 uA per half.
+Wells on vdd. The body effect lifts the common
+source, which keeps the b halves 55 mV above
+saturation at fs, 85 C and vcm 0.3.} 20 -1245 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 820 -1040 0 0 {name=M1a
 W=180
 L=0.5
 nf=18
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -152,15 +141,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -620 -450 0 0 {name=l27 lab=vip}
-C {devices/lab_pin.sym} -580 -480 0 1 {name=l28 lab=source}
-C {devices/lab_pin.sym} -580 -450 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} -580 -420 0 1 {name=l30 lab=foldn}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -450 0 0 {name=M1b
+C {devices/lab_pin.sym} 800 -1040 0 0 {name=l6 lab=vip}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 140 -1040 0 0 {name=M1b
 W=180
 L=0.5
 nf=18
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -170,15 +157,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -420 -450 0 0 {name=l31 lab=vip}
-C {devices/lab_pin.sym} -380 -480 0 1 {name=l32 lab=source}
-C {devices/lab_pin.sym} -380 -450 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} -380 -420 0 1 {name=l34 lab=gatep}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -450 0 0 {name=M2a
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 380 -1040 0 1 {name=M2a
 W=180
 L=0.5
 nf=18
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -188,15 +172,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -220 -450 0 0 {name=l35 lab=vin}
-C {devices/lab_pin.sym} -180 -480 0 1 {name=l36 lab=source}
-C {devices/lab_pin.sym} -180 -450 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} -180 -420 0 1 {name=l38 lab=foldp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M2b
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 580 -1040 0 0 {name=M2b
 W=180
 L=0.5
 nf=18
 mult=1
+body=vdd
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -206,20 +187,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -450 0 0 {name=l39 lab=vin}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l40 lab=source}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 20 -420 0 1 {name=l42 lab=gaten}
-T {L 0.5 and 90 um2 per half device for 1.24 mV of pair offset.
-About 25 uA per half. Wells on vdd: the body effect lifts the
-common source, which keeps the b halves 55 mV above
-saturation at fs, 85 C and 0.3 V of input common mode.} -600 -390 0 0 0.25 0.25 {}
-T {Cascodes} 300 -580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -450 0 0 {name=M5
+C {devices/lab_pin.sym} 480 -990 0 0 {name=l7 lab=vin}
+T {Cascodes. M11 and M12 run at the density of M5
+and M6, so the diode drains sit at the folding-node voltage.} 900 -815 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 960 -930 0 0 {name=M5
 W=10
 L=0.5
 nf=2
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -229,15 +205,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -450 0 0 {name=l43 lab=vcasn}
-C {devices/lab_pin.sym} 320 -480 0 1 {name=l44 lab=ap}
-C {devices/lab_pin.sym} 320 -450 0 1 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 320 -420 0 1 {name=l46 lab=foldp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -450 0 0 {name=M6
+C {devices/lab_pin.sym} 940 -930 0 0 {name=l8 lab=vcasn}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1540 -930 0 1 {name=M6
 W=10
 L=0.5
 nf=2
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -247,15 +221,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -450 0 0 {name=l47 lab=vcasn}
-C {devices/lab_pin.sym} 520 -480 0 1 {name=l48 lab=an}
-C {devices/lab_pin.sym} 520 -450 0 1 {name=l49 lab=vss}
-C {devices/lab_pin.sym} 520 -420 0 1 {name=l50 lab=foldn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -450 0 0 {name=M11
+C {devices/lab_pin.sym} 1560 -930 0 1 {name=l9 lab=vcasn}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 140 -680 0 0 {name=M11
 W=6.4
 L=0.5
 nf=1
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -265,15 +237,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -450 0 0 {name=l51 lab=vcasn}
-C {devices/lab_pin.sym} 720 -480 0 1 {name=l52 lab=gatep}
-C {devices/lab_pin.sym} 720 -450 0 1 {name=l53 lab=vss}
-C {devices/lab_pin.sym} 720 -420 0 1 {name=l54 lab=dropp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -450 0 0 {name=M12
+C {devices/lab_pin.sym} 120 -680 0 0 {name=l10 lab=vcasn}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 580 -680 0 0 {name=M12
 W=6.4
 L=0.5
 nf=1
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -283,18 +253,18 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 -450 0 0 {name=l55 lab=vcasn}
-C {devices/lab_pin.sym} 920 -480 0 1 {name=l56 lab=gaten}
-C {devices/lab_pin.sym} 920 -450 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 920 -420 0 1 {name=l58 lab=dropn}
-T {M11 and M12 run at the density of M5 and M6,
-so the diode drains sit at the folding-node voltage.} 300 -390 0 0 0.25 0.25 {}
-T {K = 3 mirrors} -600 -250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -120 0 0 {name=M3b
+C {devices/lab_pin.sym} 560 -680 0 0 {name=l11 lab=vcasn}
+T {K = 3 mirrors. W/L 80 puts each diode about 70 mV
+lower than 16 / 1 did, for the b halves of the input
+pair. 39 um2 per diode gives 1.24 mV of offset and a
+diode time constant near 2.3 ns, short enough to
+recover in the 10 ns after equalization.} 20 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 180 -560 0 1 {name=M3b
 W=56
 L=0.7
 nf=4
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -304,15 +274,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -620 -120 0 0 {name=l59 lab=gatep}
-C {devices/lab_pin.sym} -580 -150 0 1 {name=l60 lab=dropp}
-C {devices/lab_pin.sym} -580 -120 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} -580 -90 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -120 0 0 {name=M3a
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 340 -560 0 0 {name=M3a
 W=168
 L=0.7
 nf=12
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -322,15 +289,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -420 -120 0 0 {name=l63 lab=gatep}
-C {devices/lab_pin.sym} -380 -150 0 1 {name=l64 lab=foldp}
-C {devices/lab_pin.sym} -380 -120 0 1 {name=l65 lab=vss}
-C {devices/lab_pin.sym} -380 -90 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -120 0 0 {name=M4a
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 820 -560 0 0 {name=M4a
 W=168
 L=0.7
 nf=12
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -340,15 +304,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -220 -120 0 0 {name=l67 lab=gaten}
-C {devices/lab_pin.sym} -180 -150 0 1 {name=l68 lab=foldn}
-C {devices/lab_pin.sym} -180 -120 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} -180 -90 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=M4b
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 620 -560 0 1 {name=M4b
 W=56
 L=0.7
 nf=4
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -358,20 +319,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 -120 0 0 {name=l71 lab=gaten}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=l72 lab=dropn}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l74 lab=vss}
-T {W/L 80 puts each diode about 70 mV lower than 16 / 1 did,
-for the b halves of the input pair. 39 um2 per diode gives
-1.24 mV of offset and a diode time constant near 2.3 ns,
-short enough to recover in the 10 ns after equalization.} -600 -60 0 0 0.25 0.25 {}
-T {Diode equalizer} 200 -250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M15
+T {Equalizer. From the latch decision to the end of the
+evaluation, M15 shorts the mirror diodes and M16 the
+folding nodes, so a large input leaves no memory in
+the slow diode nodes. Both are needed. Each switch
+puts its charge on both sides alike.} 440 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 480 -810 0 0 {name=M15
 W=2
 L=0.15
 nf=1
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -381,15 +339,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 -120 0 0 {name=l75 lab=equalize}
-C {devices/lab_pin.sym} 220 -150 0 1 {name=l76 lab=gatep}
-C {devices/lab_pin.sym} 220 -120 0 1 {name=l77 lab=vss}
-C {devices/lab_pin.sym} 220 -90 0 1 {name=l78 lab=gaten}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 0 {name=M16
+C {devices/lab_pin.sym} 460 -810 0 0 {name=l12 lab=equalize}
+C {sky130_fd_pr/nfet3_01v8.sym} 720 -850 0 0 {name=M16
 W=2
 L=0.15
 nf=1
 mult=1
+body=vss
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -399,12 +355,96 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -120 0 0 {name=l79 lab=equalize}
-C {devices/lab_pin.sym} 420 -150 0 1 {name=l80 lab=foldp}
-C {devices/lab_pin.sym} 420 -120 0 1 {name=l81 lab=vss}
-C {devices/lab_pin.sym} 420 -90 0 1 {name=l82 lab=foldn}
-T {Short the mirror diodes and the folding nodes from the latch
-decision to the end of the evaluation, so a large input leaves
-no memory in the slow diode nodes. Both are needed. Each switch
-puts its charge on both sides alike.} 200 -60 0 0 0.25 0.25 {}
-T {Generated by xschem/generate/cells.py} -900 -1000 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 700 -850 0 0 {name=l13 lab=equalize}
+C {devices/lab_wire.sym} 480 -1100 0 0 {name=l14 lab=source}
+C {devices/lab_wire.sym} 270 -860 0 0 {name=l15 lab=gatep}
+C {devices/lab_wire.sym} 710 -740 0 0 {name=l16 lab=gaten}
+C {devices/lab_wire.sym} 160 -620 0 0 {name=l17 lab=dropp}
+C {devices/lab_wire.sym} 600 -620 0 0 {name=l18 lab=dropn}
+C {devices/lab_wire.sym} 360 -900 0 0 {name=l19 lab=foldp}
+C {devices/lab_wire.sym} 840 -840 0 1 {name=l20 lab=foldn}
+C {devices/lab_wire.sym} 1250 -1110 0 0 {name=l21 lab=cm}
+N 0 -1260 480 -1260 {}
+N 480 -1260 980 -1260 {}
+N 980 -1260 1170 -1260 {}
+N 1170 -1260 1330 -1260 {}
+N 1330 -1260 1520 -1260 {}
+N 480 -1260 480 -1210 {}
+N 980 -1260 980 -1210 {}
+N 1170 -1260 1170 -1210 {}
+N 1330 -1260 1330 -1210 {}
+N 1520 -1260 1520 -1210 {}
+N 480 -1150 480 -1100 {}
+N 160 -1100 360 -1100 {}
+N 360 -1100 480 -1100 {}
+N 480 -1100 600 -1100 {}
+N 600 -1100 840 -1100 {}
+N 160 -1100 160 -1070 {}
+N 360 -1100 360 -1070 {}
+N 600 -1100 600 -1070 {}
+N 840 -1100 840 -1070 {}
+N 0 -1040 120 -1040 {}
+N 400 -1040 480 -1040 {}
+N 480 -1040 560 -1040 {}
+N 480 -1040 480 -990 {}
+N 160 -1010 160 -860 {}
+N 160 -860 160 -710 {}
+N 160 -860 270 -860 {}
+N 270 -860 500 -860 {}
+N 500 -860 500 -840 {}
+N 270 -860 270 -560 {}
+N 200 -560 270 -560 {}
+N 270 -560 320 -560 {}
+N 160 -650 160 -620 {}
+N 160 -620 160 -590 {}
+N 360 -1010 360 -900 {}
+N 360 -900 360 -590 {}
+N 360 -900 740 -900 {}
+N 740 -900 980 -900 {}
+N 740 -900 740 -880 {}
+N 500 -780 500 -760 {}
+N 500 -760 600 -760 {}
+N 600 -1010 600 -760 {}
+N 600 -760 600 -740 {}
+N 600 -740 600 -710 {}
+N 600 -740 710 -740 {}
+N 710 -740 710 -560 {}
+N 640 -560 710 -560 {}
+N 710 -560 800 -560 {}
+N 600 -650 600 -620 {}
+N 600 -620 600 -590 {}
+N 840 -1010 840 -840 {}
+N 840 -840 840 -800 {}
+N 840 -800 840 -590 {}
+N 740 -820 740 -800 {}
+N 740 -800 840 -800 {}
+N 840 -840 1520 -840 {}
+N 1520 -840 1520 -900 {}
+N 0 -480 160 -480 {}
+N 160 -480 360 -480 {}
+N 360 -480 600 -480 {}
+N 600 -480 840 -480 {}
+N 160 -530 160 -480 {}
+N 360 -530 360 -480 {}
+N 600 -530 600 -480 {}
+N 840 -530 840 -480 {}
+N 980 -1150 980 -1120 {}
+N 980 -1120 1170 -1120 {}
+N 980 -1120 980 -1000 {}
+N 980 -1000 980 -960 {}
+N 980 -1000 1640 -1000 {}
+N 1170 -1150 1170 -1120 {}
+N 1170 -1120 1170 -1100 {}
+N 1330 -1150 1330 -1120 {}
+N 1330 -1120 1330 -1100 {}
+N 1330 -1120 1520 -1120 {}
+N 1520 -1150 1520 -1120 {}
+N 1520 -1120 1520 -1060 {}
+N 1520 -1060 1520 -960 {}
+N 1520 -1060 1640 -1060 {}
+N 1210 -1180 1250 -1180 {}
+N 1250 -1180 1290 -1180 {}
+N 1250 -1180 1250 -1110 {}
+N 1250 -1110 1250 -1040 {}
+N 1170 -1040 1250 -1040 {}
+N 1250 -1040 1330 -1040 {}

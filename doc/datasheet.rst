@@ -1,0 +1,256 @@
+Lilvane datasheet
+=================
+
+Lilvane is a trimmed low-offset clocked comparator for SKY130, the decision element of a SAR ADC. A recycling
+folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC steers
+current into the preamplifier's folding nodes and moves the trip point by about 0.8 mV a code over about 11 mV each
+way. In test mode both preamplifier inputs see the inp pin alone, and an on-die counter counts the ones over 64
+decisions at each trim code that the tester sets, so the tester finds each die's code without reading outp at speed.
+After each decision the SR stage raises a flag that equalizes the preamplifier's mirror and folding nodes until the
+clock falls, so a large input leaves no memory for the next decision.
+
+::
+
+    inp ──┐                  vip ┐                                     ap/an          lp/ln
+          ├─[test switches]──    ├─[preamplifier, recycling folded cascode]──[StrongARM latch]──[SR]── outp, outn
+    inn ──┘   test            vin ┘        ▲ foldp/foldn                        ▲ clk                   │
+    trim[4:0] ──────────[trim DAC]──────────┘                                                           ▼
+    ibias ──────────────[bias]── vbp, vbl, vcasn, vcasp                        rst_n ──[test counter]── ones[6:0], done
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - One supply for the analog blocks and the counter
+   * - inp, inn
+     - in
+     - Inputs. outp is high when inp is above inn
+   * - clk
+     - in
+     - Clock. The latch evaluates while clk is high and resets while it is low
+   * - ibias
+     - in
+     - 10 uA reference current, pushed into the pin
+   * - trim[4:0]
+     - in
+     - Trim code. The trip point rises with the code
+   * - test
+     - in
+     - Test mode. Both preamplifier inputs follow inp, and inn is cut off
+   * - outp, outn
+     - out
+     - Decision, valid after the rising clock edge and held through reset
+   * - rst_n
+     - in
+     - Counter reset, active low
+   * - ones[6:0], done
+     - out
+     - Ones over 64 decisions after each change of trim, and their validity
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input common mode
+     - 0.3 to 0.6 V
+   * - Clock
+     - 50 MHz, 50 % duty cycle
+   * - Input source, as in every bench
+     - 1 kohm with 100 ps edges
+   * - Load on outp and outn, as in every bench
+     - 20 fF
+
+Electrical characteristics
+--------------------------
+
+The table gives each row of the specification with its limit, its value at the typical corner (tt, 27 C, 1.80 V)
+and its worst value over the five corners with the corner, temperature and common mode where it occurs. The figures
+come from the clean-clone CI run of RUN, which ran ``signoff run`` on both configurations. In the rows marked
+"extracted core" the preamplifier, latch and SR stage are the extracted layout, while the bias, trim DAC and test
+switches are schematics with estimated wire loads. The sign-off tool labels those rows "schematic", because some of
+their cells are.
+
+ELECTRICAL_TABLE
+
+The offset before trim has a sigma of 1.72 mV over 100 mismatch samples at the typical corner (``make montecarlo``
+of 2026-12-26, seed 1, extracted core, clocked), and 1.84 mV over the 30 samples of CI. The noise is an estimate,
+because ngspice has no periodic noise analysis and its devices are silent in a transient. It adds the preamplifier's
+output noise from ``.noise``, referred to the input by its gain, and the latch input pair's channel noise over its
+integration time, referred through the same gain. The stretch row ``kickback`` is not met. The diode equalizer
+kicks the inputs through the input devices' drains, most after a 300 mV input, and "Design failures" records the
+attempts.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Clock
+     - 50 MHz, high 10 ns to evaluate, low 10 ns to reset
+   * - Decision valid after the rising clock edge, 1 mV overdrive
+     - at most 4 ns, DECISION_WORST
+   * - Input change after the rising clock edge
+     - at most 8 ns
+   * - Counter samples outp
+     - on the falling clock edge
+
+The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A
+small input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can
+be decided wrongly, because the equalizer releases the mirrors at the fall while the old input still cuts half of
+the input pair off. A SAR must therefore take outp once it is valid and switch its DAC before 8 ns. Logic that takes
+outp on the falling edge and only then switches its DAC is too late. ``make input_timing`` of 2026-12-25 (bench
+``input_timing``, extracted core, five corners, vcm 0.3 and 0.6 V) found every decision right with the input
+changing up to 9 ns after the edge, and the first wrong ones at 10 ns. "Input timing" holds the sweep. The function
+bench changes its inputs 8 ns after each edge, so rows ``function_typical`` and ``function`` guard the requirement.
+
+Decision time falls by one regeneration time constant for every factor of e that the overdrive rises. The figure
+below gives it from 10 mV down to 10 uV at the five corners, transistors and model together. At ss, -40 C, 1.62 V
+the extracted core decides 10 uV in 3.5 ns and the model puts 1 uV at 4.2 ns.
+
+.. figure:: decision_time.png
+
+   Decision time against overdrive at code 16, vcm 0.45 V. Points are the transistors (``make overdrive`` of
+   2026-12-25, extracted core, the slowest of three alternating decisions), lines are the model with the parameters
+   of ``make yield`` of 2026-12-25.
+
+Test mode and trim
+------------------
+
+With test high, the test switches cut inn off and join both preamplifier inputs to inp, so the comparator's
+differential input is zero and each decision shows the sign of the trip point at the code set. The counter samples
+outp on each falling clock edge. After reset, after test rises and after any change of trim it skips two decisions
+while the trim current settles, then counts the ones over the next 64, raises done and holds ones until the code
+changes or test falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Counter
+   * - rst_n low, or test low
+     - ones and done cleared, code taken as seen
+   * - trim changes, or test rises
+     - two decisions skipped, the first on the falling edge that sees the new code
+   * - 64 decisions counted
+     - done high, ones held until trim changes or test falls
+
+The tester's trim procedure:
+
+#. Hold rst_n high, test high and inp at the common mode of use, with the clock running.
+#. Search by five counts, MSB first. Set the trial code, wait for done, and keep the trial bit when ones reads 32
+   or more.
+#. Count the code found and the code above it again, and keep the one whose count is nearer 32. Where both are
+   equally far, most often 64 and 0, keep the lower.
+
+The last step matters. With about 0.12 mV of noise a count lies strictly between 0 and 64 only within about
+0.28 mV of the trip point, so most dies read 64 at one code and 0 at the next, and keeping the search's code blindly
+leaves up to a whole step. ``make yield`` of 2026-12-25 ran the procedure on 10,000 model dies at each corner (seed 1,
+parameters that bench ``model`` measured on the extracted core at that corner, vcm 0.45 V). The production residual
+below is that of the model's dies. It differs from row ``residual_offset``, whose transistor bench keeps the code
+with the clocked trip point nearest zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step (mV)
+     - Median (mV)
+     - 99.9 % (mV)
+     - Largest (mV)
+     - Over 0.8 mV, nearer 32
+     - Over 0.8 mV, blind
+   * - tt, 27 C, 1.80 V
+     - 0.801
+     - 0.20
+     - 0.64
+     - 0.72
+     - 0 %
+     - 1.46 %
+   * - ss, -40 C, 1.62 V
+     - 0.709
+     - 0.18
+     - 0.57
+     - 0.67
+     - 0 %
+     - 0.04 %
+   * - ff, 85 C, 1.98 V
+     - 0.867
+     - 0.22
+     - 0.67
+     - 0.78
+     - 0 %
+     - 7.47 %
+   * - fs, 85 C, 1.62 V
+     - 0.859
+     - 0.22
+     - 0.68
+     - 0.75
+     - 0 %
+     - 6.37 %
+   * - sf, -40 C, 1.98 V
+     - 0.736
+     - 0.19
+     - 0.63
+     - 0.70
+     - 0 %
+     - 0.08 %
+
+.. figure:: trip_curve.png
+
+   Clocked trip point against trim code at vcm 0.45 V, all 32 codes at the five corners. Points are the
+   transistors (``make trip_curves`` of 2026-12-26, extracted core), lines are the model (parameters of
+   ``make yield`` of 2026-12-25). The lower panel gives the transistors less the model.
+
+.. figure:: offset_histogram.png
+
+   Left, the untrimmed offset of 100 mismatch samples at the typical corner (``make montecarlo`` of 2026-12-26,
+   extracted core, clocked). Right, the offset left after the tester's trim on 10,000 model dies at each corner
+   (``model/trim_yield.py`` with the parameters of ``make yield`` of 2026-12-25, seed 1, nearer-32 rule).
+
+Test counter
+------------
+
+The counter is synthesisable SystemVerilog, built by the kit's stock OpenROAD flow for sky130hd by ``flow/run.sh``.
+FLOW_TEXT
+
+Layout and schematics
+---------------------
+
+The core (preamplifier, latch and SR stage) is drawn by ``layout/lilvane_core.tcl`` from the kit's device
+generators, in 87 by 137 um (11,900 um2), with common-centroid input pairs. It passes DRC (the KLayout deck and
+Magic's full rules) and LVS in the core's sign-off configuration. The bias, trim DAC, test switches and counter are
+not drawn yet.
+
+.. figure:: lilvane_core_layout.png
+   :width: 45 %
+
+   The core's layout, from the GDS that ``make layout`` builds.
+
+.. figure:: lilvane_preamp_schematic.png
+
+   The preamplifier's schematic. The tail feeds the PMOS input pair, each device split into an a half and a b half.
+   The b halves drive the diodes of the K = 3 NMOS mirrors, whose outputs add to the a halves' current at the
+   folding nodes. Cascodes carry the folding nodes to the loads, whose common-mode part follows the resistor
+   midpoint. M15 and M16 are the equalizer.
+
+Each curve is made by ``make plots`` from the result folders that ``make trip_curves``, ``make overdrive``,
+``make yield`` and ``make montecarlo`` leave in ``build/``, which it does not run again.

@@ -6,6 +6,9 @@ recycling folded-cascode preamplifier with a PMOS input drives a StrongARM latch
 steers current into the preamplifier's folding nodes, and in test mode an on-die counter lets the production tester
 find the trim code of each die from the ones it counts over 64 decisions.
 
+The datasheet, "Lilvane datasheet" in `doc/`, gives the pins, operating conditions, electrical table, timing, test
+mode and the tester's trim procedure, with the main curves.
+
 ```
  inp ──┐                  vip ┐                                     ap/an          lp/ln
        ├─[test switches]──    ├─[preamplifier, recycling folded cascode]──[StrongARM latch]──[SR]── outp, outn
@@ -122,6 +125,33 @@ time against overdrive beside the transistors' down to 10 uV, and `make yield` o
 procedure on 10,000 model dies at each corner, from parameters that bench `model` measured on the extracted core,
 which left no die over 0.8 mV when the tester keeps the code whose count over 64 decisions is nearer 32.
 
+## Test counter
+
+`rtl/lilvane_counter.sv` samples outp on the falling clock edge. After reset, after test rises and after any change
+of trim it skips two decisions, then counts the ones over the next 64, raises done and holds ones until the code
+changes or test falls. Bench `logic` runs two things in Icarus. Its self-checking bench (`benches/logic_counter.py`,
+cocotb) drives the counter with decisions drawn from the behavioural model for one die at the typical corner (its
+offset and DAC mismatch from seed 1, the trim step and the noise), and computes the expected counts from a plain
+reference of the protocol (`benches/logic_protocol.py`). Its plan covers reset, the rise and fall of test, a code
+change in mid-count and on the cycle of the 64th decision, counts of 0, 64 and between, and done held until the code
+changes, in 690 checks, and it prints `failures`. Its reset test (`benches/logic_reset.sv`) starts with every input
+unknown, applies rst_n, and counts unknown or floating output bits over 84 samples, once on the RTL and once on the
+flow's synthesised netlist with the kit's functional cell models, because Icarus hides an unreset register in RTL
+(see "Design failures"). It prints `reset_unknowns`.
+
+Bench `flow` runs `flow/run.sh`, which takes the counter through the stock OpenROAD-flow-scripts for sky130hd in
+`build/flow`, with `flow/config.mk` and `flow/constraint.sdc`: a 50 MHz clock, the slow corner ss at -40 C and
+1.60 V and the fast corner ff at -40 C and 1.95 V (the nearest Liberty views to the supply range, each the worse of
+its temperatures on this layout), a 5 % derate early and late, outp arriving up to 4 ns after the rising edge and
+taken on the falling one, and the tester's inputs and strobe around the rising edge. It prints `route_violations`
+from the detailed router's metrics and `setup_slack_ns` and `hold_slack_ns`, the worst of both corners, from the
+final report. `make` runs the flow's synthesis first, and the supply bench simulates that netlist as kit cells,
+written by OpenROAD's `write_cdl` with the kit's SPICE as masters (`flow/counter_spice.tcl`). The flow's netlist has
+no clock gating, which raised the supply current from 248.7 to 252.6 uA at the typical corner. The routed netlist,
+with the buffers that hold repair and the clock tree add, drew 261.3 uA in one run of the supply deck by hand. The planted fault
+`tests/faults/counter_short_skip.patch` restarts the decision count one too high after a code change, so only one
+decision is skipped, and row `logic_bench` catches it (158 failures at the typical corner).
+
 ## Cost of CI
 
 CI must end within the landing's 120 minutes on a machine of two cores. A static trip point is where the
@@ -185,12 +215,15 @@ make yield       # the tester's trim on 10,000 model dies at each corner, parame
 make overdrive   # decision time against overdrive down to 10 uV, transistors and model, outside CI
 make input_timing  # the small decision after a large input against the time the input changes, outside CI
 make crossings   # each block's shortest bench at the crossings outside the locked corners, outside CI
-make plots       # the layout picture in doc/
+make trip_curves # clocked trip points of all 32 codes at five corners for the datasheet, outside CI
+make plots       # the datasheet's curves and pictures in doc/, from the runs above, which it does not repeat
 ```
 
-The tools are ngspice 45 with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, Python 3.11
-with numpy, scipy and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-build machine. CI installs the Python packages into a virtual environment under `build/`. `make test` runs `signoff
+The tools are ngspice 45 with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (platform sky130hd), Python 3.11 with numpy, scipy, matplotlib,
+pytest and cocotb 2.1.0, ImageMagick's `convert` for `make plots`, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off command installed on the build machine. CI installs the Python packages into a virtual environment under
+`build/`. `make test` runs `signoff
 run signoff/lilvane_core.toml` (the drawn core: DRC, LVS, extraction and its own row) and then `signoff run
 signoff/lilvane.toml` (every row of the specification). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every miss is listed, with its reason, in `signoff/pending`.
@@ -199,15 +232,16 @@ means that every miss is listed, with its reason, in `signoff/pending`.
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | Leaf cells and symbols. Bias, preamplifier and trim DAC are typed out by `xschem/generate/cells.py` |
+| `xschem/` | Leaf cells, drawn with wires, and their symbols |
 | `spice/` | The core's schematic (`lilvane_core.spice`), the macro (`lilvane.spice`) and the counter's d_cosim view |
 | `layout/` | The Magic Tcl script that draws the core from the kit's device generators |
 | `rtl/` | The test counter and its build rules |
+| `flow/` | The script, design configuration and SDC that take the counter through the stock OpenROAD flow |
 | `benches/` | One deck or script per bench of the sign-off configurations, and the block benches |
 | `measure/` | Trip-point search, loop gain, offset shares and figure extraction used by the benches |
 | `model/` | The behavioural model, the tester's trim on model dies and its decision time against overdrive |
 | `signoff/` | The two configurations, the copy of the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners for `make crossings` |
 | `tests/` | Tests of the measurement code and the model, their cases, and the planted faults |
-| `tools/` | The results table, the gate-level counter's SPICE writer and the layout picture |
-| `doc/` | Design review, design failures, offset shares, crossings, input timing, the behavioural model, the layout picture |
+| `tools/` | The results table, the datasheet's curves and the pictures of the layout and the preamplifier |
+| `doc/` | Datasheet, design review, design failures, offset shares, crossings, input timing, the behavioural model, and the datasheet's pictures |
