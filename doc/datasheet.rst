@@ -3,9 +3,10 @@ Lilvane datasheet
 
 Lilvane is a trimmed low-offset clocked comparator for SKY130, the decision element of a SAR ADC. A recycling
 folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC steers
-current into the preamplifier's folding nodes and moves the trip point by about 0.8 mV a code over about 11 mV each
-way. In test mode both preamplifier inputs see the inp pin alone, and an on-die counter counts the ones over 64
-decisions at each trim code that the tester sets, so the tester finds each die's code without reading outp at speed.
+current into the preamplifier's folding nodes and moves the trip point by about 0.8 mV a code, over more than
+10 mV each way (rows ``trim_step`` and ``trim_range`` below). In test mode both preamplifier inputs see the inp pin
+alone, and an on-die counter counts the ones over 64 decisions at each trim code that the tester sets, so the tester
+finds each die's code without reading outp at speed.
 After each decision the SR stage raises a flag that equalizes the preamplifier's mirror and folding nodes until the
 clock falls, so a large input leaves no memory for the next decision.
 
@@ -81,12 +82,143 @@ Electrical characteristics
 
 The table gives each row of the specification with its limit, its value at the typical corner (tt, 27 C, 1.80 V)
 and its worst value over the five corners with the corner, temperature and common mode where it occurs. The figures
-come from the clean-clone CI run of RUN, which ran ``signoff run`` on both configurations. In the rows marked
-"extracted core" the preamplifier, latch and SR stage are the extracted layout, while the bias, trim DAC and test
-switches are schematics with estimated wire loads. The sign-off tool labels those rows "schematic", because some of
-their cells are.
+come from the clean-clone CI run of 2026-12-26 on commit e0c7655, which ran ``signoff run`` on both
+configurations. In the rows marked "extracted core" the preamplifier, latch and SR stage are the extracted layout,
+while the bias, trim DAC and test switches are schematics with estimated wire loads. The sign-off tool labels those
+rows "schematic", because some of their cells are. The logic and flow rows have no process corner.
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Worst at
+     - Source
+   * - ``function_typical``
+     - at most 0
+     - 0
+     - 0
+     - tt_027C_1v80 vcm=0.3
+     - extracted core
+   * - ``function``
+     - at most 0
+     - 0
+     - 0
+     - tt_027C_1v80 vcm=0.3
+     - extracted core
+   * - ``decision_time``
+     - at most 4 ns
+     - 0.8485 ns
+     - 2.21 ns
+     - ss_m40C_1v62 temp=-40 vcm=0.6
+     - extracted core
+   * - ``offset_sigma``
+     - at most 2.5 mV
+     - 1.836 mV
+     - 1.836 mV
+     - tt_027C_1v80 vcm=0.45, sigma of 30 samples
+     - extracted core
+   * - ``trim_range``
+     - at least 10 mV
+     - 11.18 mV
+     - 10.86 mV
+     - fs_085C_1v62 temp=-40 vcm=0.3
+     - extracted core
+   * - ``trim_step``
+     - at most 1 mV
+     - 0.8603 mV
+     - 0.9237 mV
+     - fs_085C_1v62 temp=85 vcm=0.3
+     - extracted core
+   * - ``residual_offset``
+     - at most 0.8 mV
+     - 0.4663 mV
+     - 0.4663 mV
+     - tt_027C_1v80 temp=85 vcm=0.45 sample 8
+     - extracted core
+   * - ``input_noise``
+     - at most 250 uV
+     - 121.1 uV
+     - 123.9 uV
+     - fs_085C_1v62 temp=85 vcm=0.45
+     - extracted core, latch schematic
+   * - ``supply_current``
+     - at most 350 uA
+     - 252.6 uA
+     - 252.6 uA
+     - tt_027C_1v80 vcm=0.45
+     - extracted core
+   * - ``preamp_stability``
+     - at least 60 deg
+     - 66.01 deg
+     - 64.23 deg
+     - ss_m40C_1v62 temp=85 vcm=0.45
+     - extracted core
+   * - ``model_trip_error``
+     - at most 0.3 mV
+     - 0.0337 mV
+     - 0.0637 mV
+     - fs_085C_1v62 vcm=0.45
+     - model against extracted core
+   * - ``logic_bench``
+     - at most 0
+     - no corner
+     - 0
+     - logic simulation
+     - RTL
+   * - ``logic_reset``
+     - at most 0
+     - no corner
+     - 0
+     - logic simulation
+     - RTL and synthesised gates
+   * - ``flow_violations``
+     - at most 0
+     - no corner
+     - 0
+     - detailed route
+     - OpenROAD flow
+   * - ``flow_setup_slack``
+     - at least 0 ns
+     - no corner
+     - 2.83 ns
+     - slow and fast Liberty views
+     - OpenROAD flow
+   * - ``flow_hold_slack``
+     - at least 0 ns
+     - no corner
+     - 0.26 ns
+     - slow and fast Liberty views
+     - OpenROAD flow
+   * - ``kickback``
+     - at most 0.5 (stretch) mV
+     - 18.97 mV
+     - 31.38 mV
+     - fs_085C_1v62 vcm=0.3
+     - extracted core
+   * - ``trim_step_min``
+     - at least 0.01 mV
+     - 0.7192 mV
+     - 0.6983 mV
+     - fs_085C_1v62 temp=-40 vcm=0.3
+     - extracted core
+   * - ``preamp_headroom``
+     - at least 50 mV
+     - 112.4 mV
+     - 55.24 mV
+     - fs_085C_1v62 temp=85 vcm=0.3
+     - preamplifier schematic
+   * - ``core_decision_time``
+     - at most 4 ns
+     - 0.8364 ns
+     - 2.21 ns
+     - ss_m40C_1v62 vcm=0.6
+     - extracted core
+
+The table is generated. ``python3 -m tools.results_table --datasheet`` printed it from the ``spec/values.csv`` of
+both configurations.
 
 The offset before trim has a sigma of 1.72 mV over 100 mismatch samples at the typical corner (``make montecarlo``
 of 2026-12-26, seed 1, extracted core, clocked), and 1.84 mV over the 30 samples of CI. The noise is an estimate,
@@ -107,7 +239,7 @@ Timing
    * - Clock
      - 50 MHz, high 10 ns to evaluate, low 10 ns to reset
    * - Decision valid after the rising clock edge, 1 mV overdrive
-     - at most 4 ns, DECISION_WORST
+     - at most 4 ns, worst 2.21 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
    * - Input change after the rising clock edge
      - at most 8 ns
    * - Counter samples outp
@@ -229,16 +361,40 @@ with the clocked trip point nearest zero.
 Test counter
 ------------
 
-The counter is synthesisable SystemVerilog, built by the kit's stock OpenROAD flow for sky130hd by ``flow/run.sh``.
-FLOW_TEXT
+The counter is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow for sky130hd by
+``flow/run.sh`` with a 50 MHz clock, a 5 % derate early and late, and the slow (ss, -40 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty views nearest the supply range. outp may arrive up to 4 ns after the rising edge and is taken
+on the falling one. The tester changes trim, test and rst_n 1 to 5 ns after the rising edge and strobes ones and done
+at the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells, with 30 taps
+     - 146
+   * - Cell area
+     - 1,287 um2
+   * - Die
+     - 2,785 um2
+   * - Routing violations
+     - 0
+   * - Worst setup slack, both corners
+     - 2.83 ns
+   * - Worst hold slack, both corners
+     - 0.26 ns
+
+The area figures come from the flow's final report of the same run. Its self-checking bench and reset test are
+described in the README's "Test counter" section.
 
 Layout and schematics
 ---------------------
 
 The core (preamplifier, latch and SR stage) is drawn by ``layout/lilvane_core.tcl`` from the kit's device
 generators, in 87 by 137 um (11,900 um2), with common-centroid input pairs. It passes DRC (the KLayout deck and
-Magic's full rules) and LVS in the core's sign-off configuration. The bias, trim DAC, test switches and counter are
-not drawn yet.
+Magic's full rules) and LVS in the core's sign-off configuration. The bias, trim DAC and test switches are not drawn,
+since the specification asks for the core's layout alone, and the counter's layout comes from the flow.
 
 .. figure:: lilvane_core_layout.png
    :width: 45 %

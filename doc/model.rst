@@ -292,6 +292,47 @@ instance. At the typical corner the transistors' trip points at codes 15 and 16 
 model's stayed at -0.62 and 0.18 mV, so ``trip_error_mv`` read 6.43 mV (run of ``signoff sim signoff/lilvane.toml
 model --corner tt_027C_1v80`` on a patched copy, 2026-12-25).
 
+Every code
+----------
+
+Row ``model_trip_error`` compares four codes to keep CI short. ``make trip_curves`` of 2026-12-26 ran bench
+``trip_curve`` at the five corners (vcm 0.45 V, extracted core with the bias, DAC and test switches as schematics,
+about 4 CPU minutes a corner), which finds the clocked trip point of all 32 codes to 10 uV. Against the model with
+the parameters of ``make yield`` of 2026-12-25, the transistors less the model lay within these bounds, in uV. The
+datasheet plots both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest
+     - Largest
+     - Steps (mV)
+   * - tt_027C_1v80
+     - 17
+     - 49
+     - 0.793 to 0.806
+   * - ss_m40C_1v62
+     - -52
+     - 31
+     - 0.699 to 0.712
+   * - ff_085C_1v98
+     - -56
+     - 4
+     - 0.866 to 0.877
+   * - fs_085C_1v62
+     - 15
+     - 63
+     - 0.856 to 0.870
+   * - sf_m40C_1v98
+     - 6
+     - 50
+     - 0.728 to 0.743
+
+The same runs show that a clocked trip point lies on a straight line through the static one, with a slope of 1.014
+to 1.034 and 13 to 55 uV at zero. The trim, offset, residual and decision benches start their clocked searches
+there.
+
 Decision time against overdrive
 -------------------------------
 

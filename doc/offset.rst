@@ -198,7 +198,8 @@ Mismatch runs
 
 ``make montecarlo`` runs bench ``offset`` over 100 samples at the typical corner with seed 1, the seed that CI uses
 for its 30 samples. Each sample's offset is the clocked trip point halfway between codes 15 and 16, on the extracted
-core with the bias, DAC and test switches as schematics. It takes about 20 minutes on 8 cores.
+core with the bias, DAC and test switches as schematics. It took about 20 minutes on 8 cores at first, and
+17 minutes on two cores on 2026-12-26, after the searches were made cheaper.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +228,9 @@ core with the bias, DAC and test switches as schematics. It takes about 20 minut
    * - Commit 34fa31c, CI, seed 1, extracted core, clocked
      - 30
      - 1.84
+   * - Commit 6dedb31, extracted core, clocked (``make montecarlo`` of 2026-12-26, in the datasheet)
+     - 100
+     - 1.72
 
 The 100-sample figure of the chosen design, 1.72 mV, meets the aim of 1.9 mV. The estimate from the shares, 1.79 mV,
 agrees within the spread that 100 samples leave (about 7 %).

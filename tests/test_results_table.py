@@ -1,6 +1,6 @@
 import pytest
 
-from tools.results_table import read_values, table, worst
+from tools.results_table import datasheet_table, read_values, table, worst
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -49,3 +49,23 @@ def test_garbled_value_fails(tmp_path):
     path.write_text(HEADER + "r,tt_027C_1v80,1.2.3,mV,schematic\n")
     with pytest.raises(ValueError):
         read_values(path)
+
+
+def test_datasheet_row_names_its_source():
+    rows = {"trim_range": {"min": 10.0, "unit": "mV"}}
+    records = [dict(record(11.2), row="trim_range"), dict(record(10.9, "fs_085C_1v62 temp=-40"), row="trim_range")]
+    lines = datasheet_table(rows, records)
+    assert lines[-6:] == ["   * - ``trim_range``", "     - at least 10 mV", "     - 11.2 mV", "     - 10.9 mV",
+                          "     - fs_085C_1v62 temp=-40", "     - extracted core"]
+
+
+def test_datasheet_row_without_figure_fails():
+    with pytest.raises(ValueError):
+        datasheet_table({"trim_range": {"min": 10.0}}, [record(0.8)])
+
+
+def test_datasheet_flow_row_has_no_corner():
+    rows = {"flow_hold_slack": {"min": 0.0, "unit": "ns"}}
+    lines = datasheet_table(rows, [dict(record(0.26, "tt_027C_1v80"), row="flow_hold_slack")])
+    assert lines[-4:] == ["     - no corner", "     - 0.26 ns", "     - slow and fast Liberty views",
+                          "     - OpenROAD flow"]

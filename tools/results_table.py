@@ -1,10 +1,27 @@
-"""Print the README's results table from a sign-off run's spec/values.csv."""
+"""Print the results table of the README, or of the datasheet, from the spec/values.csv of sign-off runs."""
 import argparse
 import csv
 import tomllib
 from pathlib import Path
 
 TYPICAL = "tt_027C_1v80"
+
+CORE = "extracted core"
+SOURCE = {
+    "function_typical": CORE, "function": CORE, "decision_time": CORE, "offset_sigma": CORE,
+    "trim_range": CORE, "trim_step": CORE, "trim_step_min": CORE, "residual_offset": CORE,
+    "supply_current": CORE, "preamp_stability": CORE, "kickback": CORE, "core_decision_time": CORE,
+    "input_noise": "extracted core, latch schematic",
+    "preamp_headroom": "preamplifier schematic",
+    "model_trip_error": "model against extracted core",
+    "logic_bench": "RTL", "logic_reset": "RTL and synthesised gates",
+    "flow_violations": "OpenROAD flow", "flow_setup_slack": "OpenROAD flow", "flow_hold_slack": "OpenROAD flow",
+}
+NO_CORNER = {
+    "logic_bench": "logic simulation", "logic_reset": "logic simulation",
+    "flow_violations": "detailed route", "flow_setup_slack": "slow and fast Liberty views",
+    "flow_hold_slack": "slow and fast Liberty views",
+}
 
 
 def limit(row):
@@ -50,18 +67,45 @@ def table(rows, records):
     return lines
 
 
+def datasheet_table(rows, records):
+    found = {}
+    for record in records:
+        found.setdefault(record["row"], []).append(record)
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    cells = [["Row", "Limit", "Typical", "Worst", "Worst at", "Source"]]
+    for name, row in rows.items():
+        if name not in found:
+            raise ValueError(f"row {name} has no figure")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        bad = worst(row, found[name])
+        typical = [record for record in found[name] if record["where"].startswith(TYPICAL)]
+        shown = f"{float(worst(row, typical)['value']):.4g}{unit}" if typical else "not at this corner"
+        where = bad["where"]
+        if name in NO_CORNER:
+            shown, where = "no corner", NO_CORNER[name]
+        cells.append([f"``{name}``", limit(row) + unit, shown, f"{float(bad['value']):.4g}{unit}", where,
+                      SOURCE[name]])
+    for line in cells:
+        lines.append(f"   * - {line[0]}")
+        lines.extend(f"     - {cell}" for cell in line[1:])
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
+    parser.add_argument("values", type=Path, nargs="+", help="spec/values.csv of signoff runs")
     parser.add_argument("--limits", type=Path, default=Path("signoff/lilvane.limits.toml"))
-    parser.add_argument("--config", type=Path, default=Path("signoff/lilvane.toml"))
+    parser.add_argument("--config", type=Path, nargs="+",
+                        default=[Path("signoff/lilvane.toml"), Path("signoff/lilvane_core.toml")])
+    parser.add_argument("--datasheet", action="store_true", help="a reStructuredText list-table")
     args = parser.parse_args()
 
     rows = {}
-    for path in (args.limits, args.config):
+    for path in (args.limits, *args.config):
         for row in tomllib.loads(path.read_text()).get("spec", []):
             rows[row["name"]] = row
-    print("\n".join(table(rows, read_values(args.values))))
+    records = [record for path in args.values for record in read_values(path)]
+    print("\n".join((datasheet_table if args.datasheet else table)(rows, records)))
 
 
 if __name__ == "__main__":

@@ -60,46 +60,48 @@ and the first wrong ones came at 10 ns. The function bench changes its inputs 8 
 
 ## Results
 
-Figures from the clean-clone CI runs of 2026-12-25 on commits 628998a, 5530e85 and 683b27c, which gave the same values,
-made by `signoff run signoff/lilvane_core.toml`
-and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the extracted layout in every
+Figures from the two clean-clone CI runs of 2026-12-26 on commit e0c7655, which gave the same values, made by
+`signoff run signoff/lilvane_core.toml` and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the extracted layout in every
 row that uses the whole macro: function, decision time, offset, trim, residual offset, supply current, stability,
 kickback and the model's agreement, and the preamplifier term of the noise. The bias, trim DAC and test switches stay
 schematic there, and the counter runs through d_cosim or, in the supply bench, as kit cells. The sign-off tool labels
 those rows "schematic" because some of their cells are. Row `preamp_headroom` runs on the preamplifier's schematic,
 since its device probes do not exist in an extraction, and the latch term of the noise comes from the latch and SR
 schematics. Row `core_decision_time` belongs to the core's own configuration and runs on the extracted core alone,
-with the bias, DAC and test switches included from their netlists. The table is printed by `tools/results_table.py`
-from each run's `spec/values.csv`. The logic and flow rows are not built yet and stand in `signoff/pending`. The worst
-corner of a row is the kit's corner section, with the temperature and common mode that the bench set.
+with the bias, DAC and test switches included from their netlists. The logic rows are Icarus simulations and the flow
+rows come from the OpenROAD flow's reports at its slow and fast Liberty views, so they have no process corner, and
+the tool files them under the typical one. The table is printed by `tools/results_table.py` from the
+`spec/values.csv` of both configurations. The worst corner of a row is the kit's corner section, with the temperature and common mode that
+the bench set. The datasheet (`doc/datasheet.rst`) gives the same figures with the source of each.
 
 | Row | Limit | Unit | Typical corner | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
 | function | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
-| decision_time | at most 4 | ns | 0.8486 | 2.21 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
-| offset_sigma | at most 2.5 | mV | 1.835 | 1.835 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
+| decision_time | at most 4 | ns | 0.8485 | 2.21 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
+| offset_sigma | at most 2.5 | mV | 1.836 | 1.836 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
 | trim_range | at least 10 | mV | 11.18 | 10.86 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
-| trim_step | at most 1 | mV | 0.8606 | 0.9237 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| residual_offset | at most 0.8 | mV | 0.4656 | 0.4656 | tt_027C_1v80 temp=85 vcm=0.45 sample 8 | schematic |
+| trim_step | at most 1 | mV | 0.8603 | 0.9237 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
+| residual_offset | at most 0.8 | mV | 0.4663 | 0.4663 | tt_027C_1v80 temp=85 vcm=0.45 sample 8 | schematic |
 | input_noise | at most 250 | uV | 121.1 | 123.9 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
-| supply_current | at most 350 | uA | 248.7 | 248.7 | tt_027C_1v80 vcm=0.45 | schematic |
+| supply_current | at most 350 | uA | 252.6 | 252.6 | tt_027C_1v80 vcm=0.45 | schematic |
 | preamp_stability | at least 60 | deg | 66.01 | 64.23 | ss_m40C_1v62 temp=85 vcm=0.45 | schematic |
 | model_trip_error | at most 0.3 | mV | 0.0337 | 0.0637 | fs_085C_1v62 vcm=0.45 | schematic |
-| logic_bench | at most 0 |  | not run | | | |
-| logic_reset | at most 0 |  | not run | | | |
-| flow_violations | at most 0 |  | not run | | | |
-| flow_setup_slack | at least 0 | ns | not run | | | |
-| flow_hold_slack | at least 0 | ns | not run | | | |
+| logic_bench | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
+| logic_reset | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
+| flow_violations | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
+| flow_setup_slack | at least 0 | ns | 2.83 | 2.83 | tt_027C_1v80 | configured |
+| flow_hold_slack | at least 0 | ns | 0.26 | 0.26 | tt_027C_1v80 | configured |
 | kickback | at most 0.5 (stretch) | mV | 18.97 | 31.38 | fs_085C_1v62 vcm=0.3 | schematic |
-| trim_step_min | at least 0.01 | mV | 0.719 | 0.6981 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| trim_step_min | at least 0.01 | mV | 0.7192 | 0.6983 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
 | preamp_headroom | at least 50 | mV | 112.4 | 55.24 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| core_decision_time | at most 4 | ns | 0.8361 | 2.21 | ss_m40C_1v62 vcm=0.6 | layout |
+| core_decision_time | at most 4 | ns | 0.8364 | 2.21 | ss_m40C_1v62 vcm=0.6 | layout |
 
-The core's configuration ended SIGNOFF PASS (DRC with the KLayout deck and Magic's full rules, LVS, extraction, its
-row and the layout fault). The main configuration ended SIGNOFF OPEN with every miss in `signoff/pending`, and both
-of its planted faults were caught: the trim steering by `function_typical` and the swapped trim bits by
-`model_trip_error`.
+Both configurations ended SIGNOFF PASS, and `signoff/pending` is empty. The core's configuration ran DRC with the
+KLayout deck and Magic's full rules, LVS, extraction, its row and the layout fault, which LVS caught. The main
+configuration met every row but the stretch row `kickback`, and its three planted faults were caught: the trim
+steering by `function_typical` (7 wrong decisions), the swapped trim bits by `model_trip_error` (5.7 to 7.0 mV at
+the five corners) and the counter's short skip by `logic_bench` (158 failures).
 
 The trim step in clocked operation spans 0.70 mV (the smallest range, 10.86 mV over 15.5 steps, at fs, -40 C, vcm 0.3)
 to 0.924 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. The static trip points
@@ -182,10 +184,19 @@ change (function, noise, supply, stability, kickback, headroom) show how far two
 | all of the above | | 187.4 | 98.0 |
 
 One trim run at the typical corner took 191 s before and 45 s after, and one residual run of ten samples 347 s and
-136 s. Beside the benches above, CI builds the netlists, layout and counter, runs the tests, the core's configuration
-(DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the two planted faults of the main
-configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on a clean clone with
-an empty HOME, timed by `/usr/bin/time`) gave:
+136 s.
+
+The step that added the counter changed one bench and added two. Measured the same way on 2026-12-26 on commit
+e0c7655, but with `-j 6` on six cores while a two-core CI run held the other two, bench function took 6.9 CPU
+minutes over its 11 runs, because its transient may now take 500 ps steps between events (the deck says what that
+moved). Bench logic took 0.05 CPU minutes and bench flow 1.0 from an empty `build/flow`. The clocked searches now start
+on the line through the static trip point that `make trip_curves` found, 1.025 times the static trip point and
+35 uV more ("Behavioural model", "Every code").
+
+Beside the benches, CI builds the netlists, layout and counter (with the flow's synthesis), runs the tests, the
+core's configuration (DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the three planted
+faults of the main configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on
+a clean clone with an empty HOME, timed by `/usr/bin/time`) gave:
 
 | Run | Commit | Cores | CPU minutes | Wall time |
 |---|---|---|---|---|
@@ -195,14 +206,14 @@ an empty HOME, timed by `/usr/bin/time`) gave:
 | After | 5530e85 | 2 (`taskset -c 0,1`) | 122 | 3798 s |
 | After | b1e8ae4 | 8 | 129 | 1155 s |
 | After | 683b27c | 8 | 124 | 1100 s |
+| With the counter, its bench and flow | e0c7655 | 6 (`taskset -c 2-7`) | 83.7 | 1023 s |
+| With the counter, its bench and flow | e0c7655 | 2 (`taskset -c 0,1`) | 68.9 | 2201 s |
 
-The two-core run of 5530e85 had nothing else on its two cores and leaves 57 of the landing's 120 minutes. Every run
-after ended with SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, with the same figures. The eight-core runs
-differ by a fifth in CPU time for the same work (b1e8ae4 changes only documents, and 683b27c only shares code between
-benches), so the target of 120 CPU minutes was met in one of them and missed by 4 to 9 minutes in the others, and by
-2 minutes on two cores. The clocked trip
-point at code 16 lay 19 to 79 uV above the static one in every trim run, so starting the clocked searches there
-instead of at the static trip point would save about two clocked evaluations a search, some 5 CPU minutes.
+The runs of e0c7655 ran side by side from two clean clones, each held to its own cores, and both ended with SIGNOFF
+PASS for both configurations and the same figures. The two-core run took 37 minutes, within the 75 that the design
+review set and the landing's 120. Both spent less than the 120 CPU minutes, the two-core run 15 minutes less than the
+six-core one for the same work. Runs of the same work before differed by a fifth in CPU time on eight cores (b1e8ae4
+changes only documents, and 683b27c only shares code between benches), so a figure near the target says little.
 
 ## Use
 
