@@ -50,36 +50,39 @@ def read_values(path):
     return records
 
 
-def table(rows, records):
+def by_row(rows, records):
+    """Each row with its worst record and the worst of its records at the typical corner, None where there is none."""
     found = {}
     for record in records:
         found.setdefault(record["row"], []).append(record)
-    lines = ["| Row | Limit | Unit | Typical corner | Worst | Worst at | Netlist |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         if name not in found:
+            yield name, row, None, None
+            continue
+        typical = [record for record in found[name] if record["where"].startswith(TYPICAL)]
+        yield name, row, worst(row, found[name]), worst(row, typical) if typical else None
+
+
+def table(rows, records):
+    lines = ["| Row | Limit | Unit | Typical corner | Worst | Worst at | Netlist |", "|---|---|---|---|---|---|---|"]
+    for name, row, bad, typical in by_row(rows, records):
+        if bad is None:
             lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | not run | | | |")
             continue
-        bad = worst(row, found[name])
-        typical = [record for record in found[name] if record["where"].startswith(TYPICAL)]
-        shown = f"{float(worst(row, typical)['value']):.4g}" if typical else "not at this corner"
+        shown = f"{float(typical['value']):.4g}" if typical else "not at this corner"
         lines.append(f"| {name} | {limit(row)} | {row.get('unit', '')} | {shown} | {float(bad['value']):.4g} "
                      f"| {bad['where']} | {bad['netlist']} |")
     return lines
 
 
 def datasheet_table(rows, records):
-    found = {}
-    for record in records:
-        found.setdefault(record["row"], []).append(record)
     lines = [".. list-table::", "   :header-rows: 1", ""]
     cells = [["Row", "Limit", "Typical", "Worst", "Worst at", "Source"]]
-    for name, row in rows.items():
-        if name not in found:
+    for name, row, bad, typical in by_row(rows, records):
+        if bad is None:
             raise ValueError(f"row {name} has no figure")
         unit = f" {row['unit']}" if row.get("unit") else ""
-        bad = worst(row, found[name])
-        typical = [record for record in found[name] if record["where"].startswith(TYPICAL)]
-        shown = f"{float(worst(row, typical)['value']):.4g}{unit}" if typical else "not at this corner"
+        shown = f"{float(typical['value']):.4g}{unit}" if typical else "not at this corner"
         where = bad["where"]
         if name in NO_CORNER:
             shown, where = "no corner", NO_CORNER[name]
