@@ -122,7 +122,7 @@ def counter_bench(folder):
     return read_checks(checks)
 
 
-def reset_test(folder, sources, options=("-Wall",)):
+def reset_test(folder, sources, options):
     folder.mkdir(parents=True, exist_ok=True)
     simulation = folder / "reset.vvp"
     log = folder / "reset.log"

@@ -24,6 +24,15 @@ def count(decisions, code=5):
     return seen
 
 
+def counting(edges, code=5):
+    """A reference out of reset in test mode after a number of edges that each see a one."""
+    reference = Reference()
+    reference.edge(0, 1, code, 0)
+    for _ in range(edges):
+        reference.edge(1, 1, code, 1)
+    return reference
+
+
 def one_at(edge, edges=70):
     return [int(index == edge) for index in range(1, edges + 1)]
 
@@ -53,10 +62,7 @@ def test_a_count_between():
 
 
 def test_the_edge_that_sees_a_new_code_is_skipped():
-    reference = Reference()
-    reference.edge(0, 1, 5, 0)
-    for _ in range(70):
-        reference.edge(1, 1, 5, 1)
+    reference = counting(70)
     assert reference.outputs() == (64, True)
     for outp in (1, 1):
         reference.edge(1, 1, 6, outp)
@@ -66,10 +72,7 @@ def test_the_edge_that_sees_a_new_code_is_skipped():
 
 
 def test_test_low_clears_and_its_rise_skips_two():
-    reference = Reference()
-    reference.edge(0, 1, 5, 0)
-    for _ in range(10):
-        reference.edge(1, 1, 5, 1)
+    reference = counting(10)
     reference.edge(1, 0, 5, 1)
     assert reference.outputs() == (0, False)
     reference.edge(1, 1, 5, 1)
@@ -80,10 +83,7 @@ def test_test_low_clears_and_its_rise_skips_two():
 
 
 def test_reset_clears_between_edges():
-    reference = Reference()
-    reference.edge(0, 1, 5, 0)
-    for _ in range(20):
-        reference.edge(1, 1, 5, 1)
+    reference = counting(20)
     assert reference.outputs(rst_n=1) == (18, False)
     assert reference.outputs(rst_n=0) == (0, False)
 
