@@ -209,13 +209,15 @@ a clean clone with an empty HOME, timed by `/usr/bin/time`) gave:
 | With the counter, its bench and flow | e0c7655 | 6 (`taskset -c 2-7`) | 83.7 | 1023 s |
 | With the counter, its bench and flow | e0c7655 | 2 (`taskset -c 0,1`) | 68.9 | 2201 s |
 | The datasheet's table and its tool | 9bc9a2c | 8 | 77.2 | 798 s |
+| Shared code in that tool and in the counter's tests | dc5b06d | 8 | 92.7 | 1040 s |
 
 The runs of e0c7655 ran side by side from two clean clones, each held to its own cores, and both ended with SIGNOFF
-PASS for both configurations and the same figures. The last run, of 9bc9a2c on all eight cores with nothing else
-running, gave them again. The two-core run took 37 minutes, within the 75 that the design review set and the
-landing's 120. Every run spent less than the 120 CPU minutes, the two-core run 15 minutes less than the six-core one
-for the same work. Runs of the same work before differed by a fifth in CPU time on eight cores (b1e8ae4 changes only
-documents, and 683b27c only shares code between benches), so a figure near the target says little.
+PASS for both configurations and the same figures. The runs of 9bc9a2c and dc5b06d, each on all eight cores with
+nothing else running, gave them again. The two-core run took 37 minutes, within the 75 that the design review set
+and the landing's 120. Every run spent less than the 120 CPU minutes. The same work varies by a fifth in CPU time
+from run to run: the two-core run spent 15 minutes less than the six-core one beside it, 9bc9a2c and dc5b06d differ
+by 15 minutes with the same simulations, and so did b1e8ae4 and 683b27c before. A figure near the target says
+little.
 
 ## Use
 
