@@ -10,8 +10,8 @@ rsourcen common vin 1k
 
 * preamplifier with its bias, DAC at code 16, latch in reset as its load
 xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
-xpreamp vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 lilvane_preamp
-xtrimdac vdd 0 vbp vcasp 0 0 0 0 vdd foldp foldn lilvane_trimdac
+xpreamp vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 gatep gaten lilvane_preamp
+xtrimdac vdd 0 vbp vcasp 0 0 0 0 vdd 0 foldp foldn gatep gaten lilvane_trimdac
 xlatch vdd 0 0 ap an lp ln lilvane_latch
 xsr vdd 0 lp ln outp outn decided lilvane_sr
 cwireap ap 0 4f
@@ -56,7 +56,7 @@ print tail_mv pair_mv mirror_mv mirror_cascode_mv cascode_mv load_mv margin_mv
 let cmfb_ua = 1e6 * min(@m.xpreamp.xm9.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpreamp.xm10.msky130_fd_pr__pfet_01v8_lvt[id])
 let cmfb_share = @m.xpreamp.xm9.msky130_fd_pr__pfet_01v8_lvt[id] / (@m.xpreamp.xm9.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xpreamp.xm7.msky130_fd_pr__pfet_01v8_lvt[id])
 let output_cm = (v(ap) + v(an)) / 2
-let diode_v = v(xpreamp.gatep)
+let diode_v = v(gatep)
 let source_v = v(xpreamp.source)
 let fold_v = v(foldp)
 print cmfb_ua cmfb_share output_cm diode_v source_v fold_v

@@ -21,19 +21,19 @@ rsourcen sourcen vin 1k
 
 * circuit, DAC at code 16
 x1 vddbias 0 ibias vbp vbl vcasn vcasp lilvane_bias
-x2 vddpre 0 vip vin ap an foldp foldn vbp vbl vcasn equalize lilvane_preamp
+x2 vddpre 0 vip vin ap an foldp foldn vbp vbl vcasn equalize gatep gaten lilvane_preamp
 
 * decision flag as the SR stage gives it, from 2 ns after each rising edge to the falling edge
 vequalize equalize_source 0 pulse(0 {vdd} 2n 100p 100p 7.8n 20n)
 requalize equalize_source equalize 1k
-x3 vdddac 0 vbp vcasp 0 0 0 0 vddlogic foldp foldn lilvane_trimdac
+x3 vdddac 0 vbp vcasp 0 0 0 0 vddlogic 0 foldp foldn gatep gaten lilvane_trimdac
 
 * latch input pair as load
 xloadp 0 ap 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
 xloadn 0 an 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
 
 .control
-save v(ap) v(an) v(foldp) v(x2.gatep) v(x2.source) v(vddpre) i(vddpre) i(vddbias) i(vdddac)
+save v(ap) v(an) v(foldp) v(gatep) v(x2.source) v(vddpre) i(vddpre) i(vddbias) i(vdddac)
 + @m.x2.xm0.msky130_fd_pr__pfet_01v8[id] @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.x3.xmreference.msky130_fd_pr__pfet_01v8[id] @m.x3.xmunit4_0.msky130_fd_pr__pfet_01v8[id]
 
@@ -48,8 +48,8 @@ let reference_ratio = tail_ua/(@m.x3.xmreference.msky130_fd_pr__pfet_01v8[id]*1e
 let unit_ratio = tail_ua/(@m.x3.xmunit4_0.msky130_fd_pr__pfet_01v8[id]*1e6)
 let output_cm = (v(ap)+v(an))/2
 let fold_v = v(foldp)
-let diode_v = v(x2.gatep)
-let pair_headroom_v = v(x2.source)-v(x2.gatep)
+let diode_v = v(gatep)
+let pair_headroom_v = v(x2.source)-v(gatep)
 let tail_headroom_v = v(vddpre)-v(x2.source)
 let offset_out = v(ap)-v(an)
 print tail_ua preamp_ua bias_ua dac_ua cascode_ua output_cm fold_v diode_v pair_headroom_v tail_headroom_v reference_ratio unit_ratio

@@ -22,8 +22,8 @@ vtrim4 trim4 0 {vdd*bit4}
 
 * circuit
 x1 vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
-x2 vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 lilvane_preamp
-x3 vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 foldp foldn lilvane_trimdac
+x2 vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 gatep gaten lilvane_preamp
+x3 vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 0 foldp foldn gatep gaten lilvane_trimdac
 xloadp 0 ap 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
 xloadn 0 an 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1
 

@@ -196,7 +196,7 @@ set row_bottom 0
 set channels {}
 
 # Nets drawn as mirror images of each other, the first ones shielded, and nets that hold still
-set sensitive {ap an lp ln xlatch_xn xlatch_xp xpreamp_gatep xpreamp_gaten xpreamp_dropp xpreamp_dropn
+set sensitive {ap an lp ln xlatch_xn xlatch_xp gatep gaten xpreamp_dropp xpreamp_dropn
     foldp foldn vip vin}
 set pairs [concat $sensitive {xsr_setb xsr_resetb xsr_q xsr_qb outp outn xsr_lnb xsr_lpb
     xsr_stackset xsr_stackreset}]

@@ -95,8 +95,8 @@ vcommon common 0 {{vcm}}
 vinput vip common dc 0
 rsourcen common vin 1k
 xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
-xpreamp vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 lilvane_preamp
-xtrimdac vdd 0 vbp vcasp 0 0 0 0 vdd foldp foldn lilvane_trimdac
+xpreamp vdd 0 vip vin ap an foldp foldn vbp vbl vcasn 0 gatep gaten lilvane_preamp
+xtrimdac vdd 0 vbp vcasp 0 0 0 0 vdd 0 foldp foldn gatep gaten lilvane_trimdac
 xlatch vdd 0 0 ap an lp ln lilvane_latch
 xsr vdd 0 lp ln outp outn decided lilvane_sr
 .end

@@ -5,8 +5,8 @@
 .subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
 xtestsw vdd vss test inp inn vip vin lilvane_testsw
 xbias vdd vss ibias vbp vbl vcasn vcasp lilvane_bias
-xtrimdac vdd vss vbp vcasp trim0 trim1 trim2 trim3 trim4 foldp foldn lilvane_trimdac
-xcore vdd vss vip vin clk foldp foldn vbp vbl vcasn outp outn lilvane_core
+xtrimdac vdd vss vbp vcasp trim0 trim1 trim2 trim3 trim4 test foldp foldn gatep gaten lilvane_trimdac
+xcore vdd vss vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten lilvane_core
 
 * Estimated wire loads, between the blocks
 cwire_vip vip vss 8f
@@ -15,6 +15,8 @@ cwire_vbp vbp vss 10f
 cwire_vbl vbl vss 5f
 cwire_vcasn vcasn vss 5f
 cwire_vcasp vcasp vss 5f
+cwire_gatep gatep vss 5f
+cwire_gaten gaten vss 5f
 cwire_outp outp vss 5f
 cwire_outn outn vss 5f
 .ends lilvane_analog

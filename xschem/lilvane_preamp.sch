@@ -17,6 +17,8 @@ C {devices/ipin.sym} 0 -940 0 0 {name=p9 lab=vbp}
 C {devices/ipin.sym} 0 -900 0 0 {name=p10 lab=vbl}
 C {devices/ipin.sym} 0 -860 0 0 {name=p11 lab=vcasn}
 C {devices/ipin.sym} 0 -820 0 0 {name=p12 lab=equalize}
+C {devices/iopin.sym} 0 -700 0 1 {name=p13 lab=gatep}
+C {devices/iopin.sym} 0 -660 0 1 {name=p14 lab=gaten}
 T {Tail. 100 uA, ten bias diodes.
 W/L 160 leaves 0.24 V of margin
 at vcm 0.6, ss and -40 C.} 600 -1245 0 0 0.25 0.25 {}

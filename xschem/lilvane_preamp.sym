@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -100 80 -100 {}
-L 4 80 -100 80 100 {}
-L 4 80 100 -80 100 {}
-L 4 -80 100 -80 -100 {}
+L 4 80 -100 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -100 {}
 L 4 -100 -80 -80 -80 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vdd dir=inout}
 L 4 -100 -60 -80 -60 {}
@@ -36,8 +36,12 @@ L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=vcasn dir=in}
 L 4 80 60 100 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=equalize dir=in}
+L 4 80 80 100 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=gatep dir=inout}
+L 4 80 100 100 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=gaten dir=inout}
 T {@symname} -60 -125 0 0 0.25 0.25 {}
-T {@name} -60 105 0 0 0.25 0.25 {}
+T {@name} -60 145 0 0 0.25 0.25 {}
 T {vdd} -75 -87 0 0 0.2 0.2 {}
 T {vss} -75 -67 0 0 0.2 0.2 {}
 T {vip} -75 -47 0 0 0.2 0.2 {}
@@ -50,3 +54,5 @@ T {vbp} 75 -7 0 1 0.2 0.2 {}
 T {vbl} 75 13 0 1 0.2 0.2 {}
 T {vcasn} 75 33 0 1 0.2 0.2 {}
 T {equalize} 75 53 0 1 0.2 0.2 {}
+T {gatep} 75 73 0 1 0.2 0.2 {}
+T {gaten} 75 93 0 1 0.2 0.2 {}
