@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 
 * Inputs through 1 kohm held at +1 mV, then +50 mV from 130 ns and +300 mV from 250 ns, so any disturbance at
-* the pins 40 ns or more after each step is the circuit's own. The diode equalizer kicks harder at large inputs.
+* the pins 40 ns or more after each step is the circuit's own. The kick grows with the input, because the folding
+* node of the conducting side then rests near the common source and the equalizer pulls it down at each decision.
 vcommon common 0 {vcm}
 vhalf_plus source_plus common pwl(0 0.5m 130n 0.5m 130.1n 25m 250n 25m 250.1n 150m)
 vhalf_minus source_minus common pwl(0 -0.5m 130n -0.5m 130.1n -25m 250n -25m 250.1n -150m)
@@ -50,4 +51,20 @@ cload_minus outn 0 20f
 .meas tran kick_minus_low300 min par('v(inn) - v(source_minus)') from=290n to=370n
 .meas tran kickback_300_mv param='1e3*max(max(kick_plus_high300, -kick_plus_low300), max(kick_minus_high300, -kick_minus_low300))'
 .meas tran kickback_mv param='max(kickback_small_mv, max(kickback_50_mv, kickback_300_mv))'
+
+* Differential input error at the decision after the last kick of each level (rising edges 6, 12 and 18)
+.meas tran next_small find par('v(inp) - v(inn) - v(source_plus) + v(source_minus)') when v(clk)='vdd/2' rise=6
+.meas tran next_50 find par('v(inp) - v(inn) - v(source_plus) + v(source_minus)') when v(clk)='vdd/2' rise=12
+.meas tran next_300 find par('v(inp) - v(inn) - v(source_plus) + v(source_minus)') when v(clk)='vdd/2' rise=18
+.meas tran kickback_next_decision_mv param='1e3*max(abs(next_small), max(abs(next_50), abs(next_300)))'
+
+* Charge drawn through each source resistor while the clock is high after the last kick of each level. Over a whole
+* period it is near zero, since the folding node gives the charge back during reset.
+.meas tran charge_plus_small integ par('(v(source_plus) - v(inp))/1e3') from=90n to=100n
+.meas tran charge_minus_small integ par('(v(source_minus) - v(inn))/1e3') from=90n to=100n
+.meas tran charge_plus_50 integ par('(v(source_plus) - v(inp))/1e3') from=210n to=220n
+.meas tran charge_minus_50 integ par('(v(source_minus) - v(inn))/1e3') from=210n to=220n
+.meas tran charge_plus_300 integ par('(v(source_plus) - v(inp))/1e3') from=330n to=340n
+.meas tran charge_minus_300 integ par('(v(source_minus) - v(inn))/1e3') from=330n to=340n
+.meas tran kickback_charge_fc param='1e15*max(max(max(abs(charge_plus_small), abs(charge_minus_small)), max(abs(charge_plus_50), abs(charge_minus_50))), max(abs(charge_plus_300), abs(charge_minus_300)))'
 .end

@@ -224,9 +224,11 @@ The offset before trim has a sigma of 1.72 mV over 100 mismatch samples at the t
 of 2026-12-26, seed 1, extracted core, clocked), and 1.84 mV over the 30 samples of CI. The noise is an estimate,
 because ngspice has no periodic noise analysis and its devices are silent in a transient. It adds the preamplifier's
 output noise from ``.noise``, referred to the input by its gain, and the latch input pair's channel noise over its
-integration time, referred through the same gain. The stretch row ``kickback`` is not met. The diode equalizer
-kicks the inputs through the input devices' drains, most after a 300 mV input, and "Design failures" records the
-attempts.
+integration time, referred through the same gain. The stretch row ``kickback`` is not met. After a large input the
+folding node of the conducting side rests near the common source, with its input device in triode, and at each
+decision the equalizer pulls it down. On the extracted core at tt_027C_1v80, vcm 0.3 and 0.6 (bench ``kickback``),
+the conducting input then draws up to 15.8 fC an event through 1 kohm, and up to 1.68 mV of differential error is
+left at the next decision, after a 300 mV input. "Design failures" records the cause.
 
 Timing
 ------

@@ -231,7 +231,8 @@ its own cases on the schematic before the layout followed.
      - Rows ``offset_sigma``, ``trim_range``, ``trim_step``, ``residual_offset`` and ``decision_time``.
    * - E3
      - Kickback at large inputs: 0.36 mV at 50 mV and 3.25 mV at 300 mV, against 0.04 and 0.03 mV without the
-       equalizer, because the diode nodes jump at the decision and couple through the input devices' drains.
+       equalizer, because the equalizer pulls the conducting side's folding node down from near the common source at
+       the decision, which takes the conducting input device out of triode (see "Design failures").
      - low
      - The kickback bench holds 1, 50 and 300 mV and the stretch row reports the largest. It stays unmet at
        300 mV.

@@ -132,11 +132,54 @@ Dynamic offset of the drawn core
 Kickback with the equalizer
    The stretch row ``kickback`` now holds the inputs at 1, 50 and 300 mV. On the extracted core in CI the
    disturbance at the pins is 0.59 to 1.31 mV at 1 mV, up to 3.0 mV at 50 mV and up to 31 mV at 300 mV (fs, 85 C,
-   vcm 0.3), against 0.12 to 0.16 mV at 1 mV for the first landing's schematic. After a large input the cut-off
-   diode node sits near ground, and the equalizer lifts it by several hundred millivolts at the next decision, which
-   couples into the pins through the gate-drain overlap of the 180 um input devices. The drawn core's wiring adds to
-   the small-input figure. Not mended: a small standing current into each diode would bound the swing, at some cost
-   in headroom and offset. The row is a stretch goal and gates nothing.
+   vcm 0.3), against 0.12 to 0.16 mV at 1 mV for the first landing's schematic. The drawn core's wiring adds to the
+   small-input figure.
+
+   The large kick comes from the folding node of the conducting side, not from the diodes. The figures here come from
+   the deck of bench ``kickback`` run on the schematic at tt_027C_1v80, vcm 0.45, with the preamplifier's nodes saved,
+   in a clock cycle of the 300 mV input. The input devices on inp carry almost none of the tail, so gatep sits at
+   0.42 V and M3a sinks less than flows into foldp. foldp rises to 0.93 V, which cuts off the cascode M5 (its gate
+   0.11 V below its source) and leaves M2a in triode 9 mV below the common source. The SR stage's flag rises 0.25 ns
+   after the clock's edge, and the equalizer M16 pulls foldp down to 0.20 V towards foldn, a step of 0.73 V. M2a
+   leaves triode and the common source falls by 49 mV, so the gate charge of M2a and M2b changes by 11.7 fC, which inn
+   draws through its 1 kohm source. Along the waveform the model's capacitances put about a quarter of that charge on
+   M2a's gate-drain capacitance (96 fF in triode) and most of the rest on the gate-source capacitance of M2a and M2b.
+   The pulse peaks at -16.0 mV on inn 0.53 ns after the edge and is down to -0.04 mV by 3 ns, while inp moves by at
+   most +0.5 mV and the diode nodes gatep and gaten by only 70 and 90 mV.
+
+   During reset foldp climbs back to 0.93 V over the whole 10 ns, so the charge is still returning at the next
+   rising edge and leaves a differential error there, against the input. The bench prints it beside the peak, with
+   the charge that each input draws while the clock is high.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run of bench ``kickback`` at 300 mV
+        - Peak
+        - Error at the next decision
+        - Charge an event
+      * - tt_027C_1v80, vcm 0.45, schematic
+        - 16.0 mV
+        - -0.93 mV
+        - 11.7 fC
+      * - tt_027C_1v80, vcm 0.3, extracted core
+        - 19.0 mV
+        - -1.68 mV
+        - 15.8 fC
+      * - tt_027C_1v80, vcm 0.6, extracted core
+        - 12.0 mV
+        - -1.55 mV
+        - 12.1 fC
+      * - fs_085C_1v62, vcm 0.3, schematic
+        - 36.6 mV
+        - -2.27 mV
+        - 41.3 fC
+
+   The same sequence shows on the extracted core at tt_027C_1v80, vcm 0.3, where foldp falls from 0.80 V to 0.21 V
+   and the flag rises 0.51 ns after the edge, and at fs_085C_1v62, vcm 0.3 on the schematic, where foldp falls
+   from 0.64 V to 0.26 V, the common source by 94 mV, and M2b is in triode too. Not mended: bounding the folding
+   nodes' swing, so that M2a stays in saturation after a large input, is the change to try. The row is a stretch
+   goal and gates nothing.
 
 Test counter
 ------------

@@ -107,8 +107,11 @@ The trim step in clocked operation spans 0.70 mV (the smallest range, 10.86 mV o
 to 0.924 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. The static trip points
 of the trim bench come from the latch's threshold (below), and in this run they agreed with searches at codes 0, 15
 and 31 within 15 uV at every corner, temperature and common mode, against a search resolution of 10 uV. The stretch
-row `kickback` is unmet: the diode equalizer kicks the inputs through the input devices' drains, most of all after a
-300 mV input (see "Design failures"). `make montecarlo` gave an offset sigma of 1.72 mV over 100 samples with seed 1,
+row `kickback` is unmet. After a large input the folding node of the conducting side rests near the common source,
+with its input device in triode, and at each decision the equalizer pulls it down by 0.73 V. The conducting input
+then draws 11.7 fC through its 1 kohm source, and 0.93 mV of differential error is left at the next decision (bench
+`kickback` on the schematic at tt_027C_1v80, vcm 0.45, and "Design failures"). `make montecarlo` gave an offset
+sigma of 1.72 mV over 100 samples with seed 1,
 on the extracted core in clocked operation ("Offset, headroom and mirror speed"). Each block's shortest bench at the
 crossings outside the locked corners is recorded in "Crossings".
 
