@@ -121,6 +121,10 @@ class Comparator:
         for bit in range(BITS):
             self.session.command(f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0}")
 
+    def set_test(self, on):
+        """Test mode, in which the test switches join both preamplifier inputs to inp."""
+        self.session.command(f"alter vtest dc = {self.vdd if on else 0}")
+
     def set_input(self, differential):
         self.session.command(f"alter vplus dc = {differential / 2:.9g}")
         self.session.command(f"alter vminus dc = {-differential / 2:.9g}")

@@ -47,6 +47,12 @@ def trim_code(offset_value, step, codes=32):
     return min(codes - 1, max(0, round(middle - offset_value / step)))
 
 
+def shift_error(shifts, target=0.5):
+    """The largest distance of test mode's shifts, in steps, from the half step that it must make."""
+    shifts = _finite(shifts, "the test-mode shift")
+    return max(abs(shift - target) for shift in shifts)
+
+
 def crossing(times, values, level, after, rising):
     """The first time after 'after' at which values cross level in the given direction, interpolated."""
     times, values = _finite(times, "a crossing"), _finite(values, "a crossing")

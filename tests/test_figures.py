@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.figures import FigureError, crossing, offset, regeneration_fit, steps, trim_code, trim_range
+from measure.figures import FigureError, crossing, offset, regeneration_fit, shift_error, steps, trim_code, trim_range
 
 
 def ideal_trips(offset_value=0.0, step=0.8, codes=32):
@@ -124,3 +124,22 @@ def test_regeneration_fit_refuses_garbled_decisions():
         regeneration_fit(overdrives, times[:-1], decided)
     with pytest.raises(FigureError, match="grow"):
         regeneration_fit(overdrives, [2e-9 - value for value in times], decided)
+
+
+
+def test_shift_error_takes_the_worst_side_either_way():
+    assert shift_error([0.5, 0.42, 0.55]) == pytest.approx(0.08)
+    assert shift_error([0.55, 0.5, 0.42]) == pytest.approx(0.08)
+    assert shift_error([0.45, 0.62]) == pytest.approx(0.12)
+
+
+def test_shift_error_of_a_full_step_or_a_wrong_sign():
+    assert shift_error([1.0, 0.5]) == pytest.approx(0.5)
+    assert shift_error([-0.5]) == pytest.approx(1.0)
+
+
+def test_shift_error_refuses_garbled_input():
+    with pytest.raises(FigureError):
+        shift_error([])
+    with pytest.raises(FigureError):
+        shift_error([0.5, float("nan")])
