@@ -86,6 +86,16 @@ input_timing: all
 			--out build/input_timing/$${corner}_vcm$$vcm || exit 1; \
 	done; done
 
+# Moves of the nominal die's clocked trip points at codes 0, 16 and 31 from 50 MHz to 10 MHz, both at 50 % duty, at
+# five corners, outside CI. make -j 2 runs two at once.
+CLOCK_10MHZ_RUNS := $(CORNERS:%=clock_10mhz_%)
+
+.PHONY: clock_10mhz $(CLOCK_10MHZ_RUNS)
+clock_10mhz: $(CLOCK_10MHZ_RUNS)
+
+$(CLOCK_10MHZ_RUNS): clock_10mhz_%: all
+	signoff sim $(CONFIG) clock_10mhz --corner $* --at vcm=0.45 -j 1 --out build/clock_10mhz/$*
+
 # Decision time against overdrive down to 10 uV at five corners, outside CI. make -j 3 runs three corners at once.
 OVERDRIVE_RUNS := $(CORNERS:%=overdrive_%)
 

@@ -3,8 +3,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, from_environment
-from measure.figures import offset, trim_code
+from measure.comparator import CODES, clock_name, from_environment
+from measure.figures import largest_move, offset, trim_code
+
+# Only 60 % duty, whose 8 ns of reset moved the nominal die's trip point most. The bench runs 100 times in CI, so
+# 25 MHz and 40 % duty are left to bench clock.
+CLOCKS = [(20e-9, 12e-9)]
 
 comparator = from_environment()
 
@@ -14,18 +18,22 @@ trips = comparator.static_trips([middle - 1, CODES - 1, 0])
 untrimmed = offset(trips[middle - 1], trips[middle])
 step = (trips[CODES - 1] - trips[0]) / (CODES - 1)
 
-# Trimmed trip point, static and then in clocked operation, which is what the trim leaves in use
+# Trimmed trip point at the computed code, static and then in clocked operation, which is what the trim leaves in use
 code = trim_code(untrimmed, step, CODES)
 expected = untrimmed + (code - (CODES - 1) / 2) * step
 static = comparator.static_trip(code, expected)
 trimmed = comparator.clocked_trip(code, static)
 
-# The tester keeps the code whose clocked trip point is nearest zero, so a neighbour is tried past half a step
+# The tester keeps the code whose clocked trip point is nearest zero, so past half a step the neighbour is measured
+# too. It is printed beside the computed code's figure and never replaces it.
 neighbour = code - 1 if trimmed > 0 else code + 1
 if abs(trimmed) > step / 2 and 0 <= neighbour < CODES:
     other = comparator.refine(neighbour, trimmed - step if trimmed > 0 else trimmed + step)
-    if abs(other) < abs(trimmed):
-        code, trimmed = neighbour, other
+    print(f"neighbour_code = {neighbour}")
+    print(f"neighbour_residual_mv = {abs(other) * 1e3:.4f}")
+
+# The computed code at the other clocks, each from the trimmed trip point
+found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high) for period, high in CLOCKS}
 
 print(f"offset_mv = {untrimmed * 1e3:.4f}")
 print(f"step_mv = {step * 1e3:.4f}")
@@ -33,5 +41,8 @@ print(f"code = {code}")
 print(f"static_trimmed_mv = {static * 1e3:.4f}")
 print(f"trimmed_mv = {trimmed * 1e3:.4f}")
 print(f"residual_mv = {abs(trimmed) * 1e3:.4f}")
+for name, trips in found.items():
+    print(f"trimmed_{name}_mv = {trips[code] * 1e3:.4f}")
+print(f"clock_shift_mv = {largest_move({code: trimmed}, found) * 1e3:.4f}")
 print(f"evaluations = {comparator.evaluations}")
 print(f"operating_points = {comparator.operating_points}")

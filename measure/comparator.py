@@ -10,10 +10,11 @@ CODES = 32
 BITS = 5
 PERIOD = 20e-9
 FIRST_EDGE = 0.5e-9
+CLOCK_EDGE = 100e-12
 EVALUATION = 5e-9
 
-# The pattern on top of the trip point starts 5 ns after the third edge, so that neither a single evaluation nor a
-# clocked one, which decides at the second edge, ever sees it.
+# The pattern on top of the trip point starts half the high time after the third edge, so that neither a single
+# evaluation nor a clocked one, which decides at the second edge, ever sees it.
 PATTERN = [+1e-3, -1e-3, +1e-3, -1e-3]
 PATTERN_DELAY = 2
 
@@ -29,6 +30,12 @@ STEP = 0.8e-3
 # A search started there finds most trip points in one step of 30 uV.
 CLOCKED_SCALE = 1.025
 CLOCKED_SHIFT = 35e-6
+
+# Clocks about the 50 MHz reference at which the trim must hold, shortest reset first, as period and high time
+OTHER_CLOCKS = [(20e-9, 12e-9), (20e-9, 8e-9), (40e-9, 20e-9)]
+
+# The first step of a search for the trip point at another clock, from the reference's trip point
+CLOCK_STEP = 10e-6
 
 # The timed decisions' step limit. At ss, -40 C and vcm 0.6 a 20 ps limit gave 2.2086 ns against 2.2089 ns at 10 ps,
 # in three quarters of the time.
@@ -76,22 +83,50 @@ cload_minus outn 0 20f
 """
 
 
-def pattern(sign, overdrive=1e-3):
-    """PWL points of half the differential pattern at an overdrive, with 100 ps edges 5 ns after each rising edge."""
+def pattern(sign, overdrive=1e-3, period=PERIOD, high=PERIOD / 2):
+    """PWL points of half the differential pattern at an overdrive, with 100 ps edges halfway through high phases."""
     points, level = [(0.0, 0.0)], 0.0
     for index, value in enumerate(PATTERN):
-        start = FIRST_EDGE + (index + PATTERN_DELAY) * PERIOD + 5e-9
+        start = FIRST_EDGE + (index + PATTERN_DELAY) * period + high / 2
         following = sign * math.copysign(overdrive, value) / 2
         points += [(start, level), (start + 100e-12, following)]
         level = following
     return " ".join(f"{time:.4g} {value:.6g}" for time, value in points)
 
 
-def decision_delays(waves, vdd):
+def clock_pulse(vdd, period=PERIOD, high=PERIOD / 2):
+    """The clock source's pulse parameters for a period and a high time taken between the edges' 50 % points."""
+    if not CLOCK_EDGE < high < period - CLOCK_EDGE:
+        raise ValueError(f"a clock of {period:.4g} s cannot be high for {high:.4g} s with {CLOCK_EDGE:.0e} s edges")
+    return [0.0, float(vdd), FIRST_EDGE, CLOCK_EDGE, CLOCK_EDGE, high - CLOCK_EDGE, period]
+
+
+def clock_name(period, high):
+    """A clock's name in figures, such as 25mhz_50pct."""
+    return f"{1e-6 / period:.4g}mhz_{100 * high / period:.4g}pct"
+
+
+def predicted_move(reference, trips, code):
+    """A code's move from its reference trip point, from the moves of the codes already found at the same clock.
+
+    The first code's move is taken as common to every code, and the line through two codes' moves predicts a third's.
+    """
+    known = list(trips)
+    if not known:
+        return 0.0
+    first = trips[known[0]] - reference[known[0]]
+    if len(known) == 1:
+        return first
+    second = trips[known[1]] - reference[known[1]]
+    slope = (second - first) / (reference[known[1]] - reference[known[0]])
+    return first + slope * (reference[code] - reference[known[0]])
+
+
+def decision_delays(waves, vdd, period=PERIOD):
     """Clock edge to valid outputs at each decision of the pattern after the first, which flips both outputs."""
     time, half, delays = waves["time"], vdd / 2, []
     for index in range(1, len(PATTERN)):
-        edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + (index + PATTERN_DELAY + 1) * PERIOD - 2e-9, True)
+        edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + (index + PATTERN_DELAY + 1) * period - 2e-9, True)
         rising, falling = ("v(outp)", "v(outn)") if PATTERN[index] > 0 else ("v(outn)", "v(outp)")
         valid = max(crossing(time, waves[rising], half, edge, True), crossing(time, waves[falling], half, edge, False))
         delays.append(valid - edge)
@@ -114,6 +149,17 @@ class Comparator:
         self.evaluations = self.operating_points = 0
         self.maximum_step = MAXIMUM_STEP
         self.threshold = self.gain = None
+        self.period, self.high = PERIOD, PERIOD / 2
+
+    def set_clock(self, period=PERIOD, high=PERIOD / 2):
+        """Clock the macro at a period and high time, which the clocked decisions and timed ones then follow."""
+        pulse = " ".join(f"{value:.6g}" for value in clock_pulse(self.vdd, period, high))
+        self.session.command(f"alter @vclock[pulse] = [ {pulse} ]")
+
+        # The pattern moves with the clock, else a long period would bring it in before the second edge.
+        self.session.command(f"alter @vpattern_plus[pwl] = [ {pattern(+1, period=period, high=high)} ]")
+        self.session.command(f"alter @vpattern_minus[pwl] = [ {pattern(-1, period=period, high=high)} ]")
+        self.period, self.high = period, high
 
     def set_code(self, code):
         if not 0 <= code < CODES:
@@ -129,14 +175,15 @@ class Comparator:
         """One evaluation from an operating point in reset: true where outp ends high.
 
         A clocked evaluation is the second of two cycles at the same input, so the decision sees the preamplifier
-        as it runs at 50 MHz, after the previous decision's equalization and 10 ns of release.
+        as it runs at its clock, after the previous decision's equalization and release through the low phase.
         """
         self.set_input(differential)
-        edge = FIRST_EDGE + PERIOD * clocked
+        edge = FIRST_EDGE + self.period * clocked
+        late = edge + self.high - 0.5e-9
 
         # An input within a few microvolts of the trip point can hold the latch metastable past the usual window, so
         # an undecided evaluation runs again to the end of the clock's high phase.
-        for stop in (edge + EVALUATION, edge + PERIOD / 2 - 0.5e-9):
+        for stop in sorted({min(edge + EVALUATION, late), late}):
             self.session.command(f"tran 20p {stop:.4g} 0 {self.maximum_step:.4g}")
             self.evaluations += 1
             plus, minus = self.session.value("v(outp)"), self.session.value("v(outn)")
@@ -194,8 +241,9 @@ class Comparator:
     def refine(self, code, estimate, step=30e-6, resolution=10e-6, widenings=9):
         """The trip point in clocked operation, by a clocked search outwards from an estimate.
 
-        The preamplifier's diode and folding nodes are equalized after each decision and released 10 ns before the
-        next, so in clocked operation the trip point differs from the static one by a part of the mirror's settling.
+        The preamplifier's diode and folding nodes are equalized after each decision and released for the clock's low
+        phase (10 ns at 50 MHz), so in clocked operation the trip point differs from the static one by a part of the
+        mirror's settling.
         """
         self.set_code(code)
         return trip_near(lambda differential: self.decide(differential, clocked=True), estimate, step, resolution,
@@ -205,13 +253,24 @@ class Comparator:
         """The trip point in clocked operation, by a search that starts where the static one predicts it."""
         return self.refine(code, CLOCKED_SCALE * static + CLOCKED_SHIFT, step, resolution)
 
+    def clock_trips(self, reference, period, high, step=CLOCK_STEP, resolution=10e-6):
+        """Clocked trip points at another clock, each searched from a code's reference trip point and left set.
+
+        reference maps each code to its trip point at the clock that was set, in the order to search them.
+        """
+        self.set_clock(period, high)
+        trips = {}
+        for code, trip in reference.items():
+            trips[code] = self.refine(code, trip + predicted_move(reference, trips, code), step, resolution)
+        return trips
+
     def timed_decisions(self, trip, code, overdrive=1e-3, step=TIMED_STEP, window=5e-9):
         """Clock, outp and outn over the pattern of decisions about the trip point, to a window after its last edge."""
-        self.session.command(f"alter @vpattern_plus[pwl] = [ {pattern(+1, overdrive)} ]")
-        self.session.command(f"alter @vpattern_minus[pwl] = [ {pattern(-1, overdrive)} ]")
+        self.session.command(f"alter @vpattern_plus[pwl] = [ {pattern(+1, overdrive, self.period, self.high)} ]")
+        self.session.command(f"alter @vpattern_minus[pwl] = [ {pattern(-1, overdrive, self.period, self.high)} ]")
         self.set_code(code)
         self.set_input(trip)
-        stop = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * PERIOD + window
+        stop = FIRST_EDGE + (len(PATTERN) + PATTERN_DELAY) * self.period + window
         self.session.command(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         waves = {name: self.session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)")}
         self.session.command("destroy all")

@@ -89,3 +89,20 @@ def regeneration_fit(overdrives, times, decided):
     if tau <= 0:
         raise FigureError(f"the decision time does not grow towards the threshold: tau {tau:.3g} s")
     return float(threshold), float(delay), float(tau), math.sqrt(residue / len(times))
+
+
+def moves(reference, trips):
+    """Each code's move of the trip point from its reference, both keyed by code."""
+    if not reference or set(trips) != set(reference):
+        raise FigureError(f"the moves need trip points at the codes {sorted(reference)}, not {sorted(trips)}")
+    codes = sorted(reference)
+    before = _finite([reference[code] for code in codes], "a move")
+    after = _finite([trips[code] for code in codes], "a move")
+    return {code: new - old for code, old, new in zip(codes, before, after)}
+
+
+def largest_move(reference, clocks):
+    """The largest magnitude of a trip point's move from its reference, over every code at every other clock."""
+    if not clocks:
+        raise FigureError("the largest move needs trip points at one other clock or more")
+    return max(abs(move) for trips in clocks.values() for move in moves(reference, trips).values())

@@ -1,8 +1,13 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import comparator
-from measure.figures import FigureError
+from measure.figures import FigureError, crossing
+from measure.ngspice import Session
 
 
 def test_outside_signoff_the_bench_refuses_to_start(monkeypatch):
@@ -20,12 +25,12 @@ def test_a_missing_extra_netlist_fails(monkeypatch, tmp_path):
         comparator.from_environment(["build/xschem/nokit_bias.spice"])
 
 
-def waves_with(delays, vdd=1.8, step=10e-12):
+def waves_with(delays, vdd=1.8, step=10e-12, period=comparator.PERIOD):
     """A clock and outputs that flip the given delays after the edge that decides each input of the pattern."""
-    edges = [comparator.FIRST_EDGE + (index + comparator.PATTERN_DELAY + 1) * comparator.PERIOD
+    edges = [comparator.FIRST_EDGE + (index + comparator.PATTERN_DELAY + 1) * period
              for index in range(len(comparator.PATTERN))]
     time = np.arange(0.0, edges[-1] + 10e-9, step)
-    clock = np.where(((time - comparator.FIRST_EDGE) % comparator.PERIOD) < comparator.PERIOD / 2, vdd, 0.0)
+    clock = np.where(((time - comparator.FIRST_EDGE) % period) < period / 2, vdd, 0.0)
     clock[time < comparator.FIRST_EDGE] = 0.0
     plus = np.zeros_like(time)
     for edge, delay, value in zip(edges, [0.5e-9] + list(delays), comparator.PATTERN):
@@ -36,6 +41,11 @@ def waves_with(delays, vdd=1.8, step=10e-12):
 def test_decision_delays_of_a_known_pattern():
     delays = comparator.decision_delays(waves_with([0.8e-9, 2.2e-9, 1.1e-9]), 1.8)
     assert delays == pytest.approx([0.8e-9, 2.2e-9, 1.1e-9], abs=20e-12)
+
+
+def test_decision_delays_follow_a_slower_clock():
+    waves = waves_with([0.8e-9, 2.2e-9, 1.1e-9], step=20e-12, period=40e-9)
+    assert comparator.decision_delays(waves, 1.8, 40e-9) == pytest.approx([0.8e-9, 2.2e-9, 1.1e-9], abs=20e-12)
 
 
 def test_decision_delays_fail_when_an_output_never_flips():
@@ -79,3 +89,187 @@ def test_the_clocked_search_below_zero_scales_the_static_trip_point_outwards():
     found = line.clocked_trip(3, -2e-3)
     assert line.tried[0] == pytest.approx(-1.025 * 2e-3 + 35e-6)
     assert found == pytest.approx(-2.02e-3, abs=10e-6)
+
+
+class Recorder:
+    """A session without ngspice that keeps its commands and answers each evaluation with the next outputs given."""
+
+    def __init__(self, outputs=()):
+        self.commands, self.outputs, self.latest = [], list(outputs), None
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+    def value(self, name):
+        if name == "v(outp)":
+            self.latest = self.outputs.pop(0)
+        return self.latest[0] if name == "v(outp)" else self.latest[1]
+
+    def vector(self, name):
+        return np.zeros(3)
+
+    def sent(self, start):
+        return [text for text in self.commands if text.startswith(start)]
+
+
+UNDECIDED, HIGH = (0.9, 0.9), (1.8, 0.0)
+
+
+def recorded(tmp_path, outputs=()):
+    session = Recorder(outputs)
+    return comparator.Comparator(tmp_path, "header.spice", "cells.spice", tmp_path, 1.8, session=session), session
+
+
+def stops(session):
+    return [float(text.split()[2]) for text in session.sent("tran")]
+
+
+def test_the_default_clock_decides_at_the_second_edge_of_50_mhz(tmp_path):
+    macro, session = recorded(tmp_path, [UNDECIDED, HIGH])
+    assert macro.decide(0.1e-3, clocked=True)
+    assert stops(session) == pytest.approx([25.5e-9, 30e-9])
+    assert not session.sent("alter @vclock")
+
+
+def test_a_slower_clock_decides_at_its_own_second_edge(tmp_path):
+    macro, session = recorded(tmp_path, [UNDECIDED, HIGH])
+    macro.set_clock(40e-9, 20e-9)
+    assert session.sent("alter @vclock") == ["alter @vclock[pulse] = [ 0 1.8 5e-10 1e-10 1e-10 1.99e-08 4e-08 ]"]
+    assert macro.decide(0.1e-3, clocked=True)
+    assert stops(session) == pytest.approx([45.5e-9, 60e-9])
+
+
+@pytest.mark.parametrize("high, late", [(8e-9, 28e-9), (12e-9, 32e-9)])
+def test_the_high_time_ends_the_decision_window(tmp_path, high, late):
+    macro, session = recorded(tmp_path, [UNDECIDED, HIGH])
+    macro.set_clock(20e-9, high)
+    assert f"{high - 100e-12:.6g} 2e-08 ]" in session.sent("alter @vclock")[0]
+    macro.decide(0.1e-3, clocked=True)
+    assert stops(session) == pytest.approx([25.5e-9, late])
+
+
+def test_a_static_decision_keeps_the_first_edge_at_any_clock(tmp_path):
+    macro, session = recorded(tmp_path, [UNDECIDED, (0.0, 1.8)])
+    macro.set_clock(40e-9, 20e-9)
+    assert not macro.decide(0.1e-3)
+    assert stops(session) == pytest.approx([5.5e-9, 20e-9])
+
+
+def test_a_short_high_phase_evaluates_once_to_its_end(tmp_path):
+    macro, session = recorded(tmp_path, [UNDECIDED])
+    macro.set_clock(10e-9, 4e-9)
+    with pytest.raises(comparator.SimulationError, match="undecided"):
+        macro.decide(0.1e-3, clocked=True)
+    assert stops(session) == pytest.approx([14e-9])
+
+
+def test_the_pattern_moves_past_the_decisions_of_a_slow_clock(tmp_path):
+    macro, session = recorded(tmp_path)
+    macro.set_clock(100e-9, 50e-9)
+    plus = session.sent("alter @vpattern_plus")[0].split("[ ")[1].split()
+    minus = session.sent("alter @vpattern_minus")[0].split("[ ")[1].split()
+    assert float(plus[2]) == pytest.approx(225.5e-9)
+    assert float(plus[5]) == pytest.approx(0.5e-3) and float(minus[5]) == pytest.approx(-0.5e-3)
+
+
+def test_timed_decisions_run_to_the_pattern_of_the_clock_set(tmp_path):
+    macro, session = recorded(tmp_path)
+    macro.set_clock(40e-9, 20e-9)
+    macro.timed_decisions(0.1e-3, 16)
+    assert stops(session) == pytest.approx([245.5e-9])
+    assert float(session.sent("alter @vpattern_plus")[-1].split("[ ")[1].split()[2]) == pytest.approx(90.5e-9)
+
+
+@pytest.mark.parametrize("period, high",
+                         [(20e-9, 20e-9), (20e-9, 25e-9), (20e-9, 0.0), (20e-9, -8e-9), (-20e-9, 10e-9)])
+def test_an_impossible_clock_fails_and_leaves_the_clock_alone(tmp_path, period, high):
+    macro, session = recorded(tmp_path)
+    with pytest.raises(ValueError):
+        macro.set_clock(period, high)
+    assert not session.sent("alter") and (macro.period, macro.high) == (20e-9, 10e-9)
+
+
+CLOCK = """* Clock source of the comparator's deck
+vclock clock_source 0 pulse(0 1.8 0.5n 100p 100p 9.9n 20n)
+rclock clock_source clk 1k
+cclock clk 0 1f
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def session():
+    return Session()
+
+
+@pytest.mark.parametrize("period, high", [(40e-9, 20e-9), (20e-9, 8e-9), (20e-9, 12e-9)])
+def test_ngspice_clocks_at_the_altered_period_and_high_time(session, tmp_path, period, high):
+    deck = tmp_path / "clock.sp"
+    deck.write_text(CLOCK)
+    session.command(f"source {deck}")
+    pulse = " ".join(f"{value:.6g}" for value in comparator.clock_pulse(1.8, period, high))
+    session.command(f"alter @vclock[pulse] = [ {pulse} ]")
+    session.command(f"tran 20p {2 * period:.4g} 0 20p")
+    time, clock = session.vector("time"), session.vector("v(clk)")
+    session.command("destroy all")
+    first = crossing(time, clock, 0.9, 0.0, True)
+    fall = crossing(time, clock, 0.9, first, False)
+    second = crossing(time, clock, 0.9, fall, True)
+    assert first == pytest.approx(comparator.FIRST_EDGE + 50e-12, abs=5e-12)
+    assert fall - first == pytest.approx(high, abs=5e-12)
+    assert second - first == pytest.approx(period, abs=5e-12)
+
+
+def test_clock_names():
+    assert comparator.clock_name(40e-9, 20e-9) == "25mhz_50pct"
+    assert comparator.clock_name(20e-9, 8e-9) == "50mhz_40pct"
+    assert comparator.clock_name(20e-9, 12e-9) == "50mhz_60pct"
+    assert comparator.clock_name(100e-9, 50e-9) == "10mhz_50pct"
+
+
+def test_the_predicted_move_follows_the_codes_found():
+    reference = {16: 0.25e-3, 31: 13.16e-3, 0: -13.53e-3}
+    assert comparator.predicted_move(reference, {}, 16) == 0
+    assert comparator.predicted_move(reference, {16: 0.21e-3}, 31) == pytest.approx(-0.04e-3)
+    found = {16: 0.21e-3, 31: 12.70e-3}
+    assert comparator.predicted_move(reference, found, 0) == pytest.approx(-0.04e-3 + 0.42e-3 * 13.78 / 12.91)
+
+
+class Clocked(comparator.Comparator):
+    """A comparator without ngspice whose clocked trip point moves in proportion to itself at another clock."""
+
+    def __init__(self, trips, moves):
+        self.trips, self.moves, self.code, self.tried = trips, moves, None, {}
+        self.period, self.high = comparator.PERIOD, comparator.PERIOD / 2
+
+    def set_clock(self, period=comparator.PERIOD, high=comparator.PERIOD / 2):
+        self.period, self.high = period, high
+
+    def set_code(self, code):
+        self.code = code
+
+    def decide(self, differential, clocked=False):
+        assert clocked
+        self.tried.setdefault((self.period, self.high, self.code), []).append(differential)
+        return differential > self.trips[self.code] * (1 + self.moves.get((self.period, self.high), 0.0))
+
+
+def test_trip_points_at_another_clock_start_from_the_reference_and_move_with_it():
+    trips = {16: 0.25e-3, 31: 13.16e-3, 0: -13.53e-3}
+    macro = Clocked(trips, {(40e-9, 20e-9): -0.035, (20e-9, 12e-9): 0.025})
+    slow = macro.clock_trips(dict(trips), 40e-9, 20e-9)
+    short = macro.clock_trips(dict(trips), 20e-9, 12e-9)
+    assert slow == pytest.approx({16: 0.25e-3, 31: 12.70e-3, 0: -13.06e-3}, abs=10e-6)
+    assert short == pytest.approx({16: 0.26e-3, 31: 13.49e-3, 0: -13.87e-3}, abs=10e-6)
+    assert macro.tried[(40e-9, 20e-9, 16)][:2] == pytest.approx([0.25e-3, 0.24e-3])
+    assert macro.tried[(40e-9, 20e-9, 0)][0] == pytest.approx(-13.06e-3, abs=20e-6)
+    assert macro.tried[(20e-9, 12e-9, 0)][0] == pytest.approx(-13.87e-3, abs=20e-6)
+    assert (macro.period, macro.high) == (20e-9, 12e-9)
+
+
+@pytest.mark.parametrize("argument", ["40", "40/20/10", "forty/20", "20/25", "20/0"])
+def test_the_clock_bench_refuses_a_garbled_clock_before_it_simulates(argument):
+    bench = Path(__file__).resolve().parent.parent / "benches" / "clock.py"
+    run = subprocess.run([sys.executable, str(bench), argument], capture_output=True, text=True)
+    assert run.returncode == 2 and "PERIOD/HIGH" in run.stderr

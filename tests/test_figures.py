@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.figures import FigureError, crossing, offset, regeneration_fit, steps, trim_code, trim_range
+from measure.figures import (FigureError, crossing, largest_move, moves, offset, regeneration_fit, steps, trim_code,
+                             trim_range)
 
 
 def ideal_trips(offset_value=0.0, step=0.8, codes=32):
@@ -124,3 +125,35 @@ def test_regeneration_fit_refuses_garbled_decisions():
         regeneration_fit(overdrives, times[:-1], decided)
     with pytest.raises(FigureError, match="grow"):
         regeneration_fit(overdrives, [2e-9 - value for value in times], decided)
+
+
+REFERENCE = {0: -13.53, 16: 0.25, 31: 13.16}
+
+
+def test_moves_from_the_reference_keep_their_sign():
+    assert moves(REFERENCE, {0: -13.11, 16: 0.21, 31: 12.70}) == pytest.approx({0: 0.42, 16: -0.04, 31: -0.46})
+
+
+def test_largest_move_in_either_order_and_sign():
+    slow = {0: -13.11, 16: 0.21, 31: 12.70}
+    short = {0: -13.83, 16: 0.27, 31: 13.50}
+    assert largest_move(REFERENCE, {"slow": slow, "short": short}) == pytest.approx(0.46)
+    assert largest_move(REFERENCE, {"short": short, "slow": slow}) == pytest.approx(0.46)
+    assert largest_move(REFERENCE, {"short": short}) == pytest.approx(0.34)
+    assert largest_move(REFERENCE, {"low": {0: -13.53, 16: 0.25, 31: 12.53}}) == pytest.approx(0.63)
+    assert largest_move(REFERENCE, {"high": {0: -13.53, 16: 0.25, 31: 13.79}}) == pytest.approx(0.63)
+
+
+def test_no_move_is_zero():
+    assert largest_move(REFERENCE, {"same": dict(REFERENCE)}) == 0
+
+
+def test_missing_or_garbled_moves_fail():
+    with pytest.raises(FigureError):
+        largest_move(REFERENCE, {})
+    with pytest.raises(FigureError):
+        largest_move(REFERENCE, {"slow": {0: -13.11, 31: 12.70}})
+    with pytest.raises(FigureError):
+        largest_move(REFERENCE, {"slow": {0: -13.11, 16: math.nan, 31: 12.70}})
+    with pytest.raises(FigureError):
+        largest_move({}, {"slow": {}})

@@ -112,6 +112,32 @@ row `kickback` is unmet: the diode equalizer kicks the inputs through the input 
 on the extracted core in clocked operation ("Offset, headroom and mirror speed"). Each block's shortest bench at the
 crossings outside the locked corners is recorded in "Crossings".
 
+## Trip point across clocks
+
+The trim must hold at any clock that a SAR may use, so two rows of the project follow the clocked trip point away
+from 50 MHz at 50 % duty. Bench `clock` finds the nominal die's trip points at codes 0, 16 and 31 at that reference,
+and again at 25 MHz and at 50 MHz with 40 % and 60 % duty (12 and 8 ns of reset), each search starting from the
+reference's trip point with a 10 uV step. Row `trip_clock_shift` holds the largest move to 0.2 mV. Bench `residual`
+also finds each trimmed mismatch sample's trip point at its computed code at 60 % duty, the shortest reset, for row
+`trimmed_clock_shift`. It leaves out 25 MHz and 40 % duty because it runs 100 times in CI (see "Cost of CI"). Its
+figure `residual_mv` is always the computed code's. Where that code's trip point lies more than half a step from
+zero, the neighbour towards zero is measured too and printed as `neighbour_code` and `neighbour_residual_mv`.
+
+Both rows are unmet on this circuit and stand in `signoff/pending`. The trim DAC's current enters the folding nodes
+directly, while the b half of the input pair reaches them through the K mirrors, which recover only in part during
+reset, so the trim's shift depends on the reset time. At the typical corner and vcm 0.45 (extracted core) bench
+`clock` and `make clock_10mhz` gave these moves from the reference:
+
+| Code | Trip point at 50 MHz, 50 % (mV) | 50 MHz, 60 % | 50 MHz, 40 % | 25 MHz, 50 % | 10 MHz, 50 % |
+|---|---|---|---|---|---|
+| 0 | -12.608 | -0.380 | +0.155 | +0.253 | +0.253 |
+| 16 | +0.210 | +0.035 | -0.015 | -0.025 | -0.025 |
+| 31 | +12.232 | +0.410 | -0.170 | -0.290 | -0.300 |
+
+Samples 1 and 2 of the residual bench at the typical corner and 85 C moved by 0.015 and 0.265 mV at 60 % duty, at
+codes 15 and 19. `make clock_10mhz` runs bench `clock_10mhz`, the same measurement at 10 MHz with
+50 % duty, at the five corners outside CI. Only its typical corner has been run so far.
+
 ## Behavioural model
 
 `model/lilvane.py` is the comparator in equations: the trip point at each code from the DAC's group currents and the
@@ -193,6 +219,15 @@ moved). Bench logic took 0.05 CPU minutes and bench flow 1.0 from an empty `buil
 on the line through the static trip point that `make trip_curves` found, 1.025 times the static trip point and
 35 uV more ("Behavioural model", "Every code").
 
+The two rows on the trip point across clocks added bench `clock` and a search in bench `residual`. Measured on the
+eight-core build machine under `/usr/bin/time`, one run at a time at the typical corner on this circuit, bench
+`clock` took 94 CPU seconds (75 evaluations), about 8 CPU minutes over its five runs if the other corners cost the
+same. Two mismatch samples of bench `residual` at 85 C took 29 CPU seconds before the change and 43 after it, which
+adds about 12 CPU minutes over its 100 runs.
+The same two samples with 25 MHz and 40 % duty as well took 94 CPU seconds, which would have added about 50 CPU
+minutes, so those two clocks are measured on the nominal die only. A circuit whose trip point barely moves needs
+fewer evaluations, since every search starts from the reference's trip point.
+
 Beside the benches, CI builds the netlists, layout and counter (with the flow's synthesis), runs the tests, the
 core's configuration (DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the three planted
 faults of the main configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on
@@ -231,6 +266,7 @@ make overdrive   # decision time against overdrive down to 10 uV, transistors an
 make input_timing  # the small decision after a large input against the time the input changes, outside CI
 make crossings   # each block's shortest bench at the crossings outside the locked corners, outside CI
 make trip_curves # clocked trip points of all 32 codes at five corners for the datasheet, outside CI
+make clock_10mhz # the nominal die's trip points at 10 MHz against 50 MHz at five corners, outside CI
 make plots       # the datasheet's curves and pictures in doc/, from the runs above, which it does not repeat
 ```
 
