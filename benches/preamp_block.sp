@@ -35,7 +35,8 @@ xloadn 0 an 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=6 nf=2 ad=0.87 as=1.74 pd=6
 .control
 save v(ap) v(an) v(foldp) v(gatep) v(x2.source) v(vddpre) i(vddpre) i(vddbias) i(vdddac)
 + @m.x2.xm0.msky130_fd_pr__pfet_01v8[id] @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.x3.xmreference.msky130_fd_pr__pfet_01v8[id] @m.x3.xmunit4_0.msky130_fd_pr__pfet_01v8[id]
++ @m.x3.xmreference.msky130_fd_pr__pfet_01v8[id] @m.x3.xmfold0.msky130_fd_pr__pfet_01v8[id]
++ @m.x3.xmsink0.msky130_fd_pr__nfet_01v8[id]
 
 * operating point at -1 mV
 op
@@ -45,7 +46,8 @@ let dac_ua = -i(vdddac)*1e6
 let tail_ua = @m.x2.xm0.msky130_fd_pr__pfet_01v8[id]*1e6
 let cascode_ua = @m.x2.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 let reference_ratio = tail_ua/(@m.x3.xmreference.msky130_fd_pr__pfet_01v8[id]*1e6)
-let unit_ratio = tail_ua/(@m.x3.xmunit4_0.msky130_fd_pr__pfet_01v8[id]*1e6)
+* A unit is a fold unit and a sink unit
+let unit_ratio = abs(tail_ua)/((abs(@m.x3.xmfold0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x3.xmsink0.msky130_fd_pr__nfet_01v8[id]))*1e6)
 let output_cm = (v(ap)+v(an))/2
 let fold_v = v(foldp)
 let diode_v = v(gatep)

@@ -2,10 +2,12 @@ Lilvane datasheet
 =================
 
 Lilvane is a trimmed low-offset clocked comparator for SKY130, the decision element of a SAR ADC. A recycling
-folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC steers
-current into the preamplifier's folding nodes and moves the trip point by about 0.8 mV a code, over more than
-10 mV each way (rows ``trim_step`` and ``trim_range`` below). In test mode both preamplifier inputs see the inp pin
-alone, and an on-die counter counts the ones over 64 decisions at each trim code that the tester sets, so the tester
+folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC moves the
+trip point by about 0.8 mV a code, over more than 10 mV each way (rows ``trim_step`` and ``trim_range`` below). Each
+of its units splits like the input pair's signal, into a folding node and out of the other side's mirror diode, so
+the trim holds at any clock from 25 to 50 MHz and any duty cycle from 40 to 60 % (rows ``trip_clock_shift`` and
+``trimmed_clock_shift``). In test mode both preamplifier inputs see the inp pin alone, the trip point is half a step
+lower, and an on-die counter counts the ones over 64 decisions at each trim code that the tester sets, so the tester
 finds each die's code without reading outp at speed.
 After each decision the SR stage raises a flag that equalizes the preamplifier's mirror and folding nodes until the
 clock falls, so a large input leaves no memory for the next decision.
@@ -14,8 +16,8 @@ clock falls, so a large input leaves no memory for the next decision.
 
     inp ──┐                  vip ┐                                     ap/an          lp/ln
           ├─[test switches]──    ├─[preamplifier, recycling folded cascode]──[StrongARM latch]──[SR]── outp, outn
-    inn ──┘   test            vin ┘        ▲ foldp/foldn                        ▲ clk                   │
-    trim[4:0] ──────────[trim DAC]──────────┘                                                           ▼
+    inn ──┘   test            vin ┘        ▲ foldp/foldn, gatep/gaten           ▲ clk                   │
+    trim[4:0], test ────[trim DAC]──────────┘                                                           ▼
     ibias ──────────────[bias]── vbp, vbl, vcasn, vcasp                        rst_n ──[test counter]── ones[6:0], done
 
 Pins
@@ -45,7 +47,7 @@ Pins
      - Trim code. The trip point rises with the code
    * - test
      - in
-     - Test mode. Both preamplifier inputs follow inp, and inn is cut off
+     - Test mode. Both preamplifier inputs follow inp, inn is cut off, and the trip point is half a step lower
    * - outp, outn
      - out
      - Decision, valid after the rising clock edge and held through reset
@@ -71,6 +73,8 @@ Operating conditions
    * - Input common mode
      - 0.3 to 0.6 V
    * - Clock
+     - 25 to 50 MHz, 40 to 60 % duty cycle
+   * - Clock in test mode
      - 50 MHz, 50 % duty cycle
    * - Input source, as in every bench
      - 1 kohm with 100 ps edges

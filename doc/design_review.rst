@@ -359,3 +359,115 @@ work began.
      - medium
      - The model bench and its fault were run at the five corners as soon as the model worked at one.
      - ``model_trip_error``; the runs recorded in ``doc/model.rst``.
+
+Review of the complete specification
+------------------------------------
+
+The landing that completed the specification was run on a clean clone held to two cores, and a reviewer who had no
+part in it read the netlists, benches and documents and ran small decks of its own. Its cases shaped the trim that
+holds across clocks and the tester's half-step shift.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The trim held at one clock only. The DAC's current entered the folding nodes directly, while the b half's
+       signal passes the K mirrors, which recover about 95 % in 10 ns of reset and 73 % in 5 ns, so the step at
+       fs, 85 C went from 0.833 mV at 25 MHz to 1.026 mV at 100 MHz.
+     - high
+     - Each DAC unit splits like the input pair's signal, 0.556 into a folding node and 0.444 out of the other
+       side's diode node through an NMOS sink, so the trim passes the same mirrors as the input.
+     - Rows ``trip_clock_shift`` and ``trimmed_clock_shift``; ``make clock_10mhz``.
+   * - E2
+     - The 2x speed option could not be built: the step at 100 MHz broke 1.0 mV, and the extracted decision at 1 mV
+       takes 2.21 ns at ss, -40 C, vcm 0.6 against the 2 ns of half a 10 ns period.
+     - high
+     - E1 first. The step no longer depends on the clock. The faster latch and SR stage belong to the fast mode.
+     - Open for the fast mode and its rows.
+   * - E3
+     - Kickback's stated cause was wrong, and the bench gave only the single-ended peak.
+     - medium
+     - The documents now give the cause from a run of bench ``kickback``'s deck: the equalizer pulls the conducting
+       side's folding node down from near the common source. The bench prints the differential error at the next
+       decision and the charge per event beside its peak. The folding nodes' swing is not bounded, since the
+       equalizer did not change.
+     - Bench ``kickback`` figures ``kickback_next_decision_mv`` and ``kickback_charge_fc``; stretch row
+       ``kickback``, still unmet.
+   * - E4
+     - Row ``residual_offset`` kept the better of the computed code and its neighbour, and the trim rows saw the
+       nominal die only, while the MSB carry's step varies from die to die.
+     - medium
+     - The row's figure is the computed code's residual, and the neighbour's is printed beside it. ``make yield``
+       prints each die's largest step from its units' mismatch and the share over 1.0 mV.
+     - Row ``residual_offset``; ``make yield``.
+   * - E5
+     - The input must change no later than 8 ns after the rising edge, so SAR logic that takes outp at the clock's
+       fall and only then switches its DAC decides wrongly.
+     - medium
+     - Open. A later release of the equalizer needs a delay that tracks over corners. The datasheet states the 8 ns
+       requirement and how a SAR meets it.
+     - ``make input_timing``; rows ``function_typical`` and ``function`` at 8 ns.
+   * - E6
+     - The production trim left up to a step less the noise window, 0.78 mV at ff against 0.8, and nothing for a
+       die used at another clock.
+     - medium
+     - In test mode the trip point is half a step lower at every code, so the tester's search ends on the code
+       nearest zero and the tester keeps it.
+     - Row ``test_shift``; ``make yield``.
+
+Reading of the next two steps
+-----------------------------
+
+A reviewer who had no part in the plan read the drafts of this step and of the fast mode, ran two operating points
+and the model on 10,000 dies, and estimated the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A test-mode shift with the wrong sign raises the trip point and leaves dies 1.38 mV off. Half a unit switched
+       into one folding node is only a quarter step, and a source switched on by ``test`` upsets the DAC's shared
+       unit gate for 10 to 20 decisions.
+     - high
+     - Half a unit, split like the units, is steered by ``test``: to the n side in normal mode, where it balances a
+       fixed half unit on the p side, and to the p side in test mode. That moves one unit's worth of differential
+       current, half a step, and no source is switched on or off.
+     - Row ``test_shift`` (within a tenth of a step at codes 0, 16 and 31); ``make yield`` at both common modes.
+   * - F2
+     - A split DAC fixes the nominal die only. Mismatch in the a halves, mirror outputs, loads and latch is referred
+       through the clocked transconductance, so each die's trip point still moves with the recovery.
+     - high
+     - The move is measured on the residual bench's samples at their computed codes, at 60 % duty, the shortest
+       reset of the stated clocks. The fast mode's own rows come with it.
+     - Row ``trimmed_clock_shift``.
+   * - F3
+     - An equalizer released a fixed delay after the fall would land 6 to 9 ns after it at ss, -40 C.
+     - high
+     - No change of the release in this step.
+     - E5, open.
+   * - F4
+     - The split's DC cost. A source into each diode node raised the common-mode device from 8 to 19 uA, lowered the
+       output common mode from 1.18 to 1.05 V and the b halves' headroom from 55.2 to 50.6 mV.
+     - high
+     - The diode part is a sink, not a source, so the diode current falls. At fs, 85 C, 1.62 V, vcm 0.3 on the
+       schematic the common-mode device carries 8.1 uA (a third of the load), the output common mode is 1.185 V and
+       the headroom 60.7 mV.
+     - Rows ``preamp_stability`` and ``preamp_headroom``.
+   * - F5
+     - A fast mode that raises the input pair's current changes the step and waits on the DAC's unit gate, and
+       fast-mode benches of their own would add 60 to 80 CPU minutes.
+     - high
+     - Left to the fast mode. The trim no longer depends on the reset time, which a fast mode needs.
+     - The fast mode's rows.

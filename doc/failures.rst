@@ -94,6 +94,34 @@ Small input arriving at the clock's fall
    change no later than 8 ns after the rising edge, and bench ``function`` changes its inputs at 8 ns. Widening the
    window is left to the 2x speed option.
 
+Trim DAC
+--------
+
+Trim that moved with the clock
+   The DAC steered its units into the folding nodes alone, while the b half of the input pair reaches them through
+   the K mirrors, which recover only part way between the equalizer's release and the next edge. The trim's shift
+   was therefore its current over the clocked transconductance, and that changes with the reset time. Bench
+   ``clock`` on the extracted core at the typical corner, vcm 0.45, moved code 31 by +0.41 mV at 60 % duty and by
+   -0.29 mV at 25 MHz, against the 0.2 mV of row ``trip_clock_shift``, and a trimmed sample of bench ``residual`` moved
+   by 0.265 mV (row ``trimmed_clock_shift``). Each unit now splits like the input pair's signal: 0.556 of it enters a
+   folding node, as an a half's current does, and 0.444 leaves the other side's diode node through an NMOS sink, so
+   that the K mirror carries it as it carries a b half's current. On the schematic the trip points at codes 0, 16 and
+   31 then moved by less than 5 uV between the clocks at fs, 85 C and ss, -40 C, and on the extracted core bench
+   ``clock`` gave 0.08 mV at fs, 85 C. A source into the diode node, the first form considered, would have raised
+   each diode's current by about 3 uA, taken about 5 mV of headroom from the b halves and pushed the common-mode
+   device from a third to over half of the load. The sink lowers the diode current instead, and row
+   ``preamp_headroom`` went from 55.2 to 60.7 mV.
+
+Groups drawn as multi-finger devices
+   The first split DAC drew group k as one device of 2^k fingers. At the typical corner every unit weighed the same,
+   but at the skewed and slow corners the groups' units differed by up to 4.6 %, and the smallest step fell to
+   0.64 mV at sf, -40 C, vcm 0.3 against a mean of 0.76 mV (bench ``trim`` on the schematic). The kit adds its
+   corner's threshold shift scaled by a width term of the whole device, not of one finger, so a 16-finger device sits
+   at another threshold than a one-finger unit: at sf, -40 C a 16-finger nfet_01v8 of 1 / 20 carried 13 % less per
+   finger than one finger at the same bias. Each group is now one unit device with mult = 2^k, which the kit models as
+   2^k copies at the unit's threshold and draws in mismatch like 2^k units. The steps then spread 0.74 to 0.88 mV
+   over corners, with at most 1.3 % between the smallest and largest step at any one corner.
+
 Latch and SR stage
 ------------------
 

@@ -25,11 +25,12 @@ PREAMPLIFIER = ("v(xdut.xcore.ap)", "v(xdut.xcore.an)")
 GAIN = 30.0
 STEP = 0.8e-3
 
-# Clocked trip points lie on a line through the static ones. Over all 32 codes of make trip_curves the slope was
-# 1.014 to 1.034 and the line crossed zero 13 to 55 uV high at the five corners, each within 5 uV of its points.
-# A search started there finds most trip points in one step of 30 uV.
-CLOCKED_SCALE = 1.025
-CLOCKED_SHIFT = 35e-6
+# Clocked trip points lie on a line through the static ones. Since the trim passes the K mirrors as the input does,
+# the line's slope is near 1: bench trim on the extracted core at fs, 85 C and -40 C, vcm 0.3, put the clocked trip
+# points of codes 0, 15, 16 and 31 15 to 103 uV above the static ones, within 25 uV of this line. A search started
+# there finds most trip points in one step of 30 uV.
+CLOCKED_SCALE = 1.0035
+CLOCKED_SHIFT = 40e-6
 
 # Clocks about the 50 MHz reference at which the trim must hold, shortest reset first, as period and high time
 OTHER_CLOCKS = [(20e-9, 12e-9), (20e-9, 8e-9), (40e-9, 20e-9)]

@@ -3,8 +3,11 @@
 Lilvane is a trimmed low-offset clocked comparator for SKY130, the decision element of a baseband SAR ADC. It resolves
 1 mV within 4 ns at a 50 MHz clock from 1.62 to 1.98 V, -40 to 85 C and an input common mode of 0.3 to 0.6 V. A
 recycling folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC
-steers current into the preamplifier's folding nodes, and in test mode an on-die counter lets the production tester
-find the trim code of each die from the ones it counts over 64 decisions.
+splits each of its units like the input pair's signal, into a folding node and out of the other side's mirror diode,
+so its shift does not depend on how far the mirrors recover before a decision, and a trimmed die keeps its trim from
+25 to 50 MHz and from 40 to 60 % duty. In test mode an on-die counter lets the production tester find the trim code
+of each die from the ones it counts over 64 decisions, and the trip point is half a step lower, so that the tester's
+search ends on the code nearest zero.
 
 The datasheet, "Lilvane datasheet" in `doc/`, gives the pins, operating conditions, electrical table, timing, test
 mode and the tester's trim procedure, with the main curves.
@@ -12,8 +15,8 @@ mode and the tester's trim procedure, with the main curves.
 ```
  inp ──┐                  vip ┐                                     ap/an          lp/ln
        ├─[test switches]──    ├─[preamplifier, recycling folded cascode]──[StrongARM latch]──[SR]── outp, outn
- inn ──┘   test            vin ┘        ▲ foldp/foldn                        ▲ clk                   │
- trim[4:0] ──────────[trim DAC]──────────┘                                                           ▼
+ inn ──┘   test            vin ┘        ▲ foldp/foldn, gatep/gaten           ▲ clk                   │
+ trim[4:0], test ────[trim DAC]──────────┘                                                           ▼
  ibias ──────────────[bias]── vbp, vbl, vcasn, vcasp                        rst_n ──[test counter]── ones[6:0], done
 ```
 
@@ -26,11 +29,24 @@ two folding nodes until the clock falls. A large input therefore leaves no memor
 mirrors have the 10 ns of the reset phase to settle on the next input. The trim benches measure the trip point in
 this clocked operation, the second of two cycles at the same input.
 
+The input pair's b halves reach the folding nodes only through the K mirrors, which recover part way in the reset
+phase, while the a halves reach them directly. The trim DAC therefore splits each unit in the proportion of the two
+halves' transconductance: a fold unit (0.556 of the unit) is steered into foldp or foldn, as an a half's current,
+and a sink unit (0.444) is steered out of the other side's diode node, gaten or gatep, which the mirror turns into a
+b half's current. A bit high sends its group into foldn and out of gaten, which raises the trip point. The trim then
+acts as an input voltage would, whatever the recovery, and the sink lowers the diode current rather than raising it,
+which keeps the b halves' headroom. A group is one unit device with mult = 2^k, because the kit's corner shift of the
+threshold follows a device's whole width, which made multi-finger groups unequal at the skewed corners ("Design
+failures"). In test mode half a unit, split in the same way, moves from the n side, where it balances a fixed half
+unit, to the p side, and the trip point falls by half a step at every code. No current is switched on or off, so the
+DAC's shared unit gate is not disturbed.
+
 ## Timing
 
 | Parameter | Value |
 |---|---|
-| Clock | 50 MHz, high 10 ns to evaluate, low 10 ns to reset |
+| Clock | 50 MHz, high 10 ns to evaluate, low 10 ns to reset, in test mode |
+| Clock in use | 25 to 50 MHz, 40 to 60 % duty (rows `trip_clock_shift` and `trimmed_clock_shift`) |
 | Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.21 ns at ss, -40 C, extracted core, row `decision_time` in the results below) |
 | Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns |
 
@@ -42,7 +58,9 @@ before 8 ns. Logic that takes outp on the falling edge and only then switches it
 comes from `make input_timing` (bench `input_timing`, the extracted core at the five corners
 and both common-mode ends, 2026-12-25): every decision was right with the input changing up to 9 ns after the edge,
 and the first wrong ones came at 10 ns. The function bench changes its inputs 8 ns after each edge, so rows
-`function_typical` and `function` guard the requirement. "Input timing" in `doc/` holds the sweep.
+`function_typical` and `function` guard the requirement. "Input timing" in `doc/` holds the sweep. That sweep ran at
+50 % duty on the DAC before its split. At 40 % duty the clock falls 8 ns after the rising edge, and the same 2 ns
+before the fall would ask for the input by 6 ns, which no run has checked.
 
 ## Pins
 
@@ -117,29 +135,22 @@ crossings outside the locked corners is recorded in "Crossings".
 
 ## Trip point across clocks
 
-The trim must hold at any clock that a SAR may use, so two rows of the project follow the clocked trip point away
-from 50 MHz at 50 % duty. Bench `clock` finds the nominal die's trip points at codes 0, 16 and 31 at that reference,
-and again at 25 MHz and at 50 MHz with 40 % and 60 % duty (12 and 8 ns of reset), each search starting from the
-reference's trip point with a 10 uV step. Row `trip_clock_shift` holds the largest move to 0.2 mV. Bench `residual`
-also finds each trimmed mismatch sample's trip point at its computed code at 60 % duty, the shortest reset, for row
-`trimmed_clock_shift`. It leaves out 25 MHz and 40 % duty because it runs 100 times in CI (see "Cost of CI"). Its
-figure `residual_mv` is always the computed code's. Where that code's trip point lies more than half a step from
-zero, the neighbour towards zero is measured too and printed as `neighbour_code` and `neighbour_residual_mv`.
+A trimmed die must keep its trim at any clock that a SAR uses, so two rows of the project follow the clocked trip
+point away from 50 MHz at 50 % duty, the clock of the trim benches and of the tester. Bench `clock` finds the nominal
+die's trip points at codes 0, 16 and 31 at that reference, and again at 25 MHz and at 50 MHz with 40 % and 60 % duty
+(12 and 8 ns of reset), each search starting from the reference's trip point with a 10 uV step. Row
+`trip_clock_shift` holds the largest move to 0.2 mV at the five corners. Bench `residual` also finds each trimmed
+mismatch sample's trip point at its computed code at 60 % duty, the shortest reset, for row `trimmed_clock_shift`.
+It leaves out 25 MHz and 40 % duty because it runs 100 times in CI (see "Cost of CI").
 
-Both rows are unmet on this circuit and stand in `signoff/pending`. The trim DAC's current enters the folding nodes
-directly, while the b half of the input pair reaches them through the K mirrors, which recover only in part during
-reset, so the trim's shift depends on the reset time. At the typical corner and vcm 0.45 (extracted core) bench
-`clock` and `make clock_10mhz` gave these moves from the reference:
-
-| Code | Trip point at 50 MHz, 50 % (mV) | 50 MHz, 60 % | 50 MHz, 40 % | 25 MHz, 50 % | 10 MHz, 50 % |
-|---|---|---|---|---|---|
-| 0 | -12.608 | -0.380 | +0.155 | +0.253 | +0.253 |
-| 16 | +0.210 | +0.035 | -0.015 | -0.025 | -0.025 |
-| 31 | +12.232 | +0.410 | -0.170 | -0.290 | -0.300 |
-
-Samples 1 and 2 of the residual bench at the typical corner and 85 C moved by 0.015 and 0.265 mV at 60 % duty, at
-codes 15 and 19. `make clock_10mhz` runs bench `clock_10mhz`, the same measurement at 10 MHz with
-50 % duty, at the five corners outside CI. Only its typical corner has been run so far.
+With the DAC that steered its units into the folding nodes alone, bench `clock` moved code 31 by +0.41 mV at 60 %
+duty and by -0.29 mV at 25 MHz at the typical corner (extracted core, vcm 0.45), and a trimmed sample moved by
+0.265 mV. The split DAC takes the mirrors' recovery out of the trim's shift. The results below give its figures at
+the five corners. Once outside CI, `make clock_10mhz` (bench `clock_10mhz`, extracted core, vcm 0.45, 2026-12-26)
+moved the trip points at codes 0, 16 and 31 from 50 MHz to 10 MHz at 50 % duty by at most 0.04 mV at tt, 0.023 mV at
+ss, -40 C, 0.08 mV at ff, 85 C, 0.08 mV at fs, 85 C and 0.03 mV at sf, -40 C. The script of bench `clock` run once through `signoff sim` with
+the clock 10/5 (100 MHz, 5 ns of reset) at fs, 85 C moved them by at most 0.16 mV and left the step at 0.845 mV against 0.852 mV at 50 MHz,
+where the DAC before the split went from 0.861 to 1.026 mV.
 
 ## Behavioural model
 
