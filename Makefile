@@ -37,17 +37,24 @@ test: all
 montecarlo: all
 	signoff sim $(CONFIG) offset --corner tt_027C_1v80 --samples 100 --seed 1 --out build/montecarlo
 
-# The tester's trim procedure on 10,000 model dies at each corner, outside CI. The model's parameters come from the
-# block simulations of bench model at that corner, which also finds the transistors' trip points.
+# The tester's trim procedure on 10,000 model dies at each corner and both ends of the common mode, outside CI. The
+# model's parameters come from the block simulations of bench model at that corner, which also finds the transistors'
+# trip points. model_parameters.json stays the one at vcm 0.45 for make overdrive and make plots.
 YIELD_RUNS := $(CORNERS:%=yield_%)
+YIELD_COMMON_MODES := 0.3 0.45
 
 .PHONY: $(YIELD_RUNS)
 yield: $(YIELD_RUNS)
-	python3 model/trim_yield.py $(CORNERS:%=build/yield/%/model_parameters.json) --dies 10000 --seed 1
+	python3 model/trim_yield.py --dies 10000 --seed 1 \
+		$(foreach vcm,$(YIELD_COMMON_MODES),$(CORNERS:%=build/yield/%/model_parameters_vcm_$(vcm).json))
 
 $(YIELD_RUNS): yield_%: all
-	signoff sim $(CONFIG) model --corner $* -j 1 --out build/yield/$*
-	cp build/yield/$*/spec/model/$*_vcm_0.45/model_parameters.json build/yield/$*/
+	signoff sim $(CONFIG) model --corner $* --at vcm=0.3,0.45 -j 1 --out build/yield/$*
+	for vcm in $(YIELD_COMMON_MODES); do \
+		cp build/yield/$*/spec/model/$*_vcm_$$vcm/model_parameters.json build/yield/$*/model_parameters_vcm_$$vcm.json \
+			|| exit 1; \
+	done
+	cp build/yield/$*/model_parameters_vcm_0.45.json build/yield/$*/model_parameters.json
 
 # The datasheet's curves from the results of make trip_curves, overdrive, yield and montecarlo, which it does not
 # rerun, and the pictures of the layout and the preamplifier

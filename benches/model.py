@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import sys
@@ -8,22 +9,42 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, FIRST_EDGE, PERIOD, TIMED_STEP, from_environment
+from measure.comparator import CODES, FIRST_EDGE, MAXIMUM_STEP, PERIOD, STEP, TIMED_STEP, from_environment
 from measure.figures import crossing, regeneration_fit
 from measure.ngspice import Session, SimulationError
+from measure.search import level_point
 from measure.shares import SHIFTED_DECK, device_ratios, gate_sources, sigma_vt_mv
 from model.lilvane import Comparator as Model
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_CODE = CODES // 2
 CODES_COMPARED = [0, 15, 16, 31]
+CODES_MOVED = [0, 16, 31]
 
 # Small signals for the gains, well inside the preamplifier's linear range
 INPUT_STEP = 0.5e-3
 TEST_CURRENT = 0.5e-6
 
+# Codes 12 steps either side of 16, whose static zeros give the bow of the trip points, and their resolution
+BOW_CODES = [4, 28]
+ZERO_RESOLUTION = 1e-7
+
 # Overdrives of the timed decisions, alternating in sign about the clocked zero of the preamplifier's output
 OVERDRIVES = [0.5e-3, 1e-3, 2e-3, 5e-3]
+
+# The clock's edges and its high time, which stays at 10 ns in every clocked sample
+CLOCK_EDGE = 100e-12
+HIGH = PERIOD / 2
+
+# A second clocked sample with 8 ns of reset fixes the recovery's time constant. 8 ns is the shortest reset of the
+# clocks below, so the model interpolates or runs towards full recovery between them.
+SHORT_PERIOD = 18e-9
+
+# A first step of a search just under four resolutions of 10 uV leaves two halvings once it brackets the trip point
+SEARCH_STEP = 39e-6
+
+# Clocks at which the model's move is printed, as period and high time
+CLOCKS = [(40e-9, 20e-9), (20e-9, 8e-9), (20e-9, 12e-9)]
 
 folder = Path(os.environ.get("SIGNOFF_DIR") or sys.exit("missing SIGNOFF_DIR: run this bench through signoff"))
 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -40,11 +61,16 @@ def load(name, text):
     session.command(f"source {deck}")
 
 
-def operating_point(**sources):
+def set_sources(**sources):
     for name, value in sources.items():
         session.command(f"alter {name} dc = {value:.9g}")
+
+
+def operating_point(**sources):
+    set_sources(**sources)
     session.command("op")
-    values = {name: session.value(name) for name in ("v(xcore.ap)", "v(xcore.an)", "v(foldp)", "v(foldn)")}
+    names = ("v(xcore.ap)", "v(xcore.an)", "v(foldp)", "v(foldn)", "v(gatep)", "v(gaten)")
+    values = {name: session.value(name) for name in names}
     session.command("destroy all")
     return values
 
@@ -54,15 +80,28 @@ def set_code(code):
         session.command(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}")
 
 
-def alternating(reference):
-    """PWL points of half the timed pattern: each decision flips, with the overdrive growing every second one."""
+def set_period(period):
+    pulse = [0, vdd, FIRST_EDGE, CLOCK_EDGE, CLOCK_EDGE, HIGH - CLOCK_EDGE, period]
+    session.command(f"alter @vclock[pulse] = [ {' '.join(f'{value:.6g}' for value in pulse)} ]")
+
+
+def clock_name(period, high):
+    return f"{1e-6 / period:.4g}mhz_{100 * high / period:.4g}pct"
+
+
+def alternating():
+    """Levels and PWL points of the timed pattern: each decision flips, the overdrive growing every second one."""
     levels = [-OVERDRIVES[0]] + [sign * overdrive for overdrive in OVERDRIVES for sign in (+1, -1)]
-    points, level = [(0.0, reference + levels[0])], reference + levels[0]
+    points, level = [(0.0, levels[0])], levels[0]
     for index, value in enumerate(levels[1:]):
         start = FIRST_EDGE + index * PERIOD + 5e-9
-        points += [(start, level), (start + 100e-12, reference + value)]
-        level = reference + value
-    return levels, " ".join(f"{time:.4g} {value / 2:.6g}" for time, value in points)
+        points += [(start, level), (start + 100e-12, value)]
+        level = value
+    return levels, points
+
+
+def pwl(points, scale):
+    return " ".join(f"{time:.4g} {value * scale:.6g}" for time, value in points)
 
 
 # Core with the bias, DAC and test switches at code 16, wired as in the macro but in a deck of its own, so that a
@@ -76,8 +115,10 @@ vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 
 vcommon common 0 {vcm}
-vplus source_plus common {plus}
-vminus common source_minus {plus}
+vplus pattern_plus common dc 0
+vminus common pattern_minus dc 0
+vpattern_plus source_plus pattern_plus pwl({pattern})
+vpattern_minus pattern_minus source_minus pwl({pattern})
 rsource_plus source_plus inp 1k
 rsource_minus source_minus inn 1k
 
@@ -88,14 +129,20 @@ vtest test_source 0 0
 rtest test_source test 1k
 {trim}
 
-* Test current into the folding nodes, half into foldn and half out of foldp
+* The DAC's test input apart from the switches', so that its shift shows with the inputs apart
+vdactest dactest_source 0 0
+rdactest dactest_source dactest 1k
+
+* Test currents, half into foldn and half out of foldp, and half into gatep and half out of gaten as a set bit's sink
 itest_plus 0 foldn dc 0
 itest_minus foldp 0 dc 0
+imirror_plus 0 gatep dc 0
+imirror_minus gaten 0 dc 0
 
 xtestsw vdd 0 test inp inn vip vin lilvane_testsw
 xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
-xtrimdac vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 foldp foldn lilvane_trimdac
-xcore vdd 0 vip vin clk foldp foldn vbp vbl vcasn outp outn lilvane_core
+xtrimdac vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 dactest foldp foldn gatep gaten lilvane_trimdac
+xcore vdd 0 vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten lilvane_core
 
 * The macro's estimated wire loads and the next stage
 cwire_vip vip 0 8f
@@ -104,6 +151,8 @@ cwire_vbp vbp 0 10f
 cwire_vbl vbl 0 5f
 cwire_vcasn vcasn 0 5f
 cwire_vcasp vcasp 0 5f
+cwire_gatep gatep 0 5f
+cwire_gaten gaten 0 5f
 cwire_outp outp 0 5f
 cwire_outn outn 0 5f
 cload_plus outp 0 20f
@@ -111,60 +160,113 @@ cload_minus outn 0 20f
 .end
 """
 trim = "\n".join(f"vtrim{bit} trim{bit}_source 0 0\nrtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(5))
+# The pattern of the timed decisions waits in the deck at 0 V
+levels, points = alternating()
 load("core", CORE.format(vcm=vcm, header=header, netlist=netlist, vdd=vdd, edge=f"{FIRST_EDGE:.4g}", trim=trim,
-                         plus="dc 0"))
+                         pattern=pwl(points, 0)))
 set_code(REFERENCE_CODE)
-
 
 
 def output(values):
     return values["v(xcore.ap)"] - values["v(xcore.an)"]
 
 
-# Static gain and transresistance at the core's operating point
-quiet = operating_point(vplus=0, vminus=0)
+def static_slope(source_plus, source_minus, step):
+    rising, falling = (operating_point(**{source_plus: sign * step / 2, source_minus: sign * step / 2})
+                       for sign in (+1, -1))
+    set_sources(**{source_plus: 0, source_minus: 0})
+    return (output(rising) - output(falling)) / (2 * step)
+
+
+# Static gain and transresistances at the core's operating point
+quiet = operating_point()
 folding = (quiet["v(foldp)"] + quiet["v(foldn)"]) / 2
-rising, falling = (operating_point(vplus=sign * INPUT_STEP / 2, vminus=sign * INPUT_STEP / 2) for sign in (+1, -1))
-static_gain = (output(rising) - output(falling)) / (2 * INPUT_STEP)
-session.command("alter vplus dc = 0")
-session.command("alter vminus dc = 0")
-rising, falling = (operating_point(itest_plus=sign * TEST_CURRENT / 2, itest_minus=sign * TEST_CURRENT / 2)
-                   for sign in (+1, -1))
-static_transresistance = (output(rising) - output(falling)) / (2 * TEST_CURRENT)
+diode = (quiet["v(gatep)"] + quiet["v(gaten)"]) / 2
+static_gain = static_slope("vplus", "vminus", INPUT_STEP)
+static_transresistance = static_slope("itest_plus", "itest_minus", TEST_CURRENT)
+static_mirrored = static_slope("imirror_plus", "imirror_minus", TEST_CURRENT)
 static_zero = -output(quiet) / static_gain
+mirror_gain = static_mirrored / static_transresistance
+gm_static = -static_gain / static_transresistance
+
+# Static zeros at two codes near the ends of the range, for the core's departure from its small-signal line
+def static_zero_at(code):
+    set_code(code)
+    zero, _ = level_point(lambda differential: output(operating_point(vplus=differential / 2,
+                                                                      vminus=differential / 2)),
+                          0.0, static_zero + (code - REFERENCE_CODE) * STEP, static_gain, ZERO_RESOLUTION)
+    return zero
 
 
-# Clocked: the output at the second rising edge, after one decision, its equalization and 10 ns of release
-def sampled(differential=0.0, current=0.0):
-    session.command(f"alter vplus dc = {differential / 2:.9g}")
-    session.command(f"alter vminus dc = {differential / 2:.9g}")
-    session.command(f"alter itest_plus dc = {current / 2:.9g}")
-    session.command(f"alter itest_minus dc = {current / 2:.9g}")
-    edge = FIRST_EDGE + PERIOD
+far_zeros = {code: static_zero_at(code) for code in BOW_CODES}
+set_code(REFERENCE_CODE)
+set_sources(vplus=0, vminus=0)
+
+
+# Clocked: the output at the second rising edge, after one decision, its equalization and the reset phase. A 50 ps
+# limit on the time step, as in the searches, moved the clocked Gm by 0.003 % and the recovery by 0.0001 against 20 ps
+# at the typical corner, in 0.55 of the time.
+def sampled(period, differential=0.0, current=0.0, mirrored=0.0):
+    set_sources(vplus=differential / 2, vminus=differential / 2, itest_plus=current / 2, itest_minus=current / 2,
+                imirror_plus=mirrored / 2, imirror_minus=mirrored / 2)
+    edge = FIRST_EDGE + period
     session.command("save v(xcore.ap) v(xcore.an)")
-    session.command(f"tran 20p {edge + 50e-12:.4g} 0 20p")
+    session.command(f"tran 20p {edge + 50e-12:.4g} 0 {MAXIMUM_STEP:.4g}")
     time, difference = session.vector("time"), session.vector("v(xcore.ap)") - session.vector("v(xcore.an)")
     session.command("destroy all")
     return float(np.interp(edge, time, difference))
 
 
-clocked_gain = (sampled(static_zero + INPUT_STEP) - sampled(static_zero - INPUT_STEP)) / (2 * INPUT_STEP)
-clocked_transresistance = sampled(static_zero, TEST_CURRENT) - sampled(static_zero, -TEST_CURRENT)
-clocked_transresistance /= 2 * TEST_CURRENT
-clocked_zero = static_zero - sampled(static_zero) / clocked_gain
+def clocked(period, with_gain=True):
+    """The output at the static zero, its gain, its transresistance and the share of the mirror's gain recovered.
+
+    Each step moves the output up by about the same amount, so the output's own curvature cancels in the ratios.
+    """
+    set_period(period)
+    current = gm_static * INPUT_STEP
+    base = sampled(period, static_zero)
+    folded = (sampled(period, static_zero, current=-current) - base) / -current
+    mirrored = (sampled(period, static_zero, mirrored=-current / mirror_gain) - base) / (-current / mirror_gain)
+    gain = (sampled(period, static_zero + INPUT_STEP) - base) / INPUT_STEP if with_gain else None
+    return base, gain, folded, mirrored / folded / mirror_gain
+
+
+# At 50 MHz, and with 8 ns of reset, where the gain follows from the recovery
+base, clocked_gain, transresistance, recovery = clocked(PERIOD)
+short_base, _, short_transresistance, short_recovery = clocked(SHORT_PERIOD, with_gain=False)
+reset_time, short_reset = PERIOD - HIGH, SHORT_PERIOD - HIGH
+gm_clocked = -clocked_gain / transresistance
+clocked_zero = static_zero - base / clocked_gain
 
 # A current into foldn acts as a lower input, else the DAC's sign or the test current's is wrong
-gm_static, gm_clocked = -static_gain / static_transresistance, -clocked_gain / clocked_transresistance
-if gm_static <= 0 or gm_clocked <= 0:
-    raise SimulationError(f"a current into foldn raised the output: Gm {gm_static:.4g} static, "
-                          f"{gm_clocked:.4g} clocked")
-session.command("remcirc")
+if min(gm_static, gm_clocked, mirror_gain) <= 0:
+    raise SimulationError(f"a current into foldn or out of gaten raised the output: Gm {gm_static:.4g} static, "
+                          f"{gm_clocked:.4g} clocked, mirror gain {mirror_gain:.4g}")
+if not 0 < short_recovery < recovery < 1:
+    raise SimulationError(f"the mirrors did not recover further in the longer reset: {short_recovery:.4g} after "
+                          f"{short_reset * 1e9:.3g} ns, {recovery:.4g} after {reset_time * 1e9:.3g} ns")
+recovery_time_constant = (reset_time - short_reset) / math.log((1 - short_recovery) / (1 - recovery))
+gm_mirrored = (gm_static - gm_clocked) / (1 - recovery)
+short_gm = gm_static - (1 - short_recovery) * gm_mirrored
+short_zero = static_zero + short_base / (short_gm * short_transresistance)
+offset_mirrored = (clocked_zero * gm_clocked - short_zero * short_gm) / (recovery - short_recovery)
+
+# The clocked zero at the far code above 16, whose move gives the DAC's factor at the decision
+set_period(PERIOD)
+far_code = BOW_CODES[-1]
+set_code(far_code)
+far_clocked = far_zeros[far_code] - sampled(PERIOD, far_zeros[far_code]) / clocked_gain
+set_code(REFERENCE_CODE)
+
+# The DAC's test input alone, at 50 MHz
+set_sources(vdactest=vdd)
+core_test_shift = -(sampled(PERIOD, static_zero) - base) / clocked_gain
+set_sources(vdactest=0)
 
 # Timed decisions about the clocked zero, each flipping the outputs
-levels, pattern = alternating(clocked_zero)
-load("timed", CORE.format(vcm=vcm, header=header, netlist=netlist, vdd=vdd, edge=f"{FIRST_EDGE:.4g}", trim=trim,
-                          plus=f"pwl({pattern})"))
-set_code(REFERENCE_CODE)
+set_sources(vplus=clocked_zero / 2, vminus=clocked_zero / 2)
+session.command(f"alter @vpattern_plus[pwl] = [ {pwl(points, 0.5)} ]")
+session.command(f"alter @vpattern_minus[pwl] = [ {pwl(points, 0.5)} ]")
 stop = FIRST_EDGE + (len(levels) - 1) * PERIOD + 9e-9
 session.command("save v(clk) v(outp) v(outn) v(xcore.lp) v(xcore.ln)")
 session.command(f"tran 10p {stop:.4g} 0 {TIMED_STEP:.4g}")
@@ -187,36 +289,59 @@ if not flips:
 threshold, split_at_1mv, tau, residue = regeneration_fit(levels[1:], split, decided)
 latch_delay = split_at_1mv + float(np.mean(flips))
 
-# DAC alone, its folding nodes held at the core's level
-load("dac", f"""* Lilvane trim DAC's group currents into the folding nodes
+# DAC alone, its folding and diode nodes held at the core's levels
+load("dac", f"""* Lilvane trim DAC's fold and sink currents
 .include "{header}"
 .include "{netlist}"
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
 {trim}
+vdactest dactest 0 0
 xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
-xtrimdac vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 foldp foldn lilvane_trimdac
+xtrimdac vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 dactest foldp foldn gatep gaten lilvane_trimdac
 vfoldp foldp 0 {folding:.6g}
 vfoldn foldn 0 {folding:.6g}
+vgatep gatep 0 {diode:.6g}
+vgaten gaten 0 {diode:.6g}
 .end
 """)
-unit = "@m.xtrimdac.xmunit0_0.msky130_fd_pr__pfet_01v8"
+units = {"fold": "@m.xtrimdac.xmfold0.msky130_fd_pr__pfet_01v8", "sink": "@m.xtrimdac.xmsink0.msky130_fd_pr__nfet_01v8"}
 
 
-def differential_current(code):
+def dac_currents(code, test=False):
+    """Fold current into foldn less into foldp, sink current out of gaten less out of gatep, and the units' gm/Id."""
     set_code(code)
-    session.command(f"save i(vfoldp) i(vfoldn) {unit}[gm] {unit}[id]")
+    set_sources(vdactest=vdd if test else 0)
+    probes = [f"{unit}[{name}]" for unit in units.values() for name in ("gm", "id")]
+    session.command(f"save i(vfoldp) i(vfoldn) i(vgatep) i(vgaten) {' '.join(probes)}")
     session.command("op")
-    values = [session.value(name) for name in ("i(vfoldn)", "i(vfoldp)", f"{unit}[gm]", f"{unit}[id]")]
+    fold = session.value("i(vfoldn)") - session.value("i(vfoldp)")
+    sink = session.value("i(vgatep)") - session.value("i(vgaten)")
+    gm_over_id = {kind: session.value(f"{unit}[gm]") / abs(session.value(f"{unit}[id]"))
+                  for kind, unit in units.items()}
     session.command("destroy all")
-    return values[0] - values[1], values[2] / abs(values[3])
+    return np.array([fold, sink]), gm_over_id
 
 
-bottom, unit_gm_over_id = differential_current(0)
-group_currents = [(differential_current(1 << bit)[0] - bottom) / 2 for bit in range(5)]
+bottom, gm_over_id = dac_currents(0)
+groups = np.array([(dac_currents(1 << bit)[0] - bottom) / 2 for bit in range(5)])
+test_unit = -(dac_currents(0, test=True)[0] - bottom) / 2
 session.command("remcirc")
+
+
+# The bow: each far zero against the line through the static zero at code 16, from the DAC's currents
+def static_line(code):
+    signs = 2 * ((code >> np.arange(5)) & 1) - 1 - (2 * ((REFERENCE_CODE >> np.arange(5)) & 1) - 1)
+    return static_zero + np.sum(signs * (groups[:, 0] + mirror_gain * groups[:, 1])) / gm_static
+
+
+lines = np.array([static_line(code) for code in BOW_CODES])
+departures = np.array([far_zeros[code] for code in BOW_CODES]) / lines - 1
+curvature, compression = np.linalg.solve(np.column_stack([lines, lines ** 2]), departures)
+
 _, trimdac = gate_sources(cells, "lilvane_trimdac")
-unit_size = next((width, length) for name, model, width, length, _ in trimdac if name.lower() == "xmunit0_0")
+unit_sizes = {kind: next((model, width, length) for name, model, width, length, _ in trimdac
+                         if name.lower() == f"xm{kind}0") for kind in units}
 
 # Preamplifier's operating point, each gate moved by 1 mV in turn for the offset shares
 shifted, preamp = gate_sources(cells, "lilvane_preamp")
@@ -262,32 +387,60 @@ session.command("remcirc")
 parameters = {
     "corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": temperature, "vdd": vdd, "vcm": vcm,
     "gm_static": gm_static, "gm_clocked": gm_clocked, "gm_a": gm_a, "gm_b": gm_b,
-    "mirror_ratio": sizes["xm3a"] / sizes["xm3b"],
-    "group_currents": group_currents, "unit_gm_over_id": unit_gm_over_id,
-    "unit_sigma_vt": sigma_vt_mv("pfet_01v8", *unit_size) / 1e3,
+    "mirror_ratio": sizes["xm3a"] / sizes["xm3b"], "mirror_gain": mirror_gain,
+    "recovery": recovery, "recovery_time_constant": recovery_time_constant, "reset_time": reset_time,
+    "offset_mirrored": offset_mirrored, "dac_factor": 1.0,
+    "curvature": curvature, "compression": compression,
+    "fold_currents": list(groups[:, 0]), "sink_currents": list(groups[:, 1]),
+    "test_fold_current": test_unit[0], "test_sink_current": test_unit[1],
+    "fold_gm_over_id": gm_over_id["fold"], "sink_gm_over_id": gm_over_id["sink"],
+    "fold_sigma_vt": sigma_vt_mv(*unit_sizes["fold"]) / 1e3, "sink_sigma_vt": sigma_vt_mv(*unit_sizes["sink"]) / 1e3,
     "reference_code": REFERENCE_CODE, "trip_reference": clocked_zero + threshold,
     "offset_devices": offset_devices,
     "preamp_output_noise": noise["preamp_uv"] * 1e-6 * noise["preamp_gain"], "preamp_gain": noise["preamp_gain"],
     "latch_gm": noise["latch_gm"], "latch_integration_time": noise["integration_ps"] * 1e-12,
     "latch_delay": latch_delay, "latch_tau": tau,
 }
+
+# The DAC's factor: the clocked zero's move to the far code over the model's move without it
+plain = Model(parameters)
+parameters["dac_factor"] = (far_clocked - clocked_zero) / float(plain.trip(far_code) - plain.trip(plain.reference_code))
 (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1))
 model = Model(parameters)
 
 # The transistors' clocked trip points on the whole macro, each search starting from the model's, at the four codes
 # that bound the transfer. The search's step doubles while it misses, so a trip point many steps away is still found.
 comparator = from_environment(session=session)
-measured = {code: comparator.refine(code, float(model.trip(code))) for code in CODES_COMPARED}
+measured = {code: comparator.refine(code, float(model.trip(code)), SEARCH_STEP) for code in CODES_COMPARED}
 errors = {code: measured[code] - float(model.trip(code)) for code in CODES_COMPARED}
+
+moved = {}
+for period, high in CLOCKS:
+    for code in CODES_MOVED:
+        moved[code, clock_name(period, high)] = float(model.trip(code, reset_time=period - high) - model.trip(code))
 
 print(f"static_gain = {static_gain:.3f}")
 print(f"clocked_gain = {clocked_gain:.3f}")
 print(f"gm_static_ms = {gm_static * 1e3:.5f}")
 print(f"gm_clocked_ms = {gm_clocked * 1e3:.5f}")
-print(f"recovery = {model.recovery():.4f}")
-for bit, current in enumerate(group_currents):
-    print(f"group{bit}_ua = {current * 1e6:.5f}")
+print(f"gm_mirrored_ms = {gm_mirrored * 1e3:.5f}")
+print(f"gm_mirrored_halves_ms = {model.gm_mirrored_from_halves() * 1e3:.5f}")
+print(f"mirror_gain = {mirror_gain:.4f}")
+print(f"recovery = {model.recovery:.4f}")
+print(f"recovery_short = {short_recovery:.4f}")
+print(f"recovery_halves = {model.recovery_from_halves():.4f}")
+print(f"recovery_time_constant_ns = {recovery_time_constant * 1e9:.4f}")
+print(f"curvature_per_v = {curvature:.4f}")
+print(f"compression_per_v2 = {compression:.4f}")
+print(f"offset_mirrored_ua = {offset_mirrored * 1e6:.5f}")
+for bit in range(5):
+    print(f"fold{bit}_ua = {groups[bit, 0] * 1e6:.5f}")
+    print(f"sink{bit}_ua = {groups[bit, 1] * 1e6:.5f}")
+print(f"test_fold_ua = {test_unit[0] * 1e6:.5f}")
+print(f"test_sink_ua = {test_unit[1] * 1e6:.5f}")
 print(f"output_zero_mv = {clocked_zero * 1e3:.4f}")
+print(f"output_zero_short_mv = {short_zero * 1e3:.4f}")
+print(f"dac_factor = {model.dac_factor:.5f}")
 print(f"latch_threshold_mv = {threshold * 1e3:.4f}")
 print(f"latch_tau_ps = {tau * 1e12:.2f}")
 print(f"latch_fit_residue_ps = {residue * 1e12:.2f}")
@@ -295,8 +448,12 @@ print(f"sr_delay_ps = {np.mean(flips) * 1e12:.2f}")
 for code in CODES_COMPARED:
     print(f"model_trip{code}_mv = {float(model.trip(code)) * 1e3:.4f}")
     print(f"transistor_trip{code}_mv = {measured[code] * 1e3:.4f}")
+for (code, name), value in moved.items():
+    print(f"model_move{code}_{name}_uv = {value * 1e6:.2f}")
 print(f"model_step_mv = {model.step() * 1e3:.4f}")
 print(f"model_range_mv = {model.trim_range() * 1e3:.4f}")
+print(f"model_test_shift_mv = {model.test_shift() * 1e3:.4f}")
+print(f"core_test_shift_mv = {core_test_shift * 1e3:.4f}")
 print(f"model_offset_sigma_mv = {model.offset_sigma() * 1e3:.4f}")
 print(f"model_noise_uv = {model.noise() * 1e6:.2f}")
 print(f"model_decision_1mv_ns = {float(model.decision_time(1e-3)) * 1e9:.4f}")

@@ -12,10 +12,12 @@ ZERO_CELSIUS = 273.15
 # The latch's decision time is quoted at this overdrive
 LATCH_REFERENCE_OVERDRIVE = 1e-3
 
-POSITIVE = ("vdd", "vcm", "gm_static", "gm_clocked", "gm_a", "gm_b", "mirror_ratio", "unit_gm_over_id",
-            "unit_sigma_vt", "preamp_output_noise", "preamp_gain", "latch_gm", "latch_integration_time",
-            "latch_delay", "latch_tau")
-KEYS = ("corner", "temperature", "trip_reference", "reference_code", "group_currents", "offset_devices") + POSITIVE
+POSITIVE = ("vdd", "vcm", "gm_static", "gm_clocked", "gm_a", "gm_b", "mirror_ratio", "mirror_gain", "recovery",
+            "recovery_time_constant", "reset_time", "dac_factor", "test_fold_current", "test_sink_current",
+            "fold_gm_over_id", "sink_gm_over_id", "fold_sigma_vt", "sink_sigma_vt", "preamp_output_noise",
+            "preamp_gain", "latch_gm", "latch_integration_time", "latch_delay", "latch_tau")
+KEYS = ("corner", "temperature", "trip_reference", "offset_mirrored", "curvature", "compression", "reference_code",
+        "fold_currents", "sink_currents", "offset_devices") + POSITIVE
 DEVICE_KEYS = ("ratio", "sigma_vt")
 
 
@@ -72,6 +74,9 @@ class Comparator:
         for key in POSITIVE:
             setattr(self, key, _positive(key, parameters[key]))
         self.trip_reference = _number("trip_reference", parameters["trip_reference"])
+        self.offset_mirrored = _number("offset_mirrored", parameters["offset_mirrored"])
+        self.curvature = _number("curvature", parameters["curvature"])
+        self.compression = _number("compression", parameters["compression"])
 
         self.reference_code = parameters["reference_code"]
         if isinstance(self.reference_code, bool) or not isinstance(self.reference_code, int):
@@ -79,10 +84,11 @@ class Comparator:
         if not 0 <= self.reference_code < CODES:
             raise ParameterError(f"reference_code must lie in 0 to {CODES - 1}, not {self.reference_code}")
 
-        currents = parameters["group_currents"]
-        if not isinstance(currents, (list, tuple)) or len(currents) != BITS:
-            raise ParameterError(f"group_currents must be a list of {BITS} currents, group 0 first, not {currents!r}")
-        self.group_currents = np.array([_positive(f"group_currents[{k}]", value) for k, value in enumerate(currents)])
+        for key in ("fold_currents", "sink_currents"):
+            currents = parameters[key]
+            if not isinstance(currents, (list, tuple)) or len(currents) != BITS:
+                raise ParameterError(f"{key} must be a list of {BITS} currents, group 0 first, not {currents!r}")
+            setattr(self, key, np.array([_positive(f"{key}[{k}]", value) for k, value in enumerate(currents)]))
 
         devices = parameters["offset_devices"]
         if not isinstance(devices, dict) or not devices:
@@ -94,11 +100,12 @@ class Comparator:
             self.offset_devices[name] = {key: _positive(f"offset device {name} {key}", device[key])
                                          for key in DEVICE_KEYS}
 
-        recovery = self.recovery()
-        if not 0 <= recovery <= 1:
-            raise ParameterError(f"gm_clocked {self.gm_clocked:.4g}, gm_static {self.gm_static:.4g}, gm_a "
-                                 f"{self.gm_a:.4g} and gm_b {self.gm_b:.4g} give a recovery of {recovery:.4g}, "
-                                 f"outside 0 to 1, so they disagree")
+        if self.recovery >= 1:
+            raise ParameterError(f"recovery must lie below 1, not {self.recovery!r}")
+        if not 0 < self.gm_direct() < self.gm_clocked:
+            raise ParameterError(f"gm_static {self.gm_static:.4g}, gm_clocked {self.gm_clocked:.4g} and recovery "
+                                 f"{self.recovery:.4g} leave a direct transconductance of {self.gm_direct():.4g}, "
+                                 f"outside 0 to gm_clocked")
 
     @classmethod
     def from_json(cls, path):
@@ -118,45 +125,92 @@ class Comparator:
 
     # Transconductance into the folding nodes
 
+    def recovery_at(self, reset_time=None):
+        """The share of the mirrors' signal that has returned at the decision, after a reset phase of this length."""
+        if reset_time is None:
+            return self.recovery
+        reset_time = np.asarray(reset_time, dtype=float)
+        if not np.all(np.isfinite(reset_time)) or np.any(reset_time <= 0):
+            raise ParameterError(f"a reset time must be positive, not {reset_time}")
+        return 1 - (1 - self.recovery) * np.exp(-(reset_time - self.reset_time) / self.recovery_time_constant)
+
+    def gm_mirrored(self):
+        """The mirrors' share of the transconductance once they have recovered, which the clocked Gm lacks in part."""
+        return (self.gm_static - self.gm_clocked) / (1 - self.recovery)
+
+    def gm_direct(self):
+        """The a halves' share of the transconductance, which needs no mirror."""
+        return self.gm_clocked - self.recovery * self.gm_mirrored()
+
+    def gm_at(self, reset_time=None):
+        return self.gm_direct() + self.recovery_at(reset_time) * self.gm_mirrored()
+
     def _scale(self):
         """The factor that makes the operating point's halves add up to gm_static."""
         return self.gm_static / (self.gm_a + self.mirror_ratio * self.gm_b)
 
-    def recovery(self):
-        """The share of the mirrors' transconductance that has returned at the latch's sampling instant."""
-        direct = self._scale() * self.gm_a
-        mirrored = self._scale() * self.mirror_ratio * self.gm_b
-        return (self.gm_clocked - direct) / mirrored
+    def recovery_from_halves(self):
+        """The recovery that the halves' transconductances would give, as a check of the measured one."""
+        return (self.gm_clocked / self._scale() - self.gm_a) / (self.mirror_ratio * self.gm_b)
 
-    def gm_clocked_from_halves(self):
-        return self._scale() * (self.gm_a + self.recovery() * self.mirror_ratio * self.gm_b)
+    def gm_mirrored_from_halves(self):
+        return self._scale() * self.mirror_ratio * self.gm_b
 
     # Trim
 
-    def unit_currents(self):
-        """The current of one unit source in each group, group 0 first."""
-        return self.group_currents / 2.0 ** np.arange(BITS)
+    def nominal_currents(self):
+        """The DAC's currents, with the balancing half unit equal to the test half unit."""
+        return {"fold": self.fold_currents, "sink": self.sink_currents,
+                "test_fold": self.test_fold_current, "test_sink": self.test_sink_current,
+                "balance_fold": self.test_fold_current, "balance_sink": self.test_sink_current}
 
-    def unit_current_sigma(self):
-        """One unit source's relative current mismatch, one sigma."""
-        return self.unit_gm_over_id * self.unit_sigma_vt
+    def unit_current_sigmas(self):
+        """One fold unit's and one sink unit's relative current mismatch, one sigma."""
+        return self.fold_gm_over_id * self.fold_sigma_vt, self.sink_gm_over_id * self.sink_sigma_vt
 
-    def differential_current(self, code, group_currents=None):
-        """Current into foldn less current into foldp. group_currents may carry a die's own, in its last axis."""
-        currents = self.group_currents if group_currents is None else np.asarray(group_currents, dtype=float)
-        return np.sum(currents * (2 * bits(code) - 1), axis=-1)
+    def differential_currents(self, code, test=False, currents=None):
+        """Fold current into foldn less into foldp, and sink current out of gaten less out of gatep.
 
-    def trip(self, code, group_currents=None):
-        """The clocked trip point. A die's own DAC error at the reference code moves it there too."""
-        reference = self.differential_current(self.reference_code)
-        return self.trip_reference + (self.differential_current(code, group_currents) - reference) / self.gm_clocked
+        currents may carry a die's own, with the groups in the last axis of fold and sink.
+        """
+        currents = self.nominal_currents() if currents is None else currents
+        signs = 2 * bits(code) - 1
+        steered = 1 - 2 * np.asarray(test, dtype=float)
+        fold = np.sum(np.asarray(currents["fold"]) * signs, axis=-1)
+        sink = np.sum(np.asarray(currents["sink"]) * signs, axis=-1)
+        fold = fold + steered * np.asarray(currents["test_fold"]) - np.asarray(currents["balance_fold"])
+        sink = sink + steered * np.asarray(currents["test_sink"]) - np.asarray(currents["balance_sink"])
+        return fold, sink
 
-    def trips(self):
-        return self.trip(np.arange(CODES))
+    def effective_current(self, code, test=False, reset_time=None, currents=None):
+        """The DAC's DC current as it reaches a folding node at the decision, the sinks' through the mirror."""
+        fold, sink = self.differential_currents(code, test, currents)
+        return fold + self.recovery_at(reset_time) * self.mirror_gain * sink
 
-    def step(self):
-        trips = self.trips()
+    def trip(self, code, test=False, reset_time=None, currents=None):
+        """The clocked trip point. A die's own DAC error at the reference code moves it there too.
+
+        Far from the middle code the core needs a little more input than its small-signal line says. The bow adds
+        the curvature times the square and the compression times the cube of the linear trip point.
+        """
+        recovery = self.recovery_at(reset_time)
+        reference = self.effective_current(self.reference_code, reset_time=reset_time)
+        offset = self.trip_reference * self.gm_clocked + (recovery - self.recovery) * self.offset_mirrored
+        dac = self.dac_factor * (self.effective_current(code, test, reset_time, currents) - reference)
+        linear = (offset + dac) / self.gm_at(reset_time)
+        return linear * (1 + self.curvature * linear + self.compression * linear ** 2)
+
+    def trips(self, test=False, reset_time=None):
+        return self.trip(np.arange(CODES), test, reset_time)
+
+    def step(self, reset_time=None):
+        trips = self.trips(reset_time=reset_time)
         return (trips[-1] - trips[0]) / (CODES - 1)
+
+    def test_shift(self, reset_time=None):
+        """The move of every trip point in test mode."""
+        return float(self.trip(self.reference_code, True, reset_time) - self.trip(self.reference_code, False,
+                                                                                   reset_time))
 
     def untrimmed_offset(self):
         """Halfway between the trip points of the two middle codes, as measure/figures.py takes it."""

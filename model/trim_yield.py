@@ -12,22 +12,46 @@ from model.lilvane import BITS, CODES, ParameterError, load
 DECISIONS = 64
 HALF = DECISIONS // 2
 
-# Limit of row residual_offset
+# Goal of the production trim, and the limits of rows residual_offset and trim_step
+GOAL = 0.6e-3
 LIMIT = 0.8e-3
+STEP_LIMIT = 1.0e-3
+
+# Four fold units into a five-unit diode set the current of every sink unit
+SINK_MIRROR = (4, 5)
+
+# The MSB carry, from code 15 to code 16
+CARRY = CODES // 2 - 1
 
 
 def draw_dies(comparator, dies, generator):
-    """Each die's offset about the systematic trip point, and its group currents from one draw per unit source."""
+    """Each die's offset about the systematic trip point, and its DAC currents.
+
+    Group k is one device of 2^k units, whose mismatch the kit divides by the square root of 2^k. A half unit is two
+    units in series. The sink mirror's error scales every sink of a die alike.
+    """
+    fold_sigma, sink_sigma = comparator.unit_current_sigmas()
+    units = 2.0 ** np.arange(BITS)
     offsets = generator.normal(0.0, comparator.offset_sigma(), dies)
-    units = generator.normal(1.0, comparator.unit_current_sigma(), (dies, CODES - 1))
-    first = 2 ** np.arange(BITS) - 1
-    group_currents = comparator.unit_currents() * np.add.reduceat(units, first, axis=1)
-    return offsets, group_currents
+    mirror = generator.normal(1.0, np.hypot(fold_sigma / np.sqrt(SINK_MIRROR[0]), sink_sigma / np.sqrt(SINK_MIRROR[1])),
+                              dies)
+    currents = {
+        "fold": comparator.fold_currents * generator.normal(1.0, fold_sigma / np.sqrt(units), (dies, BITS)),
+        "sink": comparator.sink_currents * mirror[:, np.newaxis]
+        * generator.normal(1.0, sink_sigma / np.sqrt(units), (dies, BITS)),
+    }
+    for name, nominal, sigma, scale in (("fold", comparator.test_fold_current, fold_sigma, 1.0),
+                                        ("sink", comparator.test_sink_current, sink_sigma, mirror)):
+        for half in ("test", "balance"):
+            currents[f"{half}_{name}"] = nominal * scale * generator.normal(1.0, sigma / np.sqrt(2), dies)
+    return offsets, currents
 
 
-def die_trips(comparator, offsets, group_currents):
+def die_trips(comparator, offsets, currents, test=False):
     """Trip points of every die at every code, one die a row."""
-    return offsets[:, np.newaxis] + comparator.trip(np.arange(CODES), group_currents[:, np.newaxis, :])
+    codes = np.arange(CODES)
+    per_die = {name: np.asarray(value)[:, np.newaxis, ...] for name, value in currents.items()}
+    return offsets[:, np.newaxis] + comparator.trip(codes, test, currents=per_die)
 
 
 def count(trips, noise, generator):
@@ -46,29 +70,12 @@ def search(trips, noise, generator):
     return code
 
 
-def choose(lower, lower_ones, upper, upper_ones):
-    """The code whose count is nearer 32. A tie, most often 64 against 0, keeps the lower code."""
-    lower, upper = np.asarray(lower), np.asarray(upper)
-    nearer_upper = np.abs(np.asarray(upper_ones) - HALF) < np.abs(np.asarray(lower_ones) - HALF)
-    return np.where(nearer_upper, upper, lower)
-
-
 def trim(comparator, dies, generator):
-    """Residual offsets of the nearer-32 rule and of the blind choice of the search's code."""
-    offsets, group_currents = draw_dies(comparator, dies, generator)
-    trips = die_trips(comparator, offsets, group_currents)
-    noise = comparator.noise()
-    rows = np.arange(dies)
-
-    found = search(trips, noise, generator)
-
-    # Both codes around the transition, counted again
-    upper = np.minimum(found + 1, CODES - 1)
-    lower_ones = count(trips[rows, found], noise, generator)
-    upper_ones = count(trips[rows, upper], noise, generator)
-    chosen = choose(found, lower_ones, upper, upper_ones)
-
-    return {"nearer": np.abs(trips[rows, chosen]), "blind": np.abs(trips[rows, found])}
+    """Each die's residual at the code that the search finds in test mode, and its steps in normal use."""
+    offsets, currents = draw_dies(comparator, dies, generator)
+    trips = die_trips(comparator, offsets, currents)
+    found = search(die_trips(comparator, offsets, currents, test=True), comparator.noise(), generator)
+    return {"residuals": np.abs(trips[np.arange(dies), found]), "steps": np.diff(trips, axis=1)}
 
 
 def statistics(residuals):
@@ -78,12 +85,27 @@ def statistics(residuals):
             "p99_mv": 1e3 * np.percentile(residuals, 99),
             "p99_9_mv": 1e3 * np.percentile(residuals, 99.9),
             "max_mv": 1e3 * residuals.max(),
+            "over_goal_percent": 100 * np.mean(residuals > GOAL),
             "over_limit_percent": 100 * np.mean(residuals > LIMIT)}
+
+
+def step_statistics(steps, nominal):
+    """The largest step of each die, summarised, and the MSB carry's spread in % of the nominal step, one sigma."""
+    steps = np.asarray(steps, dtype=float)
+    largest = steps.max(axis=1)
+    return {"largest_step_p50_mv": 1e3 * np.percentile(largest, 50),
+            "largest_step_max_mv": 1e3 * largest.max(),
+            "step_over_limit_percent": 100 * np.mean(largest > STEP_LIMIT),
+            "carry_sigma_percent": 100 * np.std(steps[:, CARRY]) / nominal}
+
+
+def label(comparator):
+    return f"{comparator.corner}_vcm_{comparator.vcm:g}"
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="The tester's trim procedure on model dies, one parameter file "
-                                                 "a corner.")
+                                                 "a corner and common mode.")
     parser.add_argument("files", nargs="+", type=Path)
     parser.add_argument("--dies", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
@@ -95,25 +117,31 @@ def main(arguments=None):
         comparators = [load(path) for path in arguments.files]
     except ParameterError as error:
         parser.exit(1, f"trim_yield: {error}\n")
-    corners = [comparator.corner for comparator in comparators]
-    if len(set(corners)) != len(corners):
-        parser.exit(1, f"trim_yield: each file must be a corner of its own, not {corners}\n")
+    labels = [label(comparator) for comparator in comparators]
+    if len(set(labels)) != len(labels):
+        parser.exit(1, f"trim_yield: each file must be a corner and common mode of its own, not {labels}\n")
 
     print(f"dies = {arguments.dies}")
     print(f"seed = {arguments.seed}")
+    print(f"goal_mv = {GOAL * 1e3:g}")
     print(f"limit_mv = {LIMIT * 1e3:g}")
 
-    # Each corner starts from the seed, so its figures do not depend on the other files
-    for comparator in comparators:
+    # Each file starts from the seed, so its figures do not depend on the other files
+    for comparator, name in zip(comparators, labels):
         generator = np.random.default_rng(arguments.seed)
-        residuals = trim(comparator, arguments.dies, generator)
+        result = trim(comparator, arguments.dies, generator)
+        fold_sigma, sink_sigma = comparator.unit_current_sigmas()
         print()
-        print(f"{comparator.corner}_step_mv = {comparator.step() * 1e3:.4f}")
-        print(f"{comparator.corner}_offset_sigma_mv = {comparator.offset_sigma() * 1e3:.4f}")
-        print(f"{comparator.corner}_noise_uv = {comparator.noise() * 1e6:.2f}")
-        for rule in ("nearer", "blind"):
-            for name, value in statistics(residuals[rule]).items():
-                print(f"{comparator.corner}_{rule}_{name} = {value:.4f}")
+        print(f"{name}_step_mv = {comparator.step() * 1e3:.4f}")
+        print(f"{name}_test_shift_steps = {comparator.test_shift() / comparator.step():.4f}")
+        print(f"{name}_offset_sigma_mv = {comparator.offset_sigma() * 1e3:.4f}")
+        print(f"{name}_noise_uv = {comparator.noise() * 1e6:.2f}")
+        print(f"{name}_fold_unit_sigma_percent = {fold_sigma * 100:.3f}")
+        print(f"{name}_sink_unit_sigma_percent = {sink_sigma * 100:.3f}")
+        for figure, value in statistics(result["residuals"]).items():
+            print(f"{name}_{figure} = {value:.4f}")
+        for figure, value in step_statistics(result["steps"], comparator.step()).items():
+            print(f"{name}_{figure} = {value:.4f}")
 
 
 if __name__ == "__main__":

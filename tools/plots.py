@@ -146,7 +146,7 @@ def offset_and_residual(montecarlo, models, png):
     bins = np.arange(0, 0.901, 0.025)
     for corner, label in CORNERS.items():
         comparator, _ = models[corner]
-        residuals = trim(comparator, DIES, np.random.default_rng(SEED))["nearer"]
+        residuals = trim(comparator, DIES, np.random.default_rng(SEED))["residuals"]
         right.hist(residuals * 1e3, bins=bins, histtype="step", color=COLOURS[corner], label=label)
     right.axvline(LIMIT * 1e3, color="gray", ls="--", lw=0.8)
     right.set_xlabel("Offset after trim (mV)")
@@ -154,8 +154,8 @@ def offset_and_residual(montecarlo, models, png):
     right.set_title(f"Tester's trim, {DIES:,} model dies a corner", fontsize=9)
     right.legend(fontsize=6)
     figure.text(0.01, 0.01, f"Left: make montecarlo of {made}, 100 mismatch samples at tt with seed 1, extracted "
-                f"core, clocked.\nRight: model/trim_yield.py, nearer-32 rule, seed {SEED}, parameters of make yield "
-                f"of {models['tt_027C_1v80'][1]}.", fontsize=6.5, color="dimgray")
+                f"core, clocked.\nRight: model/trim_yield.py, search in test mode, seed {SEED}, parameters of "
+                f"make yield of {models['tt_027C_1v80'][1]}.", fontsize=6.5, color="dimgray")
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(png, dpi=100)
     plt.close(figure)
