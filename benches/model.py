@@ -14,7 +14,7 @@ from measure.figures import crossing, regeneration_fit
 from measure.ngspice import Session, SimulationError
 from measure.search import level_point
 from measure.shares import SHIFTED_DECK, device_ratios, gate_sources, sigma_vt_mv
-from model.lilvane import Comparator as Model
+from model.lilvane import Comparator as Model, bits
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_CODE = CODES // 2
@@ -160,6 +160,7 @@ cload_minus outn 0 20f
 .end
 """
 trim = "\n".join(f"vtrim{bit} trim{bit}_source 0 0\nrtrim{bit} trim{bit}_source trim{bit} 1k" for bit in range(5))
+
 # The pattern of the timed decisions waits in the deck at 0 V
 levels, points = alternating()
 load("core", CORE.format(vcm=vcm, header=header, netlist=netlist, vdd=vdd, edge=f"{FIRST_EDGE:.4g}", trim=trim,
@@ -188,6 +189,7 @@ static_mirrored = static_slope("imirror_plus", "imirror_minus", TEST_CURRENT)
 static_zero = -output(quiet) / static_gain
 mirror_gain = static_mirrored / static_transresistance
 gm_static = -static_gain / static_transresistance
+
 
 # Static zeros at two codes near the ends of the range, for the core's departure from its small-signal line
 def static_zero_at(code):
@@ -325,14 +327,14 @@ def dac_currents(code, test=False):
 
 bottom, gm_over_id = dac_currents(0)
 groups = np.array([(dac_currents(1 << bit)[0] - bottom) / 2 for bit in range(5)])
-test_unit = -(dac_currents(0, test=True)[0] - bottom) / 2
+test_half = -(dac_currents(0, test=True)[0] - bottom) / 2
 session.command("remcirc")
 
 
 # The bow: each far zero against the line through the static zero at code 16, from the DAC's currents
 def static_line(code):
-    signs = 2 * ((code >> np.arange(5)) & 1) - 1 - (2 * ((REFERENCE_CODE >> np.arange(5)) & 1) - 1)
-    return static_zero + np.sum(signs * (groups[:, 0] + mirror_gain * groups[:, 1])) / gm_static
+    steered = 2 * (bits(code) - bits(REFERENCE_CODE))
+    return static_zero + np.sum(steered * (groups[:, 0] + mirror_gain * groups[:, 1])) / gm_static
 
 
 lines = np.array([static_line(code) for code in BOW_CODES])
@@ -392,7 +394,7 @@ parameters = {
     "offset_mirrored": offset_mirrored, "dac_factor": 1.0,
     "curvature": curvature, "compression": compression,
     "fold_currents": list(groups[:, 0]), "sink_currents": list(groups[:, 1]),
-    "test_fold_current": test_unit[0], "test_sink_current": test_unit[1],
+    "test_fold_current": test_half[0], "test_sink_current": test_half[1],
     "fold_gm_over_id": gm_over_id["fold"], "sink_gm_over_id": gm_over_id["sink"],
     "fold_sigma_vt": sigma_vt_mv(*unit_sizes["fold"]) / 1e3, "sink_sigma_vt": sigma_vt_mv(*unit_sizes["sink"]) / 1e3,
     "reference_code": REFERENCE_CODE, "trip_reference": clocked_zero + threshold,
@@ -436,8 +438,8 @@ print(f"offset_mirrored_ua = {offset_mirrored * 1e6:.5f}")
 for bit in range(5):
     print(f"fold{bit}_ua = {groups[bit, 0] * 1e6:.5f}")
     print(f"sink{bit}_ua = {groups[bit, 1] * 1e6:.5f}")
-print(f"test_fold_ua = {test_unit[0] * 1e6:.5f}")
-print(f"test_sink_ua = {test_unit[1] * 1e6:.5f}")
+print(f"test_fold_ua = {test_half[0] * 1e6:.5f}")
+print(f"test_sink_ua = {test_half[1] * 1e6:.5f}")
 print(f"output_zero_mv = {clocked_zero * 1e3:.4f}")
 print(f"output_zero_short_mv = {short_zero * 1e3:.4f}")
 print(f"dac_factor = {model.dac_factor:.5f}")
