@@ -1,33 +1,52 @@
 Behavioural model
 =================
 
-The model is Lilvane in equations, with one parameter file per corner. Each parameter is a figure that one block
-simulation gives, so the model can be rebuilt at any corner without a transistor run. It serves two ends. Row
-``model_trip_error`` is the check of its trip points against the transistors' across the trim codes, and
-``make yield`` runs the production tester's trim procedure on far more dies than a transistor bench could. The model
-is ``model/lilvane.py`` (class ``Comparator``, read from JSON by ``load``). It refuses a missing or unknown key, a
-value of the wrong type, a value that is not finite, and a value that must be positive but is not. It never fills in a
-default.
+The model is Lilvane in equations, with one parameter file per corner and common mode. Each parameter is a figure
+that one block simulation gives, so the model can be rebuilt at any corner without a transistor run. It serves three
+ends. Row ``model_trip_error`` is the check of its trip points against the transistors' across the trim codes,
+``make yield`` runs the production tester's trim procedure on far more dies than a transistor bench could, and the
+model gives the trip point at any reset time, for the trim's move between clocks. The model is ``model/lilvane.py``
+(class ``Comparator``, read from JSON by ``load``). It refuses a missing or unknown key, a value of the wrong type, a
+value that is not finite, and a value that must be positive but is not. It never fills in a default.
 
-Trip point, step and range
---------------------------
+Trim DAC and trip point
+-----------------------
 
-Trim code :math:`c` has bits :math:`b_k(c)`, group 0 first. Group :math:`k` steers its whole current :math:`I_k`
-into foldn when its bit is 1 and into foldp when it is 0, so the differential current is
+Each unit of the trim DAC is split the way the input pair's signal is. Its fold part enters a folding node directly,
+as the a half's current does. Its sink part leaves a diode node of the K mirrors, whose output carries it to the
+other side's folding node, as it carries the b half's signal. Group :math:`k` is :math:`2^k` units. When bit
+:math:`k` of code :math:`c` is 1, the group's fold current :math:`I_{f,k}` enters foldn and its sink current
+:math:`I_{s,k}` leaves gaten. When the bit is 0 they use foldp and gatep. Half a unit (:math:`I_{tf}`, :math:`I_{ts}`)
+is steered by ``test``, to the minus side in normal mode and to the plus side in test mode, and another half unit
+(:math:`I_{bf}`, :math:`I_{bs}`) stays on the plus side. With :math:`T` equal to 1 in test mode, the DAC's
+differential currents are
 
 .. math::
 
-   \Delta I(c) = \sum_{k=0}^{4} I_k \, (2 b_k(c) - 1).
+   \Delta I_f(c, T) = \sum_{k=0}^{4} I_{f,k} \, (2 b_k(c) - 1) + (1 - 2T) \, I_{tf} - I_{bf}, \qquad
+   \Delta I_s(c, T) = \sum_{k=0}^{4} I_{s,k} \, (2 b_k(c) - 1) + (1 - 2T) \, I_{ts} - I_{bs}.
 
-The trip point rises with the code from the clocked trip point at the reference code, through the clocked
-transconductance into the folding nodes.
+The nominal model takes the held half unit equal to the steered one, so the two cancel in normal mode. In test mode
+the steered half unit joins the held one on the plus side, which moves every trip point down by half a step. At the
+decision the mirror has recovered the share :math:`r` of its static gain :math:`M`, so the DAC's current at the
+folding nodes is
 
 .. math::
 
-   V_\mathrm{trip}(c) = V_\mathrm{trip}(c_\mathrm{ref})
-   + \frac{\Delta I(c) - \Delta I(c_\mathrm{ref})}{G_{m,\mathrm{clocked}}}.
+   I_\mathrm{DAC}(c, T) = \Delta I_f(c, T) + r M \, \Delta I_s(c, T).
 
-The step is the span of the end codes over 31 steps, and the middle lies halfway between codes 15 and 16, as
+The trip point at the reference code :math:`c_\mathrm{ref} = 16` is the clocked trip point :math:`V_\mathrm{ref}` of
+the block simulations. Another code moves it through the clocked transconductance :math:`G_c`, and the bow bends the
+result a little at the ends of the range.
+
+.. math::
+
+   V_\mathrm{lin}(c, T) = V_\mathrm{ref} + k \, \frac{I_\mathrm{DAC}(c, T) - I_\mathrm{DAC}(c_\mathrm{ref}, 0)}{G_c},
+   \qquad
+   V_\mathrm{trip}(c, T) = V_\mathrm{lin} \left(1 + q V_\mathrm{lin} + \kappa V_\mathrm{lin}^2\right).
+
+:math:`k` is the DAC's factor at the decision, and :math:`q` and :math:`\kappa` the bow, both in "Bow and DAC factor"
+below. The step is the span of the end codes over 31 steps, and the middle lies halfway between codes 15 and 16, as
 ``measure/figures.py`` takes it. The range is the smaller of the two distances from the middle to the end codes.
 
 .. math::
@@ -35,28 +54,122 @@ The step is the span of the end codes over 31 steps, and the middle lies halfway
    \mathrm{step} = \frac{V_\mathrm{trip}(31) - V_\mathrm{trip}(0)}{31}, \qquad
    \mathrm{range} = \min\bigl(V_\mathrm{trip}(31) - V_\mathrm{mid},\; V_\mathrm{mid} - V_\mathrm{trip}(0)\bigr).
 
-With :math:`I_k = 2^k I_\mathrm{unit}` the step is :math:`2 I_\mathrm{unit} / G_{m,\mathrm{clocked}}`. Since
-:math:`\Delta I(15) = -\Delta I(16)` for any group currents, both sides of the range equal
-:math:`\sum_k I_k / G_{m,\mathrm{clocked}}` in the model. A simulation that gives unequal sides shows a DAC effect
-that the model leaves out, such as the folding nodes' voltage moving the unit currents.
+With exactly binary groups and no bow the step is :math:`2 k (I_{f,0} + r M I_{s,0}) / G_c`, and both sides of the
+range are :math:`15.5` steps. A simulation that gives unequal sides shows what the model leaves out.
 
-Recovery
---------
+Recovery and reset time
+-----------------------
 
 Each side of the input pair is an a half, whose drain feeds a folding node, and a b half, whose drain feeds the
-diode of a K:1 mirror that pulls the other folding node. The halves from the preamplifier's operating point are
-scaled so that they add up to the operating point's :math:`G_{m,\mathrm{static}}`. The equalizer leaves the mirrors
-only partly recovered at the latch's sampling instant, and the recovery :math:`r` is the share of the mirrored part
-that has returned.
+diode of a K:1 mirror that pulls the other folding node. The equalizer shorts the diode nodes and the folding nodes
+from the decision until the clock falls, and the mirrors recover through the reset phase. At the next decision the
+mirrored part of the transconductance has returned by the share :math:`r`, while the direct part is whole.
 
 .. math::
 
-   s = \frac{G_{m,\mathrm{static}}}{g_{m,a} + K g_{m,b}}, \qquad
-   r = \frac{G_{m,\mathrm{clocked}} - s \, g_{m,a}}{s \, K g_{m,b}}, \qquad
-   G_{m,\mathrm{clocked}} = s \, (g_{m,a} + r K g_{m,b}).
+   G(r) = G_d + r \, G_m, \qquad G_m = \frac{G_s - G_c}{1 - r_0}, \qquad G_d = G_c - r_0 \, G_m
 
-The model refuses a parameter set whose recovery falls outside 0 to 1, since the three transconductances then
-disagree.
+:math:`G_s` is the static transconductance, where the mirrors are whole, and :math:`G_c = G(r_0)` the clocked one at
+50 MHz, 10 ns of reset. The recovery :math:`r_0` is measured on its own: the clocked transresistance from a current
+into a diode node over the one from a current into a folding node, divided by the same ratio at the operating point,
+:math:`M`. The recovery after a reset of length :math:`t` follows one time constant, fitted from :math:`r` at 10 ns
+and at 8 ns of reset.
+
+.. math::
+
+   r(t) = 1 - (1 - r_0) \, e^{-(t - t_0) / \tau_r}, \qquad t_0 = 10\,\mathrm{ns}
+
+The split is what holds the trim across clocks. The DAC's term
+:math:`k (\Delta I_f + r M \Delta I_s) / (G_d + r G_m)` does not depend on :math:`r` when
+:math:`I_{f,k} / G_d = M I_{s,k} / G_m` for every group, that is when the sink carries :math:`G_m / (M G_d)` of the
+fold current. The DAC's sink unit carries 0.794 of its fold unit, against 0.744 to 0.798 for that ratio over the five
+corners, so in the model the trim's own part of the move between clocks stays within 10 uV at the end codes.
+
+The reference trip point moves too. Part of the offset at code 16 enters through the mirrors (the sinks' imbalance at
+code 16 and the b halves' share of the systematic offset), and that part, :math:`X_m`, follows :math:`r`. It comes
+from the clocked zero at the two reset times. At a reset time :math:`t` the linear trip point is
+
+.. math::
+
+   V_\mathrm{lin}(c, T, t) = \frac{V_\mathrm{ref} \, G_c + (r(t) - r_0) \, X_m
+   + k \bigl(I_\mathrm{DAC}(c, T) - I_\mathrm{DAC}(c_\mathrm{ref}, 0)\bigr)}{G(r(t))},
+
+with :math:`I_\mathrm{DAC}` taken at :math:`r(t)`. The latch's threshold is taken as a fixed current at the folding
+nodes, and the DAC factor and bow as independent of the reset time. ``Comparator.trip(code, test, reset_time)`` gives
+the trip point at any reset time, and at 10 ns when none is given.
+
+The halves' transconductances at the preamplifier's operating point give another form,
+:math:`G_c = s (g_{m,a} + r K g_{m,b})` with :math:`s = G_s / (g_{m,a} + K g_{m,b})`, which yields :math:`r` only
+through :math:`G_c`. The sinks pass the mirror, so the model takes :math:`r` from its own measurement. The halves' form
+agrees with it within 0.002, gives a mirrored transconductance 1.2 to 2.3 % above :math:`G_m`, and with the measured
+:math:`r` agrees on :math:`G_c` within 0.11 %. The bench prints both.
+
+.. list-table:: Recovery, from bench ``model`` at vcm 0.45 V, extracted core, 2026-12-26
+   :header-rows: 1
+
+   * - Corner
+     - :math:`r` at 10 ns
+     - From the halves
+     - :math:`r` at 8 ns
+     - :math:`\tau_r` (ns)
+     - :math:`G_m` (mS)
+     - From the halves (mS)
+     - :math:`G_m / (M G_d)`
+   * - tt_027C_1v80
+     - 0.9508
+     - 0.9516
+     - 0.8933
+     - 2.58
+     - 1.104
+     - 1.123
+     - 0.776
+   * - ss_m40C_1v62
+     - 0.9590
+     - 0.9596
+     - 0.9079
+     - 2.48
+     - 1.163
+     - 1.181
+     - 0.744
+   * - ff_085C_1v98
+     - 0.9400
+     - 0.9411
+     - 0.8773
+     - 2.79
+     - 1.071
+     - 1.091
+     - 0.798
+   * - fs_085C_1v62
+     - 0.9347
+     - 0.9362
+     - 0.8702
+     - 2.91
+     - 0.982
+     - 1.005
+     - 0.773
+   * - sf_m40C_1v98
+     - 0.9669
+     - 0.9673
+     - 0.9195
+     - 2.25
+     - 1.277
+     - 1.292
+     - 0.779
+
+Bow and DAC factor
+------------------
+
+Two small effects appear once the fold and sink currents are measured exactly. Far from code 16 the core needs a
+little more input than its small-signal line gives: the static zero at codes 4 and 28 lies 0.2 % further out than
+the line through code 16 at the typical corner. The bench finds the static zeros at those two codes by operating
+points and fits the curvature :math:`q` and the compression :math:`\kappa` to them. :math:`q` comes out below
+0.002 /V at every corner and :math:`\kappa` between 17.7 and 29.1 /V², which is 43 to 52 uV at the end codes.
+
+In clocked operation the DAC moves the preamplifier's zero a little further than its DC currents give through
+:math:`G_c`, by the same share at codes 0, 8, 24 and 31 (0.5 % at fs, 85 C in a check outside the bench). The ideal
+test currents that give :math:`G_c` do not show it, and its cause was not isolated. The bench takes the clocked zero
+at code 28 and sets :math:`k` so that the model's move from code 16 matches it. At vcm 0.45 V :math:`k` lies between
+1.0004 (ss, -40 C) and 1.0052 (fs, 85 C), worth 5 to 72 uV at the end codes.
 
 Offset
 ------
@@ -70,9 +183,12 @@ ratio. The shares add in power.
 
    \sigma_\mathrm{offset} = \sqrt{\sum_i \left(\rho_i \, \sigma_{V_T,i}\right)^2}
 
-Each DAC unit's current mismatch is :math:`\sigma_I / I = (g_m / I_D) \, \sigma_{V_T}` of the unit device. The
-units of a group draw independently, so group :math:`k` of :math:`2^k` units has a relative sigma of
-:math:`\sigma_I / (I \sqrt{2^k})`.
+A DAC unit's current mismatch is :math:`\sigma_I / I = (g_m / I_D) \, \sigma_{V_T}` of its device, for the fold unit
+(pfet_01v8, 2 / 16) and the sink unit (nfet_01v8, 1 / 20) apart, 0.8 to 1.0 % for each over the corners. Group
+:math:`k` is one device of :math:`2^k` units, whose mismatch the kit divides by :math:`\sqrt{2^k}`, so it draws like
+:math:`2^k` units. A half unit is two units in series and draws with :math:`\sigma_I / (I \sqrt 2)`. Every sink takes
+its gate from four fold units into a five-unit diode, so the sinks of a die share one more factor, of relative sigma
+:math:`\sqrt{\sigma_f^2 / 4 + \sigma_s^2 / 5}`.
 
 Noise
 -----
@@ -123,32 +239,57 @@ gives each one.
      - Input common mode (V)
      - The corner of the runs
    * - ``gm_static``
-     - :math:`G_{m,\mathrm{static}}`, the transconductance into the folding nodes at the operating point (A/V)
+     - :math:`G_s`, the transconductance into the folding nodes at the operating point (A/V)
      - The core's operating point
    * - ``gm_clocked``
-     - :math:`G_{m,\mathrm{clocked}}`, the same at the latch's sampling instant in clocked operation (A/V)
+     - :math:`G_c`, the same at the latch's sampling instant at 50 MHz (A/V)
      - The clocked core simulation
+   * - ``mirror_gain``
+     - :math:`M`, the folding nodes' current for a current into a diode node, at the operating point
+     - The core's operating point
+   * - ``recovery``
+     - :math:`r_0`, the share of :math:`M` at the sampling instant at 50 MHz
+     - The clocked core simulation
+   * - ``recovery_time_constant``
+     - :math:`\tau_r`, the time constant of the recovery (s)
+     - The clocked core simulation at two reset times
+   * - ``reset_time``
+     - :math:`t_0`, the reset phase of the clocked core simulation, 10 ns (s)
+     - The bench
+   * - ``offset_mirrored``
+     - :math:`X_m`, the part of the offset current at code 16 that passes the mirrors (A)
+     - The clocked core simulation at two reset times
    * - ``gm_a``, ``gm_b``
-     - :math:`g_{m,a}` and :math:`g_{m,b}`, one side's a and b halves of the input pair (A/V)
+     - One side's a and b halves of the input pair, for the check of the halves' form (A/V)
      - The preamplifier's operating point
    * - ``mirror_ratio``
      - :math:`K`, the K mirrors' ratio of output to diode, 3
      - The schematic
-   * - ``group_currents``
-     - :math:`I_0` to :math:`I_4`, the whole current that each group steers, group 0 first (A)
+   * - ``fold_currents``, ``sink_currents``
+     - :math:`I_{f,0}` to :math:`I_{f,4}` and :math:`I_{s,0}` to :math:`I_{s,4}`, each group's whole fold and sink
+       current, group 0 first (A)
      - The DAC simulation
-   * - ``unit_gm_over_id``
-     - :math:`g_m / I_D` of one DAC unit device (1/V)
+   * - ``test_fold_current``, ``test_sink_current``
+     - :math:`I_{tf}` and :math:`I_{ts}`, the half unit that ``test`` steers (A)
      - The DAC simulation
-   * - ``unit_sigma_vt``
-     - One DAC unit device's one-sigma threshold mismatch (V)
-     - The kit's matching constant and the unit's size
+   * - ``fold_gm_over_id``, ``sink_gm_over_id``
+     - :math:`g_m / I_D` of one fold and one sink unit device (1/V)
+     - The DAC simulation
+   * - ``fold_sigma_vt``, ``sink_sigma_vt``
+     - One fold and one sink unit device's one-sigma threshold mismatch (V)
+     - The kit's matching constants and the units' sizes
+   * - ``curvature``, ``compression``
+     - :math:`q` (1/V) and :math:`\kappa` (1/V²), the bow
+     - The static zeros at codes 4 and 28
+   * - ``dac_factor``
+     - :math:`k`, the DAC's move of the clocked zero over the move that its DC currents give
+     - The clocked zero at code 28
    * - ``reference_code``
      - :math:`c_\mathrm{ref}`, the code of the reference trip point, 16
      - The clocked core simulation
    * - ``trip_reference``
-     - :math:`V_\mathrm{trip}(c_\mathrm{ref})`, the input at which the preamplifier's output at the latch's sampling
-       instant is zero, moved by the latch's threshold (V)
+     - :math:`V_\mathrm{ref}`, the input at which the preamplifier's output at the latch's sampling instant is zero,
+       moved by the latch's threshold (V)
      - The clocked core simulation and the timed decisions
    * - ``offset_devices``
      - Each device's ratio :math:`\rho_i` and threshold mismatch :math:`\sigma_{V_T,i}` (V), by device name
@@ -182,7 +323,8 @@ Bench ``model`` makes every parameter at the corner that it runs, in one ngspice
 whole macro. Its core deck holds the extracted core with the bias, trim DAC and test switches from their schematics,
 wired as in the macro with the macro's estimated wire loads, 1 kohm sources, the clock through 1 kohm and 20 fF on
 each output, at code 16. The deck wires the DAC's bits in order itself, so a slip in the macro's own wiring does not
-reach the model.
+reach the model. It drives the DAC's ``test`` input apart from the switches', so that the test shift shows with the
+inputs apart.
 
 .. list-table::
    :header-rows: 1
@@ -191,50 +333,68 @@ reach the model.
    * - Simulation
      - What it gives
    * - The core's operating point
-     - With the clock low, the differential output for +-0.5 mV at the input and for a differential test current
-       of +-0.5 uA, half into foldn and half out of foldp, gives the static gain :math:`A` and transresistance
-       :math:`R`, and :math:`G_{m,\mathrm{static}} = -A / R`. A current into foldn must act as a lower input, else the bench stops.
+     - With the clock low, the differential output for +-0.5 mV at the input, for a differential test current of
+       +-0.5 uA half into foldn and half out of foldp, and for the same half into gatep and half out of gaten (a set
+       bit's sink), gives the static gain :math:`A`, the transresistances, :math:`G_s = -A / R` and :math:`M`. A
+       current into foldn or out of gaten must act as a lower input, else the bench stops.
+   * - The static zeros at codes 4 and 28
+     - The input at which the output is zero, by operating points, for the bow.
    * - The clocked core simulation
      - Each point is two clock cycles at the same input, and the output is read at the second rising edge, after
-       one decision, its equalization and 10 ns of release. The same inputs and test currents give
-       :math:`G_{m,\mathrm{clocked}}` the same way, and the input at which the sampled output is zero.
+       one decision, its equalization and the reset phase. About the static zero, one step of 0.5 mV at the input,
+       one of :math:`G_s \cdot 0.5` mV out of foldn and into foldp, and one of that over :math:`M` out of gatep and
+       into gaten each raise the output by about the same amount, so its curvature cancels in the ratios. At 50 MHz
+       (10 ns of reset) they give :math:`G_c`, :math:`r_0` and the clocked zero. With an 18 ns period and the same
+       10 ns high (8 ns of reset) the two currents give :math:`r` there, hence :math:`\tau_r`, and the zero there gives
+       :math:`X_m`. One more point gives the clocked zero at code 28 for :math:`k`, and one the move of the zero with
+       the DAC's ``test`` high.
    * - The timed decisions
-     - From that input, eight decisions alternate in sign at 0.5, 1, 2 and 5 mV, with a 20 ps step. The time from
-       the clock edge until the latch's outputs are half the supply apart follows
+     - From the clocked zero, eight decisions alternate in sign at 0.5, 1, 2 and 5 mV, with a 20 ps step. The time
+       from the clock edge until the latch's outputs are half the supply apart follows
        :math:`t_a - \tau \ln(|V - V_\mathrm{th}| / 1\,\mathrm{mV})`, and the fit gives :math:`\tau` and the
        latch's threshold :math:`V_\mathrm{th}`, which lies between the highest input that decided low and the
        lowest that decided high. The SR stage's delay from the latch's split to valid outputs is added to
        :math:`t_a` for ``latch_delay``.
    * - The DAC simulation
-     - The bias and DAC alone, with both folding nodes held at the core's folding-node voltage. Group :math:`k`
-       steers half the change of :math:`I_\mathrm{foldn} - I_\mathrm{foldp}` when bit :math:`k` alone is set, and
-       ``unit_gm_over_id`` is read from one unit device.
+     - The bias and DAC alone, with both folding nodes held at the core's folding-node voltage and both diode nodes
+       at its diode-node voltage. Group :math:`k` steers half the change of :math:`I_\mathrm{foldn} -
+       I_\mathrm{foldp}` and half the change of the current out of gaten less that out of gatep when bit :math:`k`
+       alone is set, and the test half unit half the change when ``test`` is set. ``fold_gm_over_id`` and
+       ``sink_gm_over_id`` are read from the units of group 0.
    * - The preamplifier's operating point
      - The preamplifier's schematic with the bias, the DAC at code 16 and the latch and SR as its load, each gate
        moved by 1 mV in turn as bench ``offset_share`` does, and the gm of the a and b halves.
    * - The noise simulation
      - The deck of bench ``noise`` itself.
 
+The clocked core simulation takes a 50 ps limit on its time step, as the searches do. Against 20 ps at the typical
+corner it moved :math:`G_c` by 0.003 % and :math:`r_0` by 0.0001 in 0.55 of the time.
+
 The latch's threshold is the part of the offset that the preamplifier's output does not show. At the typical corner
-the sampled output is zero at 0.43 mV, and the fitted threshold puts the trip point at 0.18 mV (the transistors' is
-0.22 mV), about -7 mV of preamplifier output, in bench ``model`` of ``make yield`` on the extracted core. A model
-without it would be off by a quarter of a millivolt at every code.
+the sampled output is zero at 0.44 mV, and the fitted threshold puts the trip point at 0.19 mV (the transistors' is
+0.22 mV). A model without it would be off by a quarter of a millivolt at every code.
 
 The bench then loads the whole macro and finds the transistors' clocked trip points at codes 0, 15, 16 and 31, the
-four that bound the transfer, each search starting from the model's trip point with a 30 uV step that doubles while
-it misses, down to 10 uV. ``trip_error_mv`` is the largest difference, and the model's step, range, offset sigma,
-noise and decision time at 1 mV are printed beside it.
+four that bound the transfer, each search starting from the model's trip point with a 39 uV step that doubles while
+it misses, down to 10 uV. ``trip_error_mv`` is the largest difference. Since every search starts at the model's trip
+point, a difference comes out as an odd multiple of 4.875 uV, and the same figure at two common modes is no slip.
+The model's step, range, test shift, offset sigma, noise and decision time at 1 mV are printed beside it, with the
+core's own test shift, the halves' recovery and mirrored transconductance, and the model's move of codes 0, 16 and 31
+at 25 MHz and at 40 % and 60 % duty.
+
+A run took 55 to 74 CPU seconds at the five corners (16 to 22 evaluations of the macro). The bench before the DAC
+was split took 63 CPU seconds at the typical corner on the same machine and day, on the circuit of its time.
 
 Error budget
 ------------
 
 The model's error at a code is its reference error at code 16 plus its step error times the codes away from 16.
-The table takes each term from ``make yield`` of 2026-12-25, which runs bench ``model`` at each corner (vcm 0.45 V, the
-corner's own temperature) on the extracted core, with the bias, trim DAC and test switches as schematics. The
-offset term is the model's trip point at code 16 less the transistors'. The step term is the step error times 15.5
-codes, the end codes' share. The last two columns show what the model would miss without the mirrors' recovery
-(the step taken from :math:`G_{m,\mathrm{static}}`, at the end codes) and without the latch's threshold (at every
-code), so both terms are needed to stay within the row's 0.3 mV.
+The table takes each term from bench ``model`` at each corner (vcm 0.45 V, the corner's own temperature, extracted
+core with the bias, trim DAC and test switches as schematics), run by ``signoff sim signoff/lilvane.toml model
+--corner CORNER -j 1`` on 2026-12-26. The offset term is the model's trip point at code 16 less the transistors'. The
+step term is the step error times 15.5 codes, the end codes' share. The last three columns show what the model would
+miss at the end codes without the DAC factor and without the bow, and at every code without the latch's threshold,
+so each is needed to stay well within the row's 0.3 mV.
 
 .. list-table::
    :header-rows: 1
@@ -243,54 +403,156 @@ code), so both terms are needed to stay within the row's 0.3 mV.
      - Offset (uV)
      - Step (uV)
      - Largest error (uV)
-     - Recovery
-     - Without recovery (uV)
+     - :math:`k`
+     - Without :math:`k` (uV)
+     - Without the bow (uV)
      - Latch threshold (uV)
    * - tt_027C_1v80
      - -34
-     - -4
+     - 0
      - 34
-     - 0.965
-     - 310
-     - -248
+     - 1.0017
+     - 23
+     - 44
+     - -249
    * - ss_m40C_1v62
-     - 11
-     - 34
-     - 49
-     - 0.971
-     - 223
-     - -92
+     - 15
+     - -5
+     - 15
+     - 1.0004
+     - 5
+     - 45
+     - -98
    * - ff_085C_1v98
-     - 19
-     - -33
-     - 56
-     - 0.957
-     - 416
-     - -302
+     - 24
+     - 5
+     - 24
+     - 1.0047
+     - 65
+     - 45
+     - -305
    * - fs_085C_1v62
-     - -41
-     - -23
-     - 64
-     - 0.952
-     - 454
+     - -44
+     - 10
+     - 54
+     - 1.0052
+     - 72
+     - 43
      - -261
    * - sf_m40C_1v98
-     - -26
-     - -22
-     - 49
-     - 0.977
-     - 185
-     - -226
+     - -24
+     - 0
+     - 34
+     - 1.0007
+     - 9
+     - 52
+     - -229
 
-The remaining offset error, at most 41 uV, is the fit of the latch's threshold. At ss, -40 C the decision time
-bends away from the logarithm at 5 mV (a residue of 27 ps against 5 ps at the typical corner), and the threshold
-is still within 11 uV there. The step error, at most 2.2 uV a code, comes from the transconductance at code 16 used
-for inputs up to 13 mV away.
+The remaining offset error, at most 44 uV, is the fit of the latch's threshold, as before the split. The step error
+is at most 0.7 uV a code. The model's test shift lies within 1.0 % of the core's (0.3863 against 0.3885 mV at the
+typical corner, 0.4008 against 0.4047 mV at fs, 85 C).
 
 The planted fault ``trim_bits_swapped.patch`` wires trim bits 3 and 4 the wrong way round at the macro's DAC
-instance. At the typical corner the transistors' trip points at codes 15 and 16 moved to 5.81 and -6.18 mV while the
-model's stayed at -0.62 and 0.18 mV, so ``trip_error_mv`` read 6.43 mV (run of ``signoff sim signoff/lilvane.toml
-model --corner tt_027C_1v80`` on a patched copy, 2026-12-25).
+instance. At the typical corner the transistors' trip points at codes 15 and 16 moved to 5.92 and -6.30 mV while the
+model's stayed at -0.62 and 0.19 mV, so ``trip_error_mv`` read 6.55 mV (``signoff sim signoff/lilvane.toml model
+--corner tt_027C_1v80 -j 1`` on a patched copy of commit 6a41717, 2026-12-26, 107 CPU seconds).
+
+Trip point against reset time
+-----------------------------
+
+The mirrors recover through the reset phase, so a clock with a shorter reset phase leaves a smaller :math:`r`. The
+table gives the model's move of the clocked trip point from 50 MHz at 50 % duty (10 ns of reset) to 25 MHz (20 ns),
+and to 50 MHz at 40 % duty (12 ns) and at 60 % duty (8 ns), in uV. The figures are bench ``model``'s
+``model_move`` lines of the runs in "Error budget" (vcm 0.45 V, extracted core, 2026-12-26). The model takes the
+clock's reset phase alone, from the fall to the next rise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - 25 MHz
+     - 50 MHz, 40 %
+     - 50 MHz, 60 %
+   * - tt_027C_1v80
+     - 0
+     - -19.6
+     - -11.0
+     - +25.3
+   * -
+     - 16
+     - -16.3
+     - -9.1
+     - +21.0
+   * -
+     - 31
+     - -13.5
+     - -7.6
+     - +17.4
+   * - ss_m40C_1v62
+     - 0
+     - -24.2
+     - -13.8
+     - +32.6
+   * -
+     - 16
+     - -17.1
+     - -9.8
+     - +23.1
+   * -
+     - 31
+     - -10.8
+     - -6.2
+     - +14.6
+   * - ff_085C_1v98
+     - 0
+     - -20.9
+     - -11.2
+     - +24.6
+   * -
+     - 16
+     - -21.6
+     - -11.6
+     - +25.4
+   * -
+     - 31
+     - -22.6
+     - -12.1
+     - +26.6
+   * - fs_085C_1v62
+     - 0
+     - -26.1
+     - -13.7
+     - +29.2
+   * -
+     - 16
+     - -20.5
+     - -10.8
+     - +22.9
+   * -
+     - 31
+     - -15.6
+     - -8.2
+     - +17.4
+   * - sf_m40C_1v98
+     - 0
+     - -14.4
+     - -8.7
+     - +22.1
+   * -
+     - 16
+     - -12.5
+     - -7.5
+     - +19.3
+   * -
+     - 31
+     - -11.1
+     - -6.7
+     - +17.1
+
+Most of the move is common to the three codes. It is :math:`X_m`: the mirrored part of the offset at code 16 returns
+less in a shorter reset. The spread between codes 0 and 31, at most 18 uV (ss, -40 C, 8 ns), is the split's
+departure from :math:`G_m / (M G_d)`. A 60 % duty cycle, with 8 ns of reset, moves the trip point most.
 
 Every code
 ----------
@@ -397,120 +659,207 @@ so the model is 0.23 ns slow at 100 uV while it agrees within 0.03 ns at 1 mV an
 within the specification's 4 ns, and the model puts 1 uV at 4.2 ns. The transistors' clocked trip points of these
 runs, found to 1 uV, are 214, 274, 161, 245 and 190 uV in the order of the table.
 
+The two sections above come from runs made before the trim DAC's units were split, with the model of that time,
+and have not been repeated since.
+
 The tester's trim procedure
 ---------------------------
 
-``make yield`` runs ``model/trim_yield.py`` on one parameter file per corner.
+``make yield`` runs ``model/trim_yield.py`` on one parameter file per corner and common mode.
 
 ::
 
    python3 model/trim_yield.py FILE.json [FILE.json ...] [--dies 10000] [--seed 1]
 
-Each die draws its offset about the systematic trip point from :math:`\sigma_\mathrm{offset}`, and each DAC unit
-draws its own current. A die's trip point at every code then follows from the equations above with its own group
-currents, so a unit's error at the reference code moves the die's trip point there too. In test mode both
-preamplifier inputs see the same pin, the differential input is 0, and each decision is 1 with probability
-:math:`\Phi(-V_\mathrm{trip}(c) / v_n)`. The counter's ones over 64 decisions at a code are a binomial draw.
+Each die draws its offset about the systematic trip point from :math:`\sigma_\mathrm{offset}`, and its DAC's
+currents as in "Offset": each group, each half unit and the sinks' shared mirror. A die's trip point at every code,
+in normal and in test mode, then follows from the equations above with its own currents, so a unit's error at the
+reference code moves the die's trip point there too. Left out are the reference that sets the unit current, which
+scales every step of a die alike, and the mismatch of the preamplifier's transconductance.
 
-The tester first searches by five counts, MSB first, and keeps each trial bit when the count at that code reads 32 or
-more. It then counts both codes around the transition again and keeps the one whose count is nearer 32. When both
-counts are equally far, most often 64 and 0, it keeps the lower code. This last choice matters. With 0.12 mV of noise
-a count lies strictly between 0 and 64 only within about 0.28 mV of the trip point, so most dies read 64 at one code
-and 0 at the next, and taking the search's code blindly leaves up to a whole step. The tool prints both, so the
-difference shows. A die's residual is :math:`|V_\mathrm{trip}|` at the chosen code.
+In test mode both preamplifier inputs see the same pin, so the differential input is 0, and the test half unit moves
+every trip point down by half a step. The model's half unit is 0.470 to 0.477 of a step, since two units in series
+carry a little less than half a unit's current. Each decision is 1 with probability
+:math:`\Phi(-V_\mathrm{trip}(c, 1) / v_n)`, and the counter's ones over 64 decisions at a code are a binomial draw.
 
-Each corner starts from the same seed, so the dies' mismatch draws are alike at every corner and a corner's figures do
-not depend on the other files. The tool prints ``dies``, ``seed`` and ``limit_mv`` once, then for each corner its
-step, offset sigma and noise, and these figures of the residual, once for the nearer-32 rule (``nearer``) and once for
-the blind choice (``blind``). Each name starts with the corner, such as ``tt_027C_1v80_nearer_p99_9_mv``.
+The tester searches by five counts, MSB first, and keeps each trial bit when the count at that code reads 32 or
+more. Since the count's transition falls half a step early, the search ends on the highest code whose trip point in
+normal mode lies below half a step, which is the code nearest zero. The tester keeps that code for normal use, and a
+die's residual is :math:`|V_\mathrm{trip}(c, 0)|` at it. Noise can move the search's choice only for a die whose trip
+point lies within a few noise sigma of half a step, and it then lands on one of two codes that are both about half a
+step away.
+
+Each file starts from the same seed, so the dies' mismatch draws are alike in every file and a file's figures do not
+depend on the others. The tool prints ``dies``, ``seed``, ``goal_mv`` and ``limit_mv`` once, then for each file these
+figures, each name starting with the corner and common mode, such as ``tt_027C_1v80_vcm_0.45_max_mv``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - ``mean_mv``
-     - Mean residual (mV)
-   * - ``p50_mv``, ``p99_mv``, ``p99_9_mv``
-     - 50th, 99th and 99.9th percentile (mV)
-   * - ``max_mv``
-     - Largest residual of all dies (mV)
-   * - ``over_limit_percent``
-     - Share of dies whose residual exceeds 0.8 mV, the limit of row ``residual_offset`` (%)
+   * - ``step_mv``, ``test_shift_steps``
+     - The nominal step (mV), and the test shift in steps
+   * - ``offset_sigma_mv``, ``noise_uv``
+     - :math:`\sigma_\mathrm{offset}` (mV) and :math:`v_n` (uV rms)
+   * - ``fold_unit_sigma_percent``, ``sink_unit_sigma_percent``
+     - One unit's relative current mismatch (%)
+   * - ``mean_mv``, ``p50_mv``, ``p99_mv``, ``p99_9_mv``, ``max_mv``
+     - Mean, 50th, 99th and 99.9th percentile and largest residual (mV)
+   * - ``over_goal_percent``, ``over_limit_percent``
+     - Share of dies whose residual exceeds 0.6 mV, the production trim's goal, and 0.8 mV, the limit of row
+       ``residual_offset`` (%)
+   * - ``largest_step_p50_mv``, ``largest_step_max_mv``
+     - The median and the largest over the dies of each die's largest step between adjacent codes (mV)
+   * - ``step_over_limit_percent``
+     - Share of dies whose largest step exceeds 1.0 mV, the limit of row ``trim_step`` (%)
+   * - ``carry_sigma_percent``
+     - One sigma of the MSB carry's step, from code 15 to 16, over the dies, in % of the nominal step
+
+Row ``residual_offset`` measures a different thing. Its bench finds trip points on the transistors, with no noise,
+on a few mismatch samples per corner. The tester has only counts, and over many dies the noise and the DAC's
+mismatch make the tail of the production residual, which the row's samples cannot show.
 
 Yield
 -----
 
-``make yield`` of 2026-12-25 ran the procedure on 10,000 dies at each corner with seed 1, from the parameters that
-bench ``model`` measured at that corner (vcm 0.45 V, the corner's own temperature, extracted core). Residuals are in
-mV, the share of dies over 0.8 mV in percent, and the noise in uV rms.
+``make yield`` ran the procedure on 10,000 dies at each corner and common mode with seed 1, from the parameters that
+bench ``model`` measured there (the corner's own temperature, extracted core with the bias, trim DAC and test switches
+as schematics). It ran as ``make -j 2`` of the targets ``yield_fs_085C_1v62`` and ``yield_ss_m40C_1v62`` on commit
+6a41717 and of the other three corners on commit 72b44ff, which differ in no figure, on 2026-12-26, followed by the
+target's own ``model/trim_yield.py`` command. The ten runs of bench ``model`` took 680 CPU seconds, and every one met
+row ``model_trip_error`` (at most 54 uV). Residuals and steps are in mV, the noise in uV rms, the shares in percent,
+and the MSB carry's spread in percent of the step, one sigma.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - vcm (V)
      - Step
      - Noise
      - Median
      - 99.9 %
      - Largest
-     - Over 0.8 mV
-     - Largest, blind
-     - Over 0.8 mV, blind
+     - Over 0.6 mV
+     - Largest step
+     - Steps over 1.0 mV
+     - MSB carry
    * - tt_027C_1v80
-     - 0.801
-     - 110
+     - 0.3
+     - 0.813
+     - 104
      - 0.20
-     - 0.64
-     - 0.72
+     - 0.45
+     - 0.48
      - 0.00
-     - 0.95
-     - 1.46
+     - 0.932
+     - 0.00
+     - 3.6
    * - ss_m40C_1v62
-     - 0.709
-     - 89
-     - 0.18
-     - 0.57
-     - 0.67
-     - 0.00
-     - 0.85
-     - 0.04
-   * - ff_085C_1v98
-     - 0.867
-     - 124
-     - 0.22
-     - 0.67
-     - 0.78
-     - 0.00
-     - 1.00
-     - 7.47
-   * - fs_085C_1v62
-     - 0.859
-     - 124
-     - 0.22
-     - 0.68
-     - 0.75
-     - 0.00
-     - 0.99
-     - 6.37
-   * - sf_m40C_1v98
-     - 0.736
-     - 89
+     - 0.3
+     - 0.744
+     - 84
      - 0.19
-     - 0.63
-     - 0.70
+     - 0.41
+     - 0.43
      - 0.00
-     - 0.86
-     - 0.08
+     - 0.867
+     - 0.00
+     - 4.1
+   * - ff_085C_1v98
+     - 0.3
+     - 0.861
+     - 118
+     - 0.21
+     - 0.48
+     - 0.52
+     - 0.00
+     - 0.976
+     - 0.00
+     - 3.3
+   * - fs_085C_1v62
+     - 0.3
+     - 0.867
+     - 120
+     - 0.22
+     - 0.49
+     - 0.51
+     - 0.00
+     - 0.980
+     - 0.00
+     - 3.3
+   * - sf_m40C_1v98
+     - 0.3
+     - 0.771
+     - 85
+     - 0.19
+     - 0.42
+     - 0.48
+     - 0.00
+     - 0.898
+     - 0.00
+     - 4.0
+   * - tt_027C_1v80
+     - 0.45
+     - 0.817
+     - 105
+     - 0.21
+     - 0.46
+     - 0.48
+     - 0.00
+     - 0.937
+     - 0.00
+     - 3.6
+   * - ss_m40C_1v62
+     - 0.45
+     - 0.751
+     - 86
+     - 0.19
+     - 0.42
+     - 0.47
+     - 0.00
+     - 0.875
+     - 0.00
+     - 4.1
+   * - ff_085C_1v98
+     - 0.45
+     - 0.864
+     - 119
+     - 0.22
+     - 0.48
+     - 0.51
+     - 0.00
+     - 0.980
+     - 0.00
+     - 3.3
+   * - fs_085C_1v62
+     - 0.45
+     - 0.853
+     - 119
+     - 0.21
+     - 0.47
+     - 0.50
+     - 0.00
+     - 0.967
+     - 0.00
+     - 3.3
+   * - sf_m40C_1v98
+     - 0.45
+     - 0.774
+     - 85
+     - 0.19
+     - 0.43
+     - 0.47
+     - 0.00
+     - 0.901
+     - 0.00
+     - 4.0
 
-With the code nearer 32 no die at any corner exceeds 0.8 mV. Keeping the search's code blindly would leave up to
-7.5 % of dies over the limit at ff, 85 C, where the step is largest. The largest residual, 0.78 mV at ff, is close
-to the limit, so the procedure has little margin at the fast corners.
-
-Row ``residual_offset`` measures something else. Its bench (``benches/residual.py``) finds each trip point on the
-transistors with a search, picks the code nearest zero from the untrimmed offset and the step, and tries the neighbour
-when the trimmed trip point lies past half a step, keeping whichever is nearer zero. It knows each trip point and has
-no noise, so its residual stays within about half a step, on a few mismatch samples per corner. The tester only has
-counts. When both counts are saturated its residual can reach a step less about 0.28 mV, and further still when a
-count near the transition reads 0 or 64 by chance. Over many dies that gives the tail of the production residual,
-which the row's samples cannot show.
+No die at any corner or common mode ends over 0.6 mV. The largest residual, 0.52 mV at ff, 85 C and vcm 0.3 V, is
+0.6 of the step there, the DAC's mismatch and the noise taking it past half a step. Before the test shift the tester
+had to count both codes around the transition and keep the one nearer 32, and still left up to 0.78 mV. The DAC
+units' mismatch of 0.8 to 1.0 % moves the MSB carry's step by 3.3 to 4.1 % of a step, and no die has a step over
+1.0 mV. The largest, 0.98 mV, is at fs, 85 C and vcm 0.3 V, where the nominal step is 0.867 mV, so the margin to the
+limit of row ``trim_step`` is thin there. The reference that sets every unit's current is left out of the draw, and
+its mismatch would scale all steps of a die together.
