@@ -209,8 +209,8 @@ class Comparator:
 
     def test_shift(self, reset_time=None):
         """The move of every trip point in test mode."""
-        return float(self.trip(self.reference_code, True, reset_time) - self.trip(self.reference_code, False,
-                                                                                   reset_time))
+        shifted, normal = (self.trip(self.reference_code, test, reset_time) for test in (True, False))
+        return float(shifted - normal)
 
     def untrimmed_offset(self):
         """Halfway between the trip points of the two middle codes, as measure/figures.py takes it."""
