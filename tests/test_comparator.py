@@ -80,14 +80,14 @@ def test_the_clocked_search_starts_above_the_static_trip_point_and_finds_the_clo
     line = Line(trip=2.08e-3)
     found = line.clocked_trip(7, 2e-3)
     assert line.code == 7
-    assert line.tried[0] == pytest.approx(1.025 * 2e-3 + 35e-6)
+    assert line.tried[0] == pytest.approx(1.0035 * 2e-3 + 40e-6)
     assert found == pytest.approx(2.08e-3, abs=10e-6)
 
 
 def test_the_clocked_search_below_zero_scales_the_static_trip_point_outwards():
     line = Line(trip=-2.02e-3)
     found = line.clocked_trip(3, -2e-3)
-    assert line.tried[0] == pytest.approx(-1.025 * 2e-3 + 35e-6)
+    assert line.tried[0] == pytest.approx(-1.0035 * 2e-3 + 40e-6)
     assert found == pytest.approx(-2.02e-3, abs=10e-6)
 
 
