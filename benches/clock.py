@@ -5,7 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.comparator import CODES, OTHER_CLOCKS, PERIOD, clock_name, clock_pulse, from_environment
-from measure.figures import largest_move, moves
+from measure.figures import largest_move, moves, shift_error
+from measure.search import level_point
 
 MIDDLE = CODES // 2
 
@@ -26,6 +27,18 @@ comparator = from_environment()
 static = comparator.static_trips([CODES - 1, 0])
 reference = {code: comparator.clocked_trip(code, static[code]) for code in (MIDDLE, CODES - 1, 0)}
 
+# Test mode's shift at the ends and middle. With the inputs joined, test mode acts as normal mode at the input that
+# gives the same preamplifier output, so the shift is that input.
+step = (static[CODES - 1] - static[0]) / (CODES - 1)
+shifts = {}
+for code in (0, MIDDLE, CODES - 1):
+    comparator.set_code(code)
+    comparator.set_test(True)
+    shifted = comparator.preamp_output(0.0)
+    comparator.set_test(False)
+    equivalent, _ = level_point(comparator.preamp_output, shifted, step / 2, comparator.gain, 10e-6)
+    shifts[code] = equivalent / step
+
 # Other clocks, each search from the reference's trip point
 found = {clock_name(period, high): comparator.clock_trips(reference, period, high) for period, high in arguments.clocks}
 
@@ -37,5 +50,8 @@ for name, trips in found.items():
         print(f"trip{code}_{name}_mv = {trips[code] * 1e3:.4f}")
         print(f"move{code}_{name}_mv = {moved[code] * 1e3:.4f}")
 print(f"shift_mv = {largest_move(reference, found) * 1e3:.4f}")
+for code, shift in shifts.items():
+    print(f"test_shift{code}_steps = {shift:.4f}")
+print(f"test_shift_error_steps = {shift_error(shifts.values()):.4f}")
 print(f"evaluations = {comparator.evaluations}")
 print(f"operating_points = {comparator.operating_points}")

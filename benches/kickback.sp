@@ -33,8 +33,12 @@ xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvan
 cload_plus outp 0 20f
 cload_minus outn 0 20f
 
+* The time step may reach 100 ps. Against the 20 ps of the print step it moved kickback_mv by 0.2 %, the error at
+* the next decision by 0.2 % and the charge by 0.5 % (tt, vcm 0.3 and 0.6), and the peak after the 1 mV input by
+* 10 %, in 40 % of the time.
+.tran 20p 370n 0 100p
+
 * Disturbance across each source resistor at each input
-.tran 20p 370n
 .meas tran kick_plus_high max par('v(inp) - v(source_plus)') from=50n to=130n
 .meas tran kick_plus_low min par('v(inp) - v(source_plus)') from=50n to=130n
 .meas tran kick_minus_high max par('v(inn) - v(source_minus)') from=50n to=130n

@@ -10,6 +10,10 @@ from measure.figures import largest_move, offset, trim_code
 # 25 MHz and 40 % duty are left to bench clock.
 CLOCKS = [(20e-9, 12e-9)]
 
+# In CI of 2026-12-26 the 100 samples' trip points moved by -85 to +145 uV at 60 % duty, with a median of 15 uV, so
+# each search starts 15 uV up.
+EXPECTED_MOVE = 15e-6
+
 comparator = from_environment()
 
 # Untrimmed offset and the step at this corner, static, from the latch's threshold
@@ -33,7 +37,8 @@ if abs(trimmed) > step / 2 and 0 <= neighbour < CODES:
     print(f"neighbour_residual_mv = {abs(other) * 1e3:.4f}")
 
 # The computed code at the other clocks, each from the trimmed trip point
-found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high) for period, high in CLOCKS}
+found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high, expected=EXPECTED_MOVE)
+         for period, high in CLOCKS}
 
 print(f"offset_mv = {untrimmed * 1e3:.4f}")
 print(f"step_mv = {step * 1e3:.4f}")

@@ -4,8 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.comparator import CLOCKED_SCALE, CODES, from_environment
-from measure.figures import shift_error, steps, trim_range
-from measure.search import level_point
+from measure.figures import steps, trim_range
 
 comparator = from_environment()
 
@@ -31,18 +30,6 @@ for code, step in ((middle - 1, 15e-6), (CODES - 1, 60e-6), (0, 15e-6)):
 ends = sorted(clocked)
 scale = (clocked[CODES - 1] - clocked[0]) / (trips[-1] - trips[0])
 
-# Test mode's shift at the ends and middle. With the inputs joined, test mode acts as normal mode at the input that
-# gives the same preamplifier output, so the shift is that input.
-step = (trips[-1] - trips[0]) / (CODES - 1)
-shifts = {}
-for code in (0, middle, CODES - 1):
-    comparator.set_code(code)
-    comparator.set_test(True)
-    shifted = comparator.preamp_output(0.0)
-    comparator.set_test(False)
-    equivalent, _ = level_point(comparator.preamp_output, shifted, step / 2, comparator.gain, 1e-6)
-    shifts[code] = equivalent / step
-
 for code, trip in enumerate(trips):
     print(f"trip{code}_mv = {trip * 1e3:.4f}")
 for code in ends:
@@ -55,8 +42,5 @@ print(f"static_range_mv = {trim_range(trips) * 1e3:.4f}")
 print(f"step_max_mv = {max(every) * scale * 1e3:.4f}")
 print(f"step_min_mv = {min(every) * scale * 1e3:.4f}")
 print(f"range_mv = {trim_range([clocked[code] for code in ends]) * 1e3:.4f}")
-for code, shift in shifts.items():
-    print(f"test_shift{code}_steps = {shift:.4f}")
-print(f"test_shift_error_steps = {shift_error(shifts.values()):.4f}")
 print(f"evaluations = {comparator.evaluations}")
 print(f"operating_points = {comparator.operating_points}")

@@ -243,7 +243,9 @@ Timing
    * - Parameter
      - Value
    * - Clock
-     - 50 MHz, high 10 ns to evaluate, low 10 ns to reset
+     - 25 to 50 MHz, high 40 to 60 % of the period to evaluate, low for the rest to reset
+   * - Clock in test mode
+     - 50 MHz, high 10 ns, low 10 ns
    * - Decision valid after the rising clock edge, 1 mV overdrive
      - at most 4 ns, worst 2.21 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
    * - Input change after the rising clock edge
@@ -259,16 +261,24 @@ outp on the falling edge and only then switches its DAC is too late. ``make inpu
 ``input_timing``, extracted core, five corners, vcm 0.3 and 0.6 V) found every decision right with the input
 changing up to 9 ns after the edge, and the first wrong ones at 10 ns. "Input timing" holds the sweep. The function
 bench changes its inputs 8 ns after each edge, so rows ``function_typical`` and ``function`` guard the requirement.
+The sweep ran at 50 MHz and 50 % duty with the trim DAC before its split. At 40 % duty the clock falls 8 ns after
+the rising edge, and the same 2 ns before the fall would ask for the input by 6 ns, which no run has checked.
+
+The trim holds across the clock range. Bench ``clock`` finds the nominal die's clocked trip points at codes 0, 16
+and 31 at 50 MHz and 50 % duty, then at 25 MHz and at 50 MHz with 40 % and 60 % duty, and row ``trip_clock_shift``
+holds the largest move to 0.2 mV. Bench ``residual`` does the same for each trimmed mismatch sample at 60 % duty, the
+shortest reset, for row ``trimmed_clock_shift``. Outside CI, ``make clock_10mhz`` of 2026-12-26 (extracted core,
+vcm 0.45 V) moved the same trip points from 50 MHz to 10 MHz by at most 0.08 mV, at ff, 85 C and at fs, 85 C.
 
 Decision time falls by one regeneration time constant for every factor of e that the overdrive rises. The figure
 below gives it from 10 mV down to 10 uV at the five corners, transistors and model together. At ss, -40 C, 1.62 V
-the extracted core decides 10 uV in 3.5 ns and the model puts 1 uV at 4.2 ns.
+the extracted core decides 10 uV in 3.4 ns and the model puts 1 uV at 4.0 ns.
 
 .. figure:: decision_time.png
 
    Decision time against overdrive at code 16, vcm 0.45 V. Points are the transistors (``make overdrive`` of
-   2026-12-25, extracted core, the slowest of three alternating decisions), lines are the model with the parameters
-   of ``make yield`` of 2026-12-25.
+   2026-12-26, extracted core, the slowest of three alternating decisions), lines are the model with the parameters
+   of ``make yield`` of 2026-12-26.
 
 Test mode and trim
 ------------------
@@ -293,76 +303,89 @@ changes or test falls.
 
 The tester's trim procedure:
 
-#. Hold rst_n high, test high and inp at the common mode of use, with the clock running.
+#. Hold rst_n high, test high and inp at the common mode of use, with the clock at 50 MHz and 50 % duty.
 #. Search by five counts, MSB first. Set the trial code, wait for done, and keep the trial bit when ones reads 32
    or more.
-#. Count the code found and the code above it again, and keep the one whose count is nearer 32. Where both are
-   equally far, most often 64 and 0, keep the lower.
+#. Keep the code found.
 
-The last step matters. With about 0.12 mV of noise a count lies strictly between 0 and 64 only within about
-0.28 mV of the trip point, so most dies read 64 at one code and 0 at the next, and keeping the search's code blindly
-leaves up to a whole step. ``make yield`` of 2026-12-25 ran the procedure on 10,000 model dies at each corner (seed 1,
-parameters that bench ``model`` measured on the extracted core at that corner, vcm 0.45 V). The production residual
-below is that of the model's dies. It differs from row ``residual_offset``, whose transistor bench keeps the code
-with the clocked trip point nearest zero.
+The search ends on the highest code whose trip point in test mode is below zero. Test mode lowers the trip point by
+half a step at every code (row ``test_shift``), so in normal mode that code's trip point lies within half a step of
+zero, and the search alone finds the code nearest zero. The shift comes from half a DAC unit that ``test`` steers
+from one side to the other, so no current is switched on or off and the counter's two skipped decisions are enough.
+``make yield`` of 2026-12-26 ran the procedure on 10,000 model dies at each corner and at vcm 0.3 and 0.45 V (seed 1,
+parameters that bench ``model`` measured on the extracted core at that corner and common mode), with each die's
+DAC units, noise and offset drawn from the model. The production residual below is that of the model's dies. It
+differs from row ``residual_offset``, whose transistor bench takes the code from the step measured at that corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - vcm (V)
      - Step (mV)
      - Median (mV)
      - 99.9 % (mV)
      - Largest (mV)
-     - Over 0.8 mV, nearer 32
-     - Over 0.8 mV, blind
+     - Largest step of any die (mV)
+     - MSB carry, one sigma
    * - tt, 27 C, 1.80 V
-     - 0.801
-     - 0.20
-     - 0.64
-     - 0.72
-     - 0 %
-     - 1.46 %
+     - 0.3 / 0.45
+     - 0.813 / 0.817
+     - 0.20 / 0.21
+     - 0.45 / 0.46
+     - 0.48 / 0.49
+     - 0.93 / 0.94
+     - 3.6 %
    * - ss, -40 C, 1.62 V
-     - 0.709
-     - 0.18
-     - 0.57
-     - 0.67
-     - 0 %
-     - 0.04 %
+     - 0.3 / 0.45
+     - 0.744 / 0.751
+     - 0.19 / 0.19
+     - 0.41 / 0.42
+     - 0.43 / 0.47
+     - 0.87 / 0.88
+     - 4.1 %
    * - ff, 85 C, 1.98 V
-     - 0.867
-     - 0.22
-     - 0.67
-     - 0.78
-     - 0 %
-     - 7.47 %
+     - 0.3 / 0.45
+     - 0.861 / 0.864
+     - 0.21 / 0.22
+     - 0.48 / 0.48
+     - 0.52 / 0.51
+     - 0.98 / 0.98
+     - 3.3 %
    * - fs, 85 C, 1.62 V
-     - 0.859
-     - 0.22
-     - 0.68
-     - 0.75
-     - 0 %
-     - 6.37 %
+     - 0.3 / 0.45
+     - 0.867 / 0.853
+     - 0.22 / 0.21
+     - 0.49 / 0.47
+     - 0.51 / 0.50
+     - 0.98 / 0.97
+     - 3.3 %
    * - sf, -40 C, 1.98 V
-     - 0.736
-     - 0.19
-     - 0.63
-     - 0.70
-     - 0 %
-     - 0.08 %
+     - 0.3 / 0.45
+     - 0.771 / 0.774
+     - 0.19 / 0.19
+     - 0.42 / 0.43
+     - 0.48 / 0.47
+     - 0.90 / 0.90
+     - 4.0 %
+
+No die ended over 0.6 mV, and no die had a step over 1.0 mV, at any corner or common mode. The largest step of a
+die is its MSB carry or another carry, from the fold and sink units' mismatch (0.8 to 1.0 % one sigma a unit, each
+group drawn as 2^k units). A die trimmed at 50 MHz keeps its trip point within 0.2 mV from 25 to 50 MHz and 40 to
+60 % duty (rows ``trip_clock_shift`` and ``trimmed_clock_shift``).
 
 .. figure:: trip_curve.png
 
    Clocked trip point against trim code at vcm 0.45 V, all 32 codes at the five corners. Points are the
    transistors (``make trip_curves`` of 2026-12-26, extracted core), lines are the model (parameters of
-   ``make yield`` of 2026-12-25). The lower panel gives the transistors less the model.
+   ``make yield`` of 2026-12-26). The lower panel gives the transistors less the model.
 
 .. figure:: offset_histogram.png
 
    Left, the untrimmed offset of 100 mismatch samples at the typical corner (``make montecarlo`` of 2026-12-26,
    extracted core, clocked). Right, the offset left after the tester's trim on 10,000 model dies at each corner
-   (``model/trim_yield.py`` with the parameters of ``make yield`` of 2026-12-25, seed 1, nearer-32 rule).
+   (``model/trim_yield.py`` with the parameters of ``make yield`` of 2026-12-26 at vcm 0.45 V, seed 1, search in
+   test mode).
 
 Test counter
 ------------

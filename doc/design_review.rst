@@ -300,7 +300,9 @@ residue sequence and an overdrive sweep were run on the extracted core beside it
        tail over the split input pair, the folding nodes, the cascoded K = 3 mirrors with the equalizer, and the
        loads with their common-mode part. The bias, trim DAC and test-switch drawings were placed by a one-off
        script outside the project and are kept as sources from now on. The script that typed out the old cells is
-       gone.
+       gone. The split trim DAC of a later step is typed out again, by ``xschem/trimdac_schematic.py`` committed
+       beside its drawing, because its seven columns repeat one pattern, and a test checks that the drawing is the
+       script's output.
      - Each cell's netlist from ``make netlists`` is byte for byte the one before, and Netgen (``netgen -batch lvs``
        with the kit's setup, old netlist against new) printed "Circuits match uniquely" for all six, 2026-12-26.
        The preamplifier's drawing is in the datasheet.

@@ -228,9 +228,16 @@ core with the bias, DAC and test switches as schematics. It took about 20 minute
    * - Commit 34fa31c, CI, seed 1, extracted core, clocked
      - 30
      - 1.84
-   * - Commit 6dedb31, extracted core, clocked (``make montecarlo`` of 2026-12-26, in the datasheet)
+   * - Commit 6dedb31, extracted core, clocked (``make montecarlo`` of 2026-12-26)
      - 100
      - 1.72
+   * - Split trim DAC of commit 1624f02, extracted core, clocked (``make montecarlo`` of 2026-12-26, in the
+       datasheet)
+     - 100
+     - 1.56
 
-The 100-sample figure of the chosen design, 1.72 mV, meets the aim of 1.9 mV. The estimate from the shares, 1.79 mV,
-agrees within the spread that 100 samples leave (about 7 %).
+The 100-sample figure of the design before the split DAC, 1.72 mV, met the aim of 1.9 mV, and the estimate from the
+shares, 1.79 mV, agreed within the spread that 100 samples leave (about 7 %). The split DAC's run took 29 CPU minutes
+on two cores and gave 1.56 mV with the same seed. Its DAC units are larger than before and its sink units leave the
+diode nodes with less current, but the shares above were not measured again, so the change is not split between
+them.

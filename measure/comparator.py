@@ -258,15 +258,18 @@ class Comparator:
         """The trip point in clocked operation, by a search that starts where the static one predicts it."""
         return self.refine(code, CLOCKED_SCALE * static + CLOCKED_SHIFT, step, resolution)
 
-    def clock_trips(self, reference, period, high, step=CLOCK_STEP, resolution=10e-6):
+    def clock_trips(self, reference, period, high, step=CLOCK_STEP, resolution=10e-6, expected=0.0):
         """Clocked trip points at another clock, each searched from a code's reference trip point and left set.
 
-        reference maps each code to its trip point at the clock that was set, in the order to search them.
+        reference maps each code to its trip point at the clock that was set, in the order to search them. The first
+        code's search starts the expected move away from its reference, and the later ones where the moves already
+        found predict them.
         """
         self.set_clock(period, high)
         trips = {}
         for code, trip in reference.items():
-            trips[code] = self.refine(code, trip + predicted_move(reference, trips, code), step, resolution)
+            move = predicted_move(reference, trips, code) if trips else expected
+            trips[code] = self.refine(code, trip + move, step, resolution)
         return trips
 
     def timed_decisions(self, trip, code, overdrive=1e-3, step=TIMED_STEP, window=5e-9):

@@ -268,6 +268,17 @@ def test_trip_points_at_another_clock_start_from_the_reference_and_move_with_it(
     assert (macro.period, macro.high) == (20e-9, 12e-9)
 
 
+def test_the_first_search_at_another_clock_starts_at_the_expected_move():
+    trips = {15: 0.30e-3}
+    macro = Clocked(trips, {(20e-9, 12e-9): 0.1})
+    found = macro.clock_trips(dict(trips), 20e-9, 12e-9, expected=25e-6)
+    assert macro.tried[(20e-9, 12e-9, 15)][0] == pytest.approx(0.325e-3)
+    assert found[15] == pytest.approx(0.33e-3, abs=10e-6)
+    lower = Clocked({15: -0.30e-3}, {(20e-9, 12e-9): 0.1})
+    lower.clock_trips({15: -0.30e-3}, 20e-9, 12e-9, expected=25e-6)
+    assert lower.tried[(20e-9, 12e-9, 15)][0] == pytest.approx(-0.275e-3)
+
+
 @pytest.mark.parametrize("argument", ["40", "40/20/10", "forty/20", "20/25", "20/0"])
 def test_the_clock_bench_refuses_a_garbled_clock_before_it_simulates(argument):
     bench = Path(__file__).resolve().parent.parent / "benches" / "clock.py"

@@ -11,6 +11,7 @@ SOURCE = {
     "function_typical": CORE, "function": CORE, "decision_time": CORE, "offset_sigma": CORE,
     "trim_range": CORE, "trim_step": CORE, "trim_step_min": CORE, "residual_offset": CORE,
     "supply_current": CORE, "preamp_stability": CORE, "kickback": CORE, "core_decision_time": CORE,
+    "trip_clock_shift": CORE, "trimmed_clock_shift": CORE, "test_shift": CORE,
     "input_noise": "extracted core, latch schematic",
     "preamp_headroom": "preamplifier schematic",
     "model_trip_error": "model against extracted core",

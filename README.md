@@ -129,7 +129,7 @@ row `kickback` is unmet. After a large input the folding node of the conducting 
 with its input device in triode, and at each decision the equalizer pulls it down by 0.73 V. The conducting input
 then draws 11.7 fC through its 1 kohm source, and 0.93 mV of differential error is left at the next decision (bench
 `kickback` on the schematic at tt_027C_1v80, vcm 0.45, and "Design failures"). `make montecarlo` gave an offset
-sigma of 1.72 mV over 100 samples with seed 1,
+sigma of 1.56 mV over 100 samples with seed 1,
 on the extracted core in clocked operation ("Offset, headroom and mirror speed"). Each block's shortest bench at the
 crossings outside the locked corners is recorded in "Crossings".
 
@@ -154,18 +154,20 @@ where the DAC before the split went from 0.861 to 1.026 mV.
 
 ## Behavioural model
 
-`model/lilvane.py` is the comparator in equations: the trip point at each code from the DAC's group currents and the
-clocked transconductance of the input pair (its a and b halves and the share of the K mirrors that recovers in the
-10 ns after equalization), the offset sigma from the device shares, the noise, and the decision time from the latch's
-delay and regeneration time constant. Bench `model` takes every parameter from block simulations at the same corner:
-the extracted core with the bias and DAC at code 16 at its operating point and in clocked operation, timed decisions
-at fixed overdrives for the latch, the DAC alone, and the preamplifier's schematic. It then finds the transistors'
-clocked trip points on the whole macro at codes 0, 15, 16 and 31, starting from the model's. In the CI runs of the
-results above (row `model_trip_error`, extracted core) the model was within 34 to 64 uV of the transistors at the five
-corners, against the row's 0.3 mV. "Behavioural model" in `doc/` holds the equations, the error budget, the decision
-time against overdrive beside the transistors' down to 10 uV, and `make yield` of 2026-12-25: the tester's trim
-procedure on 10,000 model dies at each corner, from parameters that bench `model` measured on the extracted core,
-which left no die over 0.8 mV when the tester keeps the code whose count over 64 decisions is nearer 32.
+`model/lilvane.py` is the comparator in equations: the trip point at each code, in normal and in test mode, from the
+DAC's fold and sink group currents, the sink's part reaching the folding nodes through the K mirrors at the recovery
+of the clocked decision, and the clocked transconductance of the input pair; the recovery against the reset time; the
+offset sigma from the device shares; the noise; and the decision time from the latch's delay and regeneration time
+constant. Bench `model` takes every parameter from block simulations at the same corner: the extracted core with the
+bias and DAC at fixed codes at its operating point and in clocked operation, with test currents into the folding and
+diode nodes for the recovery, timed decisions at fixed overdrives for the latch, the DAC alone with its nodes held,
+and the preamplifier's schematic. It then finds the transistors' clocked trip points on the whole macro at codes 0,
+15, 16 and 31, starting from the model's. Row `model_trip_error` holds the difference to 0.3 mV (results below).
+"Behavioural model" in `doc/` holds the equations, the error budget, the model's move of the trip point against the
+reset time beside the transistors', and `make yield`: the tester's procedure on 10,000 model dies at each corner and
+at vcm 0.3 and 0.45, from parameters that bench `model` measured on the extracted core. With the search in test mode
+and the code it finds kept, `make yield` of 2026-12-26 left no die over 0.6 mV (largest 0.52 mV, at ff, 85 C, vcm
+0.3) and no die with a step over 1.0 mV, and the MSB carry's step varied by 3.3 to 4.1 % of a step, one sigma.
 
 ## Test counter
 
@@ -297,7 +299,7 @@ means that every miss is listed, with its reason, in `signoff/pending`.
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | Leaf cells, drawn with wires, and their symbols |
+| `xschem/` | Leaf cells, drawn with wires, and their symbols, and `trimdac_schematic.py`, which types out the trim DAC's drawing |
 | `spice/` | The core's schematic (`lilvane_core.spice`), the macro (`lilvane.spice`) and the counter's d_cosim view |
 | `layout/` | The Magic Tcl script that draws the core from the kit's device generators |
 | `rtl/` | The test counter and its build rules |
