@@ -10,9 +10,11 @@ from measure.figures import largest_move, offset, trim_code
 # 25 MHz and 40 % duty are left to bench clock.
 CLOCKS = [(20e-9, 12e-9)]
 
-# In CI of 2026-12-26 the 100 samples' trip points moved by -85 to +145 uV at 60 % duty, with a median of 15 uV, so
-# each search starts 15 uV up.
-EXPECTED_MOVE = 15e-6
+# A sample's move at 60 % duty follows the part of its offset that passes the mirrors, which shows as the distance
+# from its static to its clocked trip point. In CI of 2026-12-26 the 100 samples moved by -85 to +145 uV, and by
+# 0.65 times that distance less 9 uV within 28 uV rms, so each search starts there.
+MOVE_SLOPE = 0.65
+MOVE_OFFSET = -9e-6
 
 comparator = from_environment()
 
@@ -37,7 +39,8 @@ if abs(trimmed) > step / 2 and 0 <= neighbour < CODES:
     print(f"neighbour_residual_mv = {abs(other) * 1e3:.4f}")
 
 # The computed code at the other clocks, each from the trimmed trip point
-found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high, expected=EXPECTED_MOVE)
+expected = MOVE_SLOPE * (trimmed - static) + MOVE_OFFSET
+found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high, expected=expected)
          for period, high in CLOCKS}
 
 print(f"offset_mv = {untrimmed * 1e3:.4f}")

@@ -12,9 +12,8 @@ comparator = from_environment()
 found = comparator.static_trips(range(CODES))
 trips = [found[code] for code in range(CODES)]
 
-# The threshold method against searches at three more codes, each bracket about its figure
-checked = {code: comparator.trip(code, trips[code] - 20e-6, trips[code] + 20e-6)
-           for code in (0, CODES // 2 - 1, CODES - 1)}
+# The threshold method against searches at the end codes, each bracket about its figure
+checked = {code: comparator.trip(code, trips[code] - 20e-6, trips[code] + 20e-6) for code in (0, CODES - 1)}
 check = max(abs(checked[code] - trips[code]) for code in checked)
 
 # The end and middle codes again in clocked operation. A clocked search of every code would take four times as

@@ -25,6 +25,10 @@ PREAMPLIFIER = ("v(xdut.xcore.ap)", "v(xdut.xcore.an)")
 GAIN = 30.0
 STEP = 0.8e-3
 
+# The latch's threshold lies below the preamplifier's zero. Bench model put it 0.10 to 0.31 mV below at the input on
+# the nominal die at the five corners (CI of 2026-12-26), so the static search starts 0.2 mV below with 0.1 mV steps.
+LATCH_THRESHOLD = -0.2e-3
+
 # Clocked trip points lie on a line through the static ones. Since the trim passes the K mirrors as the input does,
 # the line's slope is near 1: bench trim on the extracted core at fs, 85 C and -40 C, vcm 0.3, put the clocked trip
 # points of codes 0, 15, 16 and 31 15 to 103 uV above the static ones, within 25 uV of this line. A search started
@@ -206,7 +210,7 @@ class Comparator:
         self.session.command("destroy all")
         return plus - minus
 
-    def find_threshold(self, code=CODES // 2, step=0.25e-3, resolution=10e-6):
+    def find_threshold(self, code=CODES // 2, step=0.1e-3, resolution=10e-6, below=LATCH_THRESHOLD):
         """The static trip point of one code by a search, which also fixes the latch's threshold.
 
         The latch sees only the preamplifier's outputs, so a static decision turns where their difference crosses the
@@ -215,7 +219,7 @@ class Comparator:
         """
         self.set_code(code)
         zero, self.gain = level_point(self.preamp_output, 0.0, 0.0, GAIN, resolution)
-        trip = trip_near(self.decide, zero, step, resolution)
+        trip = trip_near(self.decide, zero + below, step, resolution)
         self.threshold = self.preamp_output(trip)
         return trip
 

@@ -284,3 +284,32 @@ def test_the_clock_bench_refuses_a_garbled_clock_before_it_simulates(argument):
     bench = Path(__file__).resolve().parent.parent / "benches" / "clock.py"
     run = subprocess.run([sys.executable, str(bench), argument], capture_output=True, text=True)
     assert run.returncode == 2 and "PERIOD/HIGH" in run.stderr
+
+
+class Static(comparator.Comparator):
+    """A comparator without ngspice: a linear preamplifier with its zero at an input, and a latch threshold."""
+
+    def __init__(self, zero, threshold, gain=30.0):
+        self.zero, self.latch, self.slope, self.tried = zero, threshold, gain, []
+        self.evaluations = self.operating_points = 0
+        self.threshold = self.gain = None
+
+    def set_code(self, code):
+        self.code = code
+
+    def preamp_output(self, differential):
+        return self.slope * (differential - self.zero)
+
+    def decide(self, differential, clocked=False):
+        assert not clocked
+        self.tried.append(differential)
+        return self.preamp_output(differential) > self.latch
+
+
+@pytest.mark.parametrize("threshold", [-0.25e-3 * 30, -0.05e-3 * 30, -0.6e-3 * 30, 0.1e-3 * 30])
+def test_the_threshold_search_starts_below_the_zero_and_finds_the_trip_point(threshold):
+    macro = Static(zero=0.4e-3, threshold=threshold)
+    trip = macro.find_threshold(16)
+    assert macro.tried[0] == pytest.approx(0.4e-3 - 0.2e-3)
+    assert trip == pytest.approx(0.4e-3 + threshold / 30, abs=10e-6)
+    assert macro.threshold == pytest.approx(threshold, abs=30 * 10e-6)
