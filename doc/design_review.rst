@@ -367,7 +367,8 @@ Review of the complete specification
 
 The landing that completed the specification was run on a clean clone held to two cores, and a reviewer who had no
 part in it read the netlists, benches and documents and ran small decks of its own. Its cases shaped the trim that
-holds across clocks and the tester's half-step shift.
+holds across clocks and the tester's half-step shift. They keep the review's own numbers, so E1 to E5 here are other
+cases than those of "Review of the changed preamplifier".
 
 .. list-table::
    :header-rows: 1
