@@ -86,8 +86,9 @@ Electrical characteristics
 
 The table gives each row of the specification with its limit, its value at the typical corner (tt, 27 C, 1.80 V)
 and its worst value over the five corners with the corner, temperature and common mode where it occurs. The figures
-come from the clean-clone CI run of 2026-12-26 on commit e0c7655, which ran ``signoff run`` on both
-configurations. In the rows marked "extracted core" the preamplifier, latch and SR stage are the extracted layout,
+come from the clean-clone CI run of 2026-12-26 on commit 535e0ef, which ran ``signoff run`` on both
+configurations. Rows ``trip_clock_shift``, ``trimmed_clock_shift`` and ``test_shift`` are the project's own, beside
+the specification's. In the rows marked "extracted core" the preamplifier, latch and SR stage are the extracted layout,
 while the bias, trim DAC and test switches are schematics with estimated wire loads. The sign-off tool labels those
 rows "schematic", because some of their cells are. The logic and flow rows have no process corner.
 
@@ -114,56 +115,56 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - extracted core
    * - ``decision_time``
      - at most 4 ns
-     - 0.8485 ns
-     - 2.21 ns
+     - 0.8418 ns
+     - 2.109 ns
      - ss_m40C_1v62 temp=-40 vcm=0.6
      - extracted core
    * - ``offset_sigma``
      - at most 2.5 mV
-     - 1.836 mV
-     - 1.836 mV
+     - 1.906 mV
+     - 1.906 mV
      - tt_027C_1v80 vcm=0.45, sigma of 30 samples
      - extracted core
    * - ``trim_range``
      - at least 10 mV
-     - 11.18 mV
-     - 10.86 mV
+     - 11.67 mV
+     - 11.32 mV
      - fs_085C_1v62 temp=-40 vcm=0.3
      - extracted core
    * - ``trim_step``
      - at most 1 mV
-     - 0.8603 mV
-     - 0.9237 mV
-     - fs_085C_1v62 temp=85 vcm=0.3
+     - 0.8612 mV
+     - 0.8723 mV
+     - ff_085C_1v98 temp=85 vcm=0.6
      - extracted core
    * - ``residual_offset``
      - at most 0.8 mV
-     - 0.4663 mV
-     - 0.4663 mV
-     - tt_027C_1v80 temp=85 vcm=0.45 sample 8
+     - 0.4391 mV
+     - 0.5764 mV
+     - ff_085C_1v98 temp=85 vcm=0.45 sample 4
      - extracted core
    * - ``input_noise``
      - at most 250 uV
-     - 121.1 uV
-     - 123.9 uV
+     - 116.1 uV
+     - 119.2 uV
      - fs_085C_1v62 temp=85 vcm=0.45
      - extracted core, latch schematic
    * - ``supply_current``
      - at most 350 uA
-     - 252.6 uA
-     - 252.6 uA
+     - 239.1 uA
+     - 239.1 uA
      - tt_027C_1v80 vcm=0.45
      - extracted core
    * - ``preamp_stability``
      - at least 60 deg
-     - 66.01 deg
-     - 64.23 deg
-     - ss_m40C_1v62 temp=85 vcm=0.45
+     - 66.27 deg
+     - 64.25 deg
+     - sf_m40C_1v98 temp=85 vcm=0.45
      - extracted core
    * - ``model_trip_error``
      - at most 0.3 mV
-     - 0.0337 mV
-     - 0.0637 mV
+     - 0.0341 mV
+     - 0.0536 mV
      - fs_085C_1v62 vcm=0.45
      - model against extracted core
    * - ``logic_bench``
@@ -198,41 +199,60 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - OpenROAD flow
    * - ``kickback``
      - at most 0.5 (stretch) mV
-     - 18.97 mV
-     - 31.38 mV
+     - 17.74 mV
+     - 29.78 mV
      - fs_085C_1v62 vcm=0.3
      - extracted core
    * - ``trim_step_min``
      - at least 0.01 mV
-     - 0.7192 mV
-     - 0.6983 mV
+     - 0.7494 mV
+     - 0.7256 mV
      - fs_085C_1v62 temp=-40 vcm=0.3
      - extracted core
    * - ``preamp_headroom``
      - at least 50 mV
-     - 112.4 mV
-     - 55.24 mV
+     - 121 mV
+     - 60.76 mV
      - fs_085C_1v62 temp=85 vcm=0.3
      - preamplifier schematic
+   * - ``trip_clock_shift``
+     - at most 0.2 mV
+     - 0.03 mV
+     - 0.0875 mV
+     - fs_085C_1v62 vcm=0.45
+     - extracted core
+   * - ``test_shift``
+     - at most 0.1 step
+     - 0.0275 step
+     - 0.0308 step
+     - ff_085C_1v98 vcm=0.45
+     - extracted core
+   * - ``trimmed_clock_shift``
+     - at most 0.2 mV
+     - 0.1204 mV
+     - 0.1489 mV
+     - ff_085C_1v98 temp=85 vcm=0.45 sample 4
+     - extracted core
    * - ``core_decision_time``
      - at most 4 ns
-     - 0.8364 ns
-     - 2.21 ns
+     - 0.8339 ns
+     - 2.109 ns
      - ss_m40C_1v62 vcm=0.6
      - extracted core
 
 The table is generated. ``python3 -m tools.results_table --datasheet`` printed it from the ``spec/values.csv`` of
 both configurations.
 
-The offset before trim has a sigma of 1.72 mV over 100 mismatch samples at the typical corner (``make montecarlo``
-of 2026-12-26, seed 1, extracted core, clocked), and 1.84 mV over the 30 samples of CI. The noise is an estimate,
+The offset before trim has a sigma of 1.56 mV over 100 mismatch samples at the typical corner (``make montecarlo``
+of 2026-12-26, seed 1, extracted core, clocked), and 1.91 mV over the 30 samples of CI. The noise is an estimate,
 because ngspice has no periodic noise analysis and its devices are silent in a transient. It adds the preamplifier's
 output noise from ``.noise``, referred to the input by its gain, and the latch input pair's channel noise over its
 integration time, referred through the same gain. The stretch row ``kickback`` is not met. After a large input the
 folding node of the conducting side rests near the common source, with its input device in triode, and at each
-decision the equalizer pulls it down. On the extracted core at tt_027C_1v80, vcm 0.3 and 0.6 (bench ``kickback``),
-the conducting input then draws up to 15.8 fC an event through 1 kohm, and up to 1.68 mV of differential error is
-left at the next decision, after a 300 mV input. "Design failures" records the cause.
+decision the equalizer pulls it down. In the same CI run (bench ``kickback``, extracted core, five corners, vcm 0.3
+and 0.6), after a 300 mV input the conducting input drew up to 37.6 fC an event through 1 kohm, and up to 3.13 mV of
+differential error was left at the next decision, both at fs, 85 C, vcm 0.3 (15.1 fC and 1.77 mV at the typical
+corner). "Design failures" records the cause.
 
 Timing
 ------
@@ -247,7 +267,7 @@ Timing
    * - Clock in test mode
      - 50 MHz, high 10 ns, low 10 ns
    * - Decision valid after the rising clock edge, 1 mV overdrive
-     - at most 4 ns, worst 2.21 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
+     - at most 4 ns, worst 2.11 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
    * - Input change after the rising clock edge
      - at most 8 ns
    * - Counter samples outp
@@ -311,7 +331,7 @@ The tester's trim procedure:
 The search ends on the highest code whose trip point in test mode is below zero. Test mode lowers the trip point by
 half a step at every code (row ``test_shift``), so in normal mode that code's trip point lies within half a step of
 zero, and the search alone finds the code nearest zero. The shift comes from half a DAC unit that ``test`` steers
-from one side to the other, so no current is switched on or off and the counter's two skipped decisions are enough.
+from one side to the other, so no current source is switched on or off when test changes.
 ``make yield`` of 2026-12-26 ran the procedure on 10,000 model dies at each corner and at vcm 0.3 and 0.45 V (seed 1,
 parameters that bench ``model`` measured on the extracted core at that corner and common mode), with each die's
 DAC units, noise and offset drawn from the model. The production residual below is that of the model's dies. It

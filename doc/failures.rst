@@ -165,7 +165,7 @@ Kickback with the equalizer
 
    The large kick comes from the folding node of the conducting side, not from the diodes. The figures here come from
    the deck of bench ``kickback`` run on the schematic at tt_027C_1v80, vcm 0.45, with the preamplifier's nodes saved,
-   in a clock cycle of the 300 mV input. The input devices on inp carry almost none of the tail, so gatep sits at
+   in a clock cycle of the 300 mV input, on the trim DAC before its split. The input devices on inp carry almost none of the tail, so gatep sits at
    0.42 V and M3a sinks less than flows into foldp. foldp rises to 0.93 V, which cuts off the cascode M5 (its gate
    0.11 V below its source) and leaves M2a in triode 9 mV below the common source. The SR stage's flag rises 0.25 ns
    after the clock's edge, and the equalizer M16 pulls foldp down to 0.20 V towards foldn, a step of 0.73 V. M2a
@@ -182,7 +182,7 @@ Kickback with the equalizer
    .. list-table::
       :header-rows: 1
 
-      * - Run of bench ``kickback`` at 300 mV
+      * - Run of bench ``kickback`` at 300 mV, trim DAC before its split
         - Peak
         - Error at the next decision
         - Charge an event
@@ -202,6 +202,10 @@ Kickback with the equalizer
         - 36.6 mV
         - -2.27 mV
         - 41.3 fC
+
+   In CI of 2026-12-26 on the split DAC, with the transient's step limited to 100 ps, bench ``kickback`` gave up to
+   29.8 mV at the pins, 3.13 mV at the next decision and 37.6 fC an event, all at fs, 85 C, vcm 0.3 on the extracted
+   core, and 17.7 mV, 1.77 mV and 15.1 fC at tt_027C_1v80, vcm 0.3.
 
    The same sequence shows on the extracted core at tt_027C_1v80, vcm 0.3, where foldp falls from 0.80 V to 0.21 V
    and the flag rises 0.51 ns after the edge, and at fs_085C_1v62, vcm 0.3 on the schematic, where foldp falls
@@ -240,6 +244,17 @@ Test pattern inside a clocked evaluation
    The decision bench's pattern of +-1 mV steps started 5 ns after the first clock edge. A single evaluation ends
    there, but a clocked one runs through a second cycle and saw the first +1 mV step, which read as a 1 mV shift of
    the trip point. The pattern now starts after the third edge.
+
+CI's cost with the trip point across clocks
+   The rows on the trip point across clocks added bench ``clock`` and a search at 60 % duty in each of the 100 runs of
+   bench ``residual``. Beside a clean clone of the commit before them, the first clean-clone CI run spent 135.9 CPU
+   minutes against 99.6, 1.36 times, against an aim of 1.15. Bench ``residual`` alone took 414 s more of its two
+   cores, because its searches started where the DAC before the split put them and each sample's move at 60 % duty
+   spreads from -85 to +145 uV. The searches now start where the split DAC puts them (the latch's threshold 0.2 mV
+   below the preamplifier's zero, the clocked trip point 40 uV above the static one, a sample's move from its own
+   static-to-clocked distance), test mode's shift is measured in bench ``clock``'s five runs instead of bench
+   ``trim``'s twenty, and the kickback transient takes 100 ps steps. The second pair spent 150.9 against 130.6 CPU
+   minutes, 1.16 times, with other runs loading the machine. Left open: the aim is missed by a hundredth.
 
 Model bench search that stopped short of a fault
    The first run of the model bench on the patched copy with trim bits 3 and 4 swapped stopped with "the output never

@@ -464,7 +464,9 @@ The mirrors recover through the reset phase, so a clock with a shorter reset pha
 table gives the model's move of the clocked trip point from 50 MHz at 50 % duty (10 ns of reset) to 25 MHz (20 ns),
 and to 50 MHz at 40 % duty (12 ns) and at 60 % duty (8 ns), in uV. The figures are bench ``model``'s
 ``model_move`` lines of the runs in "Error budget" (vcm 0.45 V, extracted core, 2026-12-26). The model takes the
-clock's reset phase alone, from the fall to the next rise.
+clock's reset phase alone, from the fall to the next rise. The transistors' columns are bench ``clock`` of the CI run
+of commit 535e0ef on 2026-12-26 (vcm 0.45 V, extracted core), each trip point found to 10 uV, so a move carries up to
+about 10 uV of the two searches' resolution.
 
 .. list-table::
    :header-rows: 1
@@ -474,85 +476,139 @@ clock's reset phase alone, from the fall to the next rise.
      - 25 MHz
      - 50 MHz, 40 %
      - 50 MHz, 60 %
+     - 25 MHz, transistors
+     - 50 MHz, 40 %, transistors
+     - 50 MHz, 60 %, transistors
    * - tt_027C_1v80
      - 0
      - -19.6
      - -11.0
      - +25.3
+     - -5
+     - -5
+     - +14
    * -
      - 16
      - -16.3
      - -9.1
      - +21.0
+     - -25
+     - -15
+     - +15
    * -
      - 31
      - -13.5
      - -7.6
      - +17.4
+     - -30
+     - -20
+     - +30
    * - ss_m40C_1v62
      - 0
      - -24.2
      - -13.8
      - +32.6
+     - -15
+     - -17
+     - +25
    * -
      - 16
      - -17.1
      - -9.8
      - +23.1
+     - -15
+     - -8
+     - +15
    * -
      - 31
      - -10.8
      - -6.2
      - +14.6
+     - -20
+     - -12
+     - +10
    * - ff_085C_1v98
      - 0
      - -20.9
      - -11.2
      - +24.6
+     - +39
+     - +25
+     - -39
    * -
      - 16
      - -21.6
      - -11.6
      - +25.4
+     - -25
+     - -15
+     - +15
    * -
      - 31
      - -22.6
      - -12.1
      - +26.6
+     - -80
+     - -48
+     - +70
    * - fs_085C_1v62
      - 0
      - -26.1
      - -13.7
      - +29.2
+     - +37
+     - +25
+     - -18
    * -
      - 16
      - -20.5
      - -10.8
      - +22.9
+     - -25
+     - -15
+     - +15
    * -
      - 31
      - -15.6
      - -8.2
      - +17.4
+     - -88
+     - -48
+     - +60
    * - sf_m40C_1v98
      - 0
      - -14.4
      - -8.7
      - +22.1
+     - -15
+     - -5
+     - +25
    * -
      - 16
      - -12.5
      - -7.5
      - +19.3
+     - -15
+     - -15
+     - +15
    * -
      - 31
      - -11.1
      - -6.7
      - +17.1
+     - -20
+     - -10
+     - +20
 
 Most of the move is common to the three codes. It is :math:`X_m`: the mirrored part of the offset at code 16 returns
 less in a shorter reset. The spread between codes 0 and 31, at most 18 uV (ss, -40 C, 8 ns), is the split's
 departure from :math:`G_m / (M G_d)`. A 60 % duty cycle, with 8 ns of reset, moves the trip point most.
+
+The transistors agree with the model within about 25 uV at tt, ss and sf. At ff and fs, 85 C their code 31 moved
+by -80 and -88 uV at 25 MHz and by +70 and +60 uV at 60 % duty, against the model's -23 and -16 uV and +27 and
++17 uV. There the extracted core's split departs further from the halves' ratio than the model's measured recovery
+shows, and the model leaves that code-dependent part out. Every move stays within the 0.2 mV of row
+``trip_clock_shift``.
 
 Every code
 ----------

@@ -38,8 +38,8 @@ acts as an input voltage would, whatever the recovery, and the sink lowers the d
 which keeps the b halves' headroom. A group is one unit device with mult = 2^k, because the kit's corner shift of the
 threshold follows a device's whole width, which made multi-finger groups unequal at the skewed corners ("Design
 failures"). In test mode half a unit, split in the same way, moves from the n side, where it balances a fixed half
-unit, to the p side, and the trip point falls by half a step at every code. No current is switched on or off, so the
-DAC's shared unit gate is not disturbed.
+unit, to the p side, and the trip point falls by half a step at every code. No current source is switched on or off
+when test changes.
 
 ## Timing
 
@@ -47,7 +47,7 @@ DAC's shared unit gate is not disturbed.
 |---|---|
 | Clock | 50 MHz, high 10 ns to evaluate, low 10 ns to reset, in test mode |
 | Clock in use | 25 to 50 MHz, 40 to 60 % duty (rows `trip_clock_shift` and `trimmed_clock_shift`) |
-| Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.21 ns at ss, -40 C, extracted core, row `decision_time` in the results below) |
+| Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.11 ns at ss, -40 C, extracted core, row `decision_time` in the results below) |
 | Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns |
 
 The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A small
@@ -78,60 +78,70 @@ before the fall would ask for the input by 6 ns, which no run has checked.
 
 ## Results
 
-Figures from the two clean-clone CI runs of 2026-12-26 on commit e0c7655, which gave the same values, made by
-`signoff run signoff/lilvane_core.toml` and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the extracted layout in every
-row that uses the whole macro: function, decision time, offset, trim, residual offset, supply current, stability,
-kickback and the model's agreement, and the preamplifier term of the noise. The bias, trim DAC and test switches stay
-schematic there, and the counter runs through d_cosim or, in the supply bench, as kit cells. The sign-off tool labels
-those rows "schematic" because some of their cells are. Row `preamp_headroom` runs on the preamplifier's schematic,
-since its device probes do not exist in an extraction, and the latch term of the noise comes from the latch and SR
-schematics. Row `core_decision_time` belongs to the core's own configuration and runs on the extracted core alone,
-with the bias, DAC and test switches included from their netlists. The logic rows are Icarus simulations and the flow
-rows come from the OpenROAD flow's reports at its slow and fast Liberty views, so they have no process corner, and
-the tool files them under the typical one. The table is printed by `tools/results_table.py` from the
-`spec/values.csv` of both configurations. The worst corner of a row is the kit's corner section, with the temperature and common mode that
-the bench set. The datasheet (`doc/datasheet.rst`) gives the same figures with the source of each.
+Figures from the clean-clone CI run of 2026-12-26 on commit 535e0ef, made by `signoff run
+signoff/lilvane_core.toml` and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the
+extracted layout in every row that uses the whole macro: function, decision time, offset, trim, residual offset,
+supply current, stability, kickback, the trip point across clocks, test mode's shift and the model's agreement, and
+the preamplifier term of the noise. The bias, trim DAC and test switches stay schematic there, and the counter runs
+through d_cosim or, in the supply bench, as kit cells. The sign-off tool labels those rows "schematic" because some of
+their cells are. Row `preamp_headroom` runs on the preamplifier's schematic, since its device probes do not exist in
+an extraction, and the latch term of the noise comes from the latch and SR schematics. Row `core_decision_time`
+belongs to the core's own configuration and runs on the extracted core alone, with the bias, DAC and test switches
+included from their netlists. The logic rows are Icarus simulations and the flow rows come from the OpenROAD flow's
+reports at its slow and fast Liberty views, so they have no process corner, and the tool files them under the
+typical one. Rows `trim_step_min`, `preamp_headroom`, `trip_clock_shift`, `test_shift` and `trimmed_clock_shift` are
+the project's own. The table is printed by `tools/results_table.py` from the `spec/values.csv` of both
+configurations. The worst corner of a row is the kit's corner section, with the temperature and common mode that the
+bench set. The datasheet, "Lilvane datasheet", gives the same figures with the source of each.
 
 | Row | Limit | Unit | Typical corner | Worst | Worst at | Netlist |
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
 | function | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
-| decision_time | at most 4 | ns | 0.8485 | 2.21 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
-| offset_sigma | at most 2.5 | mV | 1.836 | 1.836 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
-| trim_range | at least 10 | mV | 11.18 | 10.86 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
-| trim_step | at most 1 | mV | 0.8603 | 0.9237 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| residual_offset | at most 0.8 | mV | 0.4663 | 0.4663 | tt_027C_1v80 temp=85 vcm=0.45 sample 8 | schematic |
-| input_noise | at most 250 | uV | 121.1 | 123.9 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
-| supply_current | at most 350 | uA | 252.6 | 252.6 | tt_027C_1v80 vcm=0.45 | schematic |
-| preamp_stability | at least 60 | deg | 66.01 | 64.23 | ss_m40C_1v62 temp=85 vcm=0.45 | schematic |
-| model_trip_error | at most 0.3 | mV | 0.0337 | 0.0637 | fs_085C_1v62 vcm=0.45 | schematic |
+| decision_time | at most 4 | ns | 0.8418 | 2.109 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
+| offset_sigma | at most 2.5 | mV | 1.906 | 1.906 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
+| trim_range | at least 10 | mV | 11.67 | 11.32 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| trim_step | at most 1 | mV | 0.8612 | 0.8723 | ff_085C_1v98 temp=85 vcm=0.6 | schematic |
+| residual_offset | at most 0.8 | mV | 0.4391 | 0.5764 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
+| input_noise | at most 250 | uV | 116.1 | 119.2 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
+| supply_current | at most 350 | uA | 239.1 | 239.1 | tt_027C_1v80 vcm=0.45 | schematic |
+| preamp_stability | at least 60 | deg | 66.27 | 64.25 | sf_m40C_1v98 temp=85 vcm=0.45 | schematic |
+| model_trip_error | at most 0.3 | mV | 0.0341 | 0.0536 | fs_085C_1v62 vcm=0.45 | schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | logic_reset | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | flow_violations | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | flow_setup_slack | at least 0 | ns | 2.83 | 2.83 | tt_027C_1v80 | configured |
 | flow_hold_slack | at least 0 | ns | 0.26 | 0.26 | tt_027C_1v80 | configured |
-| kickback | at most 0.5 (stretch) | mV | 18.97 | 31.38 | fs_085C_1v62 vcm=0.3 | schematic |
-| trim_step_min | at least 0.01 | mV | 0.7192 | 0.6983 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
-| preamp_headroom | at least 50 | mV | 112.4 | 55.24 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| core_decision_time | at most 4 | ns | 0.8364 | 2.21 | ss_m40C_1v62 vcm=0.6 | layout |
+| kickback | at most 0.5 (stretch) | mV | 17.74 | 29.78 | fs_085C_1v62 vcm=0.3 | schematic |
+| trim_step_min | at least 0.01 | mV | 0.7494 | 0.7256 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| preamp_headroom | at least 50 | mV | 121 | 60.76 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
+| trip_clock_shift | at most 0.2 | mV | 0.03 | 0.0875 | fs_085C_1v62 vcm=0.45 | schematic |
+| test_shift | at most 0.1 | step | 0.0275 | 0.0308 | ff_085C_1v98 vcm=0.45 | schematic |
+| trimmed_clock_shift | at most 0.2 | mV | 0.1204 | 0.1489 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
+| core_decision_time | at most 4 | ns | 0.8339 | 2.109 | ss_m40C_1v62 vcm=0.6 | layout |
 
 Both configurations ended SIGNOFF PASS, and `signoff/pending` is empty. The core's configuration ran DRC with the
 KLayout deck and Magic's full rules, LVS, extraction, its row and the layout fault, which LVS caught. The main
 configuration met every row but the stretch row `kickback`, and its three planted faults were caught: the trim
-steering by `function_typical` (7 wrong decisions), the swapped trim bits by `model_trip_error` (5.7 to 7.0 mV at
-the five corners) and the counter's short skip by `logic_bench` (158 failures).
+steering by `function_typical` (5 wrong decisions), the swapped trim bits by `model_trip_error` (6.0 to 6.9 mV at
+the five corners) and the counter's short skip by `logic_bench` (312 failures). A second clean-clone run of commit
+1624f02 earlier the same day, whose circuit is the same, also ended SIGNOFF PASS for both configurations.
 
-The trim step in clocked operation spans 0.70 mV (the smallest range, 10.86 mV over 15.5 steps, at fs, -40 C, vcm 0.3)
-to 0.924 mV (fs, 85 C, vcm 0.3), a ratio of 1.32 against the 1.55 that the two limits leave. The static trip points
-of the trim bench come from the latch's threshold (below), and in this run they agreed with searches at codes 0, 15
-and 31 within 15 uV at every corner, temperature and common mode, against a search resolution of 10 uV. The stretch
-row `kickback` is unmet. After a large input the folding node of the conducting side rests near the common source,
-with its input device in triode, and at each decision the equalizer pulls it down by 0.73 V. The conducting input
-then draws 11.7 fC through its 1 kohm source, and 0.93 mV of differential error is left at the next decision (bench
-`kickback` on the schematic at tt_027C_1v80, vcm 0.45, and "Design failures"). `make montecarlo` gave an offset
-sigma of 1.56 mV over 100 samples with seed 1,
-on the extracted core in clocked operation ("Offset, headroom and mirror speed"). Each block's shortest bench at the
-crossings outside the locked corners is recorded in "Crossings".
+The trim step in clocked operation spans 0.726 mV (fs, -40 C, vcm 0.3, where the range is the smallest, 11.32 mV) to
+0.872 mV (ff, 85 C, vcm 0.6), a ratio of 1.20 against the 1.55 that the two limits leave, where the DAC before the
+split spanned 0.70 to 0.924 mV. The clocked step is within 0.5 % of the static one at every corner, because the trim
+no longer depends on the mirrors' recovery. The static trip points of the trim bench come from the latch's threshold
+(below), and in this run they agreed with searches at codes 0 and 31 within 5 uV at every corner, temperature and
+common mode, against a search resolution of 10 uV. Test mode lowered the trip point by 0.469 to 0.477 of a step at
+codes 0, 16 and 31 (row `test_shift`), short of the half because the steered half unit is two units in series. The
+stretch row `kickback` is unmet. After a large input the folding node of the conducting side rests near the common
+source, with its input device in triode, and at each decision the equalizer pulls it down by 0.73 V. The conducting
+input then draws 11.7 fC through its 1 kohm source, and 0.93 mV of differential error is left at the next decision
+(bench `kickback`'s deck on the schematic at tt_027C_1v80, vcm 0.45, before the split DAC, and "Design failures").
+In this run the bench printed up to 37.6 fC and 3.13 mV at fs, 85 C, vcm 0.3 on the extracted core. `make
+montecarlo` of 2026-12-26 gave an offset sigma of 1.56 mV over 100 samples with seed 1, on the extracted core in
+clocked operation ("Offset, headroom and mirror speed"). Each block's shortest bench at the crossings outside the
+locked corners is recorded in "Crossings", run again on the split DAC.
 
 ## Trip point across clocks
 
@@ -144,13 +154,17 @@ mismatch sample's trip point at its computed code at 60 % duty, the shortest res
 It leaves out 25 MHz and 40 % duty because it runs 100 times in CI (see "Cost of CI").
 
 With the DAC that steered its units into the folding nodes alone, bench `clock` moved code 31 by +0.41 mV at 60 %
-duty and by -0.29 mV at 25 MHz at the typical corner (extracted core, vcm 0.45), and a trimmed sample moved by
-0.265 mV. The split DAC takes the mirrors' recovery out of the trim's shift. The results below give its figures at
-the five corners. Once outside CI, `make clock_10mhz` (bench `clock_10mhz`, extracted core, vcm 0.45, 2026-12-26)
-moved the trip points at codes 0, 16 and 31 from 50 MHz to 10 MHz at 50 % duty by at most 0.04 mV at tt, 0.023 mV at
-ss, -40 C, 0.08 mV at ff, 85 C, 0.08 mV at fs, 85 C and 0.03 mV at sf, -40 C. The script of bench `clock` run once through `signoff sim` with
-the clock 10/5 (100 MHz, 5 ns of reset) at fs, 85 C moved them by at most 0.16 mV and left the step at 0.845 mV against 0.852 mV at 50 MHz,
-where the DAC before the split went from 0.861 to 1.026 mV.
+duty and by -0.29 mV at 25 MHz at the typical corner (extracted core, vcm 0.45), and a trimmed sample moved by 0.265
+mV. The split DAC takes the mirrors' recovery out of the trim's shift. In the CI run of the results the nominal die
+moved by at most 0.030 mV at tt, 0.025 mV at ss, -40 C and sf, -40 C, 0.080 mV at ff, 85 C and 0.088 mV at fs, 85 C
+(row `trip_clock_shift`), the largest at code 31 and 25 MHz. The 100 trimmed samples moved by at most 0.149 mV at 60
+% duty (row `trimmed_clock_shift`, ff, 85 C, sample 4), and by 0.030 mV at the median: mismatch that reaches the
+latch through the mirrors still moves each die a little with the recovery. "Behavioural model" sets the model's moves
+beside the transistors'. Once outside CI, `make clock_10mhz` (bench `clock_10mhz`, extracted core, vcm 0.45,
+2026-12-26) moved the trip points at codes 0, 16 and 31 from 50 MHz to 10 MHz at 50 % duty by at most 0.04 mV at tt,
+0.023 mV at ss, -40 C, 0.08 mV at ff, 85 C, 0.08 mV at fs, 85 C and 0.03 mV at sf, -40 C. The script of bench `clock`
+run once through `signoff sim` with the clock 10/5 (100 MHz, 5 ns of reset) at fs, 85 C moved them by at most 0.16 mV
+and left the step at 0.845 mV against 0.852 mV at 50 MHz, where the DAC before the split went from 0.861 to 1.026 mV.
 
 ## Behavioural model
 
@@ -191,84 +205,75 @@ taken on the falling one, and the tester's inputs and strobe around the rising e
 from the detailed router's metrics and `setup_slack_ns` and `hold_slack_ns`, the worst of both corners, from the
 final report. `make` runs the flow's synthesis first, and the supply bench simulates that netlist as kit cells,
 written by OpenROAD's `write_cdl` with the kit's SPICE as masters (`flow/counter_spice.tcl`). The flow's netlist has
-no clock gating, which raised the supply current from 248.7 to 252.6 uA at the typical corner. The routed netlist,
+no clock gating, which raised the supply current from 248.7 to 252.6 uA at the typical corner, before the split DAC
+brought it to 239.1 uA. The routed netlist,
 with the buffers that hold repair and the clock tree add, drew 261.3 uA in one run of the supply deck by hand. The planted fault
 `tests/faults/counter_short_skip.patch` restarts the decision count one too high after a code change, so only one
-decision is skipped, and row `logic_bench` catches it (158 failures at the typical corner).
+decision is skipped, and row `logic_bench` catches it (312 failures in the CI run of the results, whose model die
+draws from the split DAC's parameters).
 
 ## Cost of CI
 
 CI must end within the landing's 120 minutes on a machine of two cores. A static trip point is where the
 preamplifier's output reaches the latch's own threshold, and that threshold does not change with the code, so the
-trim, residual, offset and decision benches make one search at code 16 and take every other static trip point from
-one or two operating points in reset. Clocked searches start from a predicted trip point and step outwards, doubling
-the step while they miss, and the timed decisions use a 20 ps step limit instead of 10 ps (2.2086 against 2.2089 ns
-at ss, -40 C). No row, corner, temperature, common mode, sample, code or search resolution was dropped.
+trim, residual, offset, decision and clock benches make one search at code 16 and take every other static trip point
+from one or two operating points in reset. That search starts 0.2 mV below the preamplifier's zero, where bench
+`model` finds the latch's threshold. Clocked searches start from a predicted trip point and step outwards, doubling
+the step while they miss: on the line through the static trip point, from the reference's trip point at another
+clock, and for a mismatch sample at 60 % duty from its own distance between static and clocked trip points. The timed
+decisions use a 20 ps step limit, and the kickback transient a 100 ps one (its deck says what that moved). No row,
+corner, temperature, common mode, sample, code or search resolution was dropped.
 
-The table gives each bench's CPU minutes (user plus system) over every run that its rows make, measured on
-2026-12-25 by `signoff sim signoff/lilvane.toml BENCH -j 8` under `/usr/bin/time` on the eight-core build machine
-with nothing else running, before on commit d49d99e and after on commit 628998a. The benches whose code did not
-change (function, noise, supply, stability, kickback, headroom) show how far two such measurements differ.
+The two rows on the trip point across clocks cost a bench of their own (`clock`, five runs, 12 clocked searches each,
+three of them at 25 MHz, where an evaluation simulates twice as long) and one more clocked search in each of the 100
+runs of bench `residual`. Bench `clock` also measures test mode's shift, from operating points. The table gives each
+bench's CPU minutes (user plus system) over every run that its rows make, measured on 2026-12-26 on commit 535e0ef by
+`signoff sim signoff/lilvane.toml BENCH -j 3` under `/usr/bin/time`, held to three cores of the eight-core build
+machine while the two CI runs below held four others. The machine was loaded throughout, so these figures run high
+against the quiet runs of earlier steps (bench residual took 28.8 CPU minutes on 2026-12-25 with the DAC before the
+split and nothing else running).
 
-| Bench | Runs | Before | After |
-|---|---|---|---|
-| function | 11 | 17.9 | 19.6 |
-| decision | 20 | 12.3 | 8.5 |
-| offset | 30 | 16.8 | 9.3 |
-| trim | 20 | 66.1 | 17.3 |
-| residual | 100 | 65.7 | 28.8 |
-| noise | 10 | 0.6 | 0.8 |
-| supply | 1 | 1.6 | 1.8 |
-| stability | 10 | 0.2 | 0.3 |
-| kickback | 10 | 5.9 | 6.4 |
-| headroom | 20 | 0.2 | 0.2 |
-| model | 5 | not built | 4.9 |
-| all of the above | | 187.4 | 98.0 |
-
-One trim run at the typical corner took 191 s before and 45 s after, and one residual run of ten samples 347 s and
-136 s.
-
-The step that added the counter changed one bench and added two. Measured the same way on 2026-12-26 on commit
-e0c7655, but with `-j 6` on six cores while a two-core CI run held the other two, bench function took 6.9 CPU
-minutes over its 11 runs, because its transient may now take 500 ps steps between events (the deck says what that
-moved). Bench logic took 0.05 CPU minutes and bench flow 1.0 from an empty `build/flow`. The clocked searches now start
-on the line through the static trip point that `make trip_curves` found, 1.025 times the static trip point and
-35 uV more ("Behavioural model", "Every code").
-
-The two rows on the trip point across clocks added bench `clock` and a search in bench `residual`. Measured on the
-eight-core build machine under `/usr/bin/time`, one run at a time at the typical corner on this circuit, bench
-`clock` took 94 CPU seconds (75 evaluations), about 8 CPU minutes over its five runs if the other corners cost the
-same. Two mismatch samples of bench `residual` at 85 C took 29 CPU seconds before the change and 43 after it, which
-adds about 12 CPU minutes over its 100 runs.
-The same two samples with 25 MHz and 40 % duty as well took 94 CPU seconds, which would have added about 50 CPU
-minutes, so those two clocks are measured on the nominal die only. A circuit whose trip point barely moves needs
-fewer evaluations, since every search starts from the reference's trip point.
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| function | 11 | 16.0 |
+| decision | 20 | 11.9 |
+| offset | 30 | 10.3 |
+| trim | 20 | 19.7 |
+| residual | 100 | 54.0 |
+| noise | 10 | 1.1 |
+| supply | 1 | 3.2 |
+| stability | 10 | 0.3 |
+| kickback | 10 | 2.0 |
+| headroom | 20 | 0.2 |
+| model | 5 | 6.5 |
+| logic | 1 | 0.1 |
+| flow | 1 | 1.4 |
+| clock | 5 | 6.9 |
+| all of the above | | 133.5 |
 
 Beside the benches, CI builds the netlists, layout and counter (with the flow's synthesis), runs the tests, the
 core's configuration (DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the three planted
 faults of the main configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on
-a clean clone with an empty HOME, timed by `/usr/bin/time`) gave:
+a clean clone with an empty HOME and a copy of the shared folder beside it, timed by `/usr/bin/time`) ran twice on
+2026-12-26, each time beside a clean clone of commit 6020c8f, the last before this step, on the same machine at the
+same time, each held to two cores of its own (`taskset -c 0,1` for this step, `taskset -c 2,3` for 6020c8f):
 
-| Run | Commit | Cores | CPU minutes | Wall time |
+| Run | Commit | CPU minutes | Wall time | Against 6020c8f beside it |
 |---|---|---|---|---|
-| Before, recorded in "Design review" | d49d99e | 8 | 187 | 1540 s |
-| Before, recorded in "Design review" | d49d99e | 2 (`taskset -c 0,1`) | 223 | 6767 s |
-| After | 628998a | 8 | 108 | 1033 s |
-| After | 5530e85 | 2 (`taskset -c 0,1`) | 122 | 3798 s |
-| After | b1e8ae4 | 8 | 129 | 1155 s |
-| After | 683b27c | 8 | 124 | 1100 s |
-| With the counter, its bench and flow | e0c7655 | 6 (`taskset -c 2-7`) | 83.7 | 1023 s |
-| With the counter, its bench and flow | e0c7655 | 2 (`taskset -c 0,1`) | 68.9 | 2201 s |
-| The datasheet's table and its tool | 9bc9a2c | 8 | 77.2 | 798 s |
-| Shared code in that tool and in the counter's tests | dc5b06d | 8 | 92.7 | 1040 s |
+| First pair | 1624f02 | 135.9 | 4375 s (73 minutes) | 1.36 times |
+| First pair | 6020c8f | 99.6 | 3219 s (54 minutes) | |
+| Second pair | 535e0ef | 150.9 | 4818 s (80 minutes) | 1.16 times |
+| Second pair | 6020c8f | 130.6 | 4185 s (70 minutes) | |
 
-The runs of e0c7655 ran side by side from two clean clones, each held to its own cores, and both ended with SIGNOFF
-PASS for both configurations and the same figures. The runs of 9bc9a2c and dc5b06d, each on all eight cores with
-nothing else running, gave them again. The two-core run took 37 minutes, within the 75 that the design review set
-and the landing's 120. Every run spent less than the 120 CPU minutes. The same work varies by a fifth in CPU time
-from run to run: the two-core run spent 15 minutes less than the six-core one beside it, 9bc9a2c and dc5b06d differ
-by 15 minutes with the same simulations, and so did b1e8ae4 and 683b27c before. A figure near the target says
-little.
+The first pair ran with the same circuit as the second, before the searches started nearer their answers, test
+mode's shift moved from bench trim to bench clock and the kickback transient took 100 ps steps. During the second
+pair the bench measurement above and the crossings held the other four cores, so both runs took longer than in the
+first. Every run ended SIGNOFF PASS for both configurations. Held to two cores, this step's CI took 80 minutes, within
+the 90 that this step allowed and the landing's 120. Its CPU time, 1.16 times that of commit 6020c8f beside it, misses
+the aim of 1.15 times by a hundredth: the new rows added about 22 CPU minutes in the first pair, and the savings above
+win back most but not all of it. The same work varies by a fifth in CPU time from run to run on a loaded machine (the
+same commit 6020c8f took 99.6 and 130.6 CPU minutes in the two pairs), so a figure this near the aim says little.
+Earlier records of the cost of CI are in the history of this file.
 
 ## Use
 
