@@ -133,7 +133,7 @@ split spanned 0.70 to 0.924 mV. The clocked step is within 0.5 % of the static o
 no longer depends on the mirrors' recovery. The static trip points of the trim bench come from the latch's threshold
 (below), and in this run they agreed with searches at codes 0 and 31 within 5 uV at every corner, temperature and
 common mode, against a search resolution of 10 uV. Test mode lowered the trip point by 0.469 to 0.477 of a step at
-codes 0, 16 and 31 (row `test_shift`), short of the half because the steered half unit is two units in series. The
+codes 0, 16 and 31 (row `test_shift`), short of the half but within the tenth of a step that the row allows. The
 stretch row `kickback` is unmet. After a large input the folding node of the conducting side rests near the common
 source, with its input device in triode, and at each decision the equalizer pulls it down by 0.73 V. The conducting
 input then draws 11.7 fC through its 1 kohm source, and 0.93 mV of differential error is left at the next decision
