@@ -391,8 +391,9 @@ differs from row ``residual_offset``, whose transistor bench takes the code from
 
 No die ended over 0.6 mV, and no die had a step over 1.0 mV, at any corner or common mode. The largest step of a
 die is its MSB carry or another carry, from the fold and sink units' mismatch (0.8 to 1.0 % one sigma a unit, each
-group drawn as 2^k units). A die trimmed at 50 MHz keeps its trip point within 0.2 mV from 25 to 50 MHz and 40 to
-60 % duty (rows ``trip_clock_shift`` and ``trimmed_clock_shift``).
+group drawn as 2^k units). After a trim at 50 MHz the nominal die's trip point stays within 0.2 mV from 25 to
+50 MHz and 40 to 60 % duty (row ``trip_clock_shift``), and each trimmed mismatch sample's stays within 0.2 mV at 60 %
+duty, the shortest reset (row ``trimmed_clock_shift``). The samples were not run at 25 MHz or 40 % duty.
 
 .. figure:: trip_curve.png
 
