@@ -4,8 +4,8 @@ Lilvane is a trimmed low-offset clocked comparator for SKY130, the decision elem
 1 mV within 4 ns at a 50 MHz clock from 1.62 to 1.98 V, -40 to 85 C and an input common mode of 0.3 to 0.6 V. A
 recycling folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC
 splits each of its units like the input pair's signal, into a folding node and out of the other side's mirror diode,
-so its shift does not depend on how far the mirrors recover before a decision, and a trimmed die keeps its trim from
-25 to 50 MHz and from 40 to 60 % duty. In test mode an on-die counter lets the production tester find the trim code
+so its shift does not depend on how far the mirrors recover before a decision, and the trim holds from 25 to 50 MHz
+and from 40 to 60 % duty ("Trip point across clocks"). In test mode an on-die counter lets the production tester find the trim code
 of each die from the ones it counts over 64 decisions, and the trip point is half a step lower, so that the tester's
 search ends on the code nearest zero.
 
