@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, FIRST_EDGE, MAXIMUM_STEP, PERIOD, STEP, TIMED_STEP, from_environment
+from measure.comparator import (CODES, FIRST_EDGE, MAXIMUM_STEP, OTHER_CLOCKS, PERIOD, STEP, TIMED_STEP, clock_name,
+                                 clock_pulse, from_environment)
 from measure.figures import crossing, regeneration_fit
 from measure.ngspice import Session, SimulationError
 from measure.search import level_point
@@ -32,19 +33,16 @@ ZERO_RESOLUTION = 1e-7
 # Overdrives of the timed decisions, alternating in sign about the clocked zero of the preamplifier's output
 OVERDRIVES = [0.5e-3, 1e-3, 2e-3, 5e-3]
 
-# The clock's edges and its high time, which stays at 10 ns in every clocked sample
-CLOCK_EDGE = 100e-12
+# The clock's high time, which stays at 10 ns in every clocked sample
 HIGH = PERIOD / 2
 
 # A second clocked sample with 8 ns of reset fixes the recovery's time constant. 8 ns is the shortest reset of the
-# clocks below, so the model interpolates or runs towards full recovery between them.
+# other clocks, so the model interpolates or runs towards full recovery between them.
 SHORT_PERIOD = 18e-9
 
 # A first step of a search just under four resolutions of 10 uV leaves two halvings once it brackets the trip point
 SEARCH_STEP = 39e-6
 
-# Clocks at which the model's move is printed, as period and high time
-CLOCKS = [(40e-9, 20e-9), (20e-9, 8e-9), (20e-9, 12e-9)]
 
 folder = Path(os.environ.get("SIGNOFF_DIR") or sys.exit("missing SIGNOFF_DIR: run this bench through signoff"))
 header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -81,12 +79,8 @@ def set_code(code):
 
 
 def set_period(period):
-    pulse = [0, vdd, FIRST_EDGE, CLOCK_EDGE, CLOCK_EDGE, HIGH - CLOCK_EDGE, period]
+    pulse = clock_pulse(vdd, period, HIGH)
     session.command(f"alter @vclock[pulse] = [ {' '.join(f'{value:.6g}' for value in pulse)} ]")
-
-
-def clock_name(period, high):
-    return f"{1e-6 / period:.4g}mhz_{100 * high / period:.4g}pct"
 
 
 def alternating():
@@ -417,7 +411,7 @@ measured = {code: comparator.refine(code, float(model.trip(code)), SEARCH_STEP) 
 errors = {code: measured[code] - float(model.trip(code)) for code in CODES_COMPARED}
 
 moved = {}
-for period, high in CLOCKS:
+for period, high in OTHER_CLOCKS:
     for code in CODES_MOVED:
         moved[code, clock_name(period, high)] = float(model.trip(code, reset_time=period - high) - model.trip(code))
 

@@ -39,8 +39,8 @@ if abs(trimmed) > step / 2 and 0 <= neighbour < CODES:
     print(f"neighbour_residual_mv = {abs(other) * 1e3:.4f}")
 
 # The computed code at the other clocks, each from the trimmed trip point
-expected = MOVE_SLOPE * (trimmed - static) + MOVE_OFFSET
-found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high, expected=expected)
+expected_move = MOVE_SLOPE * (trimmed - static) + MOVE_OFFSET
+found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high, expected=expected_move)
          for period, high in CLOCKS}
 
 print(f"offset_mv = {untrimmed * 1e3:.4f}")
