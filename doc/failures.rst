@@ -112,6 +112,11 @@ Trim that moved with the clock
    device from a third to over half of the load. The sink lowers the diode current instead, and row
    ``preamp_headroom`` went from 55.2 to 60.7 mV.
 
+No model bin for long NMOS sink units
+   The first sink units, nfet_01v8 of 1.5 / 24, and half units of 1 / 40, stopped ngspice with no valid model: the
+   kit bins nfet_01v8 above L 8 um only at a few finger widths. The units are now 1 / 20, and a half unit is two
+   units in series rather than one of double length.
+
 Groups drawn as multi-finger devices
    The first split DAC drew group k as one device of 2^k fingers. At the typical corner every unit weighed the same,
    but at the skewed and slow corners the groups' units differed by up to 4.6 %, and the smallest step fell to
