@@ -2,9 +2,11 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
+
 from .ngspice import Session, SimulationError
 from .figures import crossing
-from .search import level_point, trip_near, trip_point
+from .search import guided_trip, level_point, trip_point
 
 CODES = 32
 BITS = 5
@@ -20,6 +22,15 @@ PATTERN_DELAY = 2
 
 # The preamplifier's outputs, the latch's inputs
 PREAMPLIFIER = ("v(xdut.xcore.ap)", "v(xdut.xcore.an)")
+
+# The latch's outputs. While it regenerates, their difference grows in proportion to the input's distance from the
+# trip point: on the nominal die at the typical corner 0.4 ns after the edge it was 0.25 mV per uV within 1 % from 3
+# to 300 uV away (extracted core, vcm 0.45, 2026-12-26). The latch's own mismatch adds a part that regenerates later:
+# in one sample at 85 C the difference crossed zero 11 uV from the trip point at 0.6 ns and 3 uV from it at 0.8 ns.
+# So the searches read it at the latest instant below the linear level, and only decisions end them.
+LATCH = ("v(xdut.xcore.lp)", "v(xdut.xcore.ln)")
+INSTANTS = np.linspace(0.0, EVALUATION, 251)
+LINEAR = 0.4
 
 # First guesses only: the preamplifier's gain and the step per code
 GAIN = 30.0
@@ -152,6 +163,7 @@ class Comparator:
         for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", f"source {deck}"):
             self.session.command(line)
         self.evaluations = self.operating_points = 0
+        self.slopes = {}
         self.maximum_step = MAXIMUM_STEP
         self.threshold = self.gain = None
         self.period, self.high = PERIOD, PERIOD / 2
@@ -181,7 +193,12 @@ class Comparator:
         self.session.command(f"alter vminus dc = {-differential / 2:.9g}")
 
     def decide(self, differential, clocked=False):
-        """One evaluation from an operating point in reset: true where outp ends high.
+        """One evaluation from an operating point in reset: true where outp ends high."""
+        return self.evaluate(differential, clocked)[0]
+
+    def evaluate(self, differential, clocked=False):
+        """One evaluation from an operating point in reset: whether outp ends high, and the latch's differential
+        output at INSTANTS after the deciding edge.
 
         A clocked evaluation is the second of two cycles at the same input, so the decision sees the preamplifier
         as it runs at its clock, after the previous decision's equalization and release through the low phase.
@@ -196,9 +213,11 @@ class Comparator:
             self.session.command(f"tran 20p {stop:.4g} 0 {self.maximum_step:.4g}")
             self.evaluations += 1
             plus, minus = self.session.value("v(outp)"), self.session.value("v(outn)")
-            self.session.command("destroy all")
             if abs(plus - minus) >= self.vdd / 2:
-                return plus > minus
+                time, latch = self.session.vector("time"), self.session.vector(LATCH[0]) - self.session.vector(LATCH[1])
+                self.session.command("destroy all")
+                return plus > minus, np.interp(edge + INSTANTS, time, latch)
+            self.session.command("destroy all")
         raise SimulationError(f"undecided at {differential:.6g} V: outp {plus:.3f} V, outn {minus:.3f} V")
 
     def preamp_output(self, differential):
@@ -219,7 +238,7 @@ class Comparator:
         """
         self.set_code(code)
         zero, self.gain = level_point(self.preamp_output, 0.0, 0.0, GAIN, resolution)
-        trip = trip_near(self.decide, zero + below, step, resolution)
+        trip = self.search(False, zero + below, step, resolution)
         self.threshold = self.preamp_output(trip)
         return trip
 
@@ -255,8 +274,25 @@ class Comparator:
         mirror's settling.
         """
         self.set_code(code)
-        return trip_near(lambda differential: self.decide(differential, clocked=True), estimate, step, resolution,
-                         widenings)
+        return self.search(True, estimate, step, resolution, widenings)
+
+    def search(self, clocked, estimate, step, resolution, widenings=9):
+        """A trip point by decisions at the code set, guided by the latch's slopes from the latest search like it.
+
+        Static decisions share one set of slopes, and clocked ones a set for each clock. Where a clock has none yet,
+        the latest clocked set serves, and before any clocked search the static set.
+        """
+        key = (True, self.period, self.high) if clocked else (False,)
+        similar = [slopes for other, slopes in self.slopes.items() if other[0] == clocked]
+        known = self.slopes.get(key, similar[-1] if similar else None)
+        if known is None and self.slopes:
+            known = list(self.slopes.values())[-1]
+        trip, slopes = guided_trip(lambda differential: self.evaluate(differential, clocked), estimate, step,
+                                   resolution, known, LINEAR, widenings)
+        if slopes is not None:
+            self.slopes.pop(key, None)
+            self.slopes[key] = slopes
+        return trip
 
     def clocked_trip(self, code, static, step=30e-6, resolution=10e-6):
         """The trip point in clocked operation, by a search that starts where the static one predicts it."""

@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 
 class SearchError(RuntimeError):
     pass
@@ -43,26 +45,120 @@ def trip_point(decide, low, high, resolution, widenings=6):
     return bisect(decide, low, high, resolution)
 
 
-def trip_near(decide, estimate, step, resolution, widenings=9):
-    """The input at which decide(input) turns from false to true, searched outwards from an estimate.
+# Inputs tried about a predicted trip point lie this part of the resolution to either side, so that the two about a
+# good prediction make a bracket within the resolution.
+BESIDE = 0.45
 
-    The estimate is tried first and then a point one step towards the side where the output must change. While the
-    output keeps its level the step doubles, so a trip point far from the estimate is still found, and the last two
-    points tried bracket the trip point for the bisection.
+# A predicted trip point beyond this many steps of the search's outward reach is taken only as far as the reach.
+REACH = 4
+
+
+def zero_between(first, second, linear):
+    """Where the line through two evaluations' levels crosses zero, at the latest instant at which both are linear.
+
+    Each evaluation is an input and its levels. None where no instant serves or the levels fall with the input.
+    """
+    (one, one_levels), (other, other_levels) = first, second
+    usable = (np.abs(one_levels) <= linear) & (np.abs(other_levels) <= linear) & (one_levels != other_levels)
+    if one == other or not usable.any():
+        return None
+    index = np.flatnonzero(usable)[-1]
+    slope = (other_levels[index] - one_levels[index]) / (other - one)
+    return one - one_levels[index] / slope if slope > 0 else None
+
+
+def zero_along(point, slopes, linear):
+    """Where one evaluation's levels reach zero along the slopes of an earlier search, or None."""
+    value, levels = point
+    usable = (np.abs(levels) <= linear) & np.isfinite(slopes) & (slopes > 0)
+    if not usable.any():
+        return None
+    index = np.flatnonzero(usable)[-1]
+    return value - levels[index] / slopes[index]
+
+
+def slopes_between(low, high, linear):
+    """The levels' slope against the input at each instant at which both evaluations are linear, NaN elsewhere."""
+    (lower, lower_levels), (upper, upper_levels) = low, high
+    slopes = (upper_levels - lower_levels) / (upper - lower)
+    usable = (np.abs(lower_levels) <= linear) & (np.abs(upper_levels) <= linear) & (slopes > 0)
+    return np.where(usable, slopes, np.nan) if usable.any() else None
+
+
+def guided_trip(evaluate, estimate, step, resolution, slopes=None, linear=0.1, widenings=9):
+    """The input at which a decision turns from false to true, searched from an estimate, and the slopes found there.
+
+    evaluate(input) gives the decision and its levels: a regenerating latch's differential at fixed instants, which
+    grows in proportion to the input's distance from the trip point until it nears the linear level. Each input
+    tried lies just under half a resolution past the trip point that the line through the two nearest evaluations
+    predicts, or one evaluation and the slopes of an earlier search, so two evaluations about a good prediction end
+    the search. Without a prediction the search steps outwards from the estimate, doubling the step while the
+    decision keeps its level, and the second prediction in a row that misses is followed by a bisection or an
+    outward step. The answer is the middle of two inputs decided either way, no more than the resolution apart.
     """
     if step <= 0 or resolution <= 0:
         raise SearchError(f"a search needs a positive step and resolution, not {step}, {resolution}")
-    inside, inside_high = estimate, decide(estimate)
-    for attempt in range(widenings + 1):
-        outside = inside - step if inside_high else inside + step
-        if decide(outside) != inside_high:
-            break
-        inside, step = outside, 2 * step
-    else:
-        raise SearchError(f"the output never changed between {estimate:.6g} and {outside:.6g}")
-    low, high = (outside, inside) if inside_high else (inside, outside)
+    points = {}
 
-    return bisect(decide, low, high, resolution)
+    def tried(value):
+        high, levels = evaluate(value)
+        levels = np.asarray(levels, dtype=float)
+        if levels.ndim != 1 or not levels.size or not np.isfinite(levels).all():
+            raise SearchError(f"the levels at {value:.6g} are missing or not finite")
+        if points and levels.shape != next(iter(points.values()))[1].shape:
+            raise SearchError(f"the levels at {value:.6g} have {levels.size} instants, unlike the others")
+        points[value] = (bool(high), levels)
+        return bool(high)
+
+    tried(estimate)
+    outwards, missed, widened = step, 0, 0
+    for attempt in range(2 * widenings + 200):
+        lows = sorted(value for value, (high, _) in points.items() if not high)
+        highs = sorted(value for value, (high, _) in points.items() if high)
+        low, high = (lows[-1] if lows else None), (highs[0] if highs else None)
+
+        # Inside a bracket
+        if low is not None and high is not None:
+            if low > high:
+                raise SearchError(f"the output is high at {high:.6g} and low at {low:.6g}, so its sign is inverted")
+            if high - low <= resolution:
+                return (low + high) / 2, slopes_between((low, points[low][1]), (high, points[high][1]), linear)
+            prediction = None if missed > 1 else zero_between((low, points[low][1]), (high, points[high][1]), linear)
+            if prediction is None or not low < prediction < high:
+                tried((low + high) / 2)
+                missed = 0
+                continue
+            prediction = min(max(prediction, low + BESIDE * resolution), high - BESIDE * resolution)
+            if prediction - low > high - prediction:
+                following = prediction - BESIDE * resolution
+            else:
+                following = prediction + BESIDE * resolution
+
+            # A bracket just over the resolution wide leaves no room beside its ends
+            if not low + resolution / 100 < following < high - resolution / 100:
+                following = (low + high) / 2
+            missed = missed + 1 if tried(following) != (following > prediction) else 0
+            continue
+
+        # One side only, outwards
+        nearest, direction = (low, +1) if high is None else (high, -1)
+        prediction = None
+        if missed < 2:
+            side = sorted(points, key=lambda value: abs(value - nearest))
+            if len(side) > 1:
+                prediction = zero_between((side[0], points[side[0]][1]), (side[1], points[side[1]][1]), linear)
+            elif slopes is not None:
+                prediction = zero_along((nearest, points[nearest][1]), slopes, linear)
+        if prediction is not None and (prediction - nearest) * direction > 0:
+            past = abs(prediction - nearest) + BESIDE * resolution
+            flipped = tried(nearest + direction * min(past, REACH * outwards)) == (direction > 0)
+            missed, outwards = 0 if flipped else missed + 1, 2 * outwards
+            continue
+        if widened > widenings:
+            raise SearchError(f"the output never changed between {estimate:.6g} and {nearest:.6g}")
+        tried(nearest + direction * outwards)
+        outwards, missed, widened = 2 * outwards, 0, widened + 1
+    raise SearchError(f"no trip point within {resolution:.3g} after {len(points)} decisions from {estimate:.6g}")
 
 
 def level_point(measure, level, guess, slope, resolution, attempts=8):

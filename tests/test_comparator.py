@@ -61,19 +61,26 @@ def test_the_default_pattern_is_one_millivolt_and_scales_with_the_overdrive():
     assert [float(value) for value in scaled[5::4]] == [-5e-6, 5e-6, -5e-6, 5e-6]
 
 
+def regenerated(distance):
+    """A latch's differential at the comparator's instants, 0.25 mV per uV from the trip point 0.4 ns after the edge."""
+    grown = 250.0 * distance * np.exp((comparator.INSTANTS - 0.4e-9) / 80e-12)
+    return 1.8 * np.tanh(grown / 1.8)
+
+
 class Line(comparator.Comparator):
     """A comparator without ngspice whose clocked trip point lies at a given input."""
 
     def __init__(self, trip):
-        self.trip_point, self.tried, self.code = trip, [], None
+        self.trip_point, self.tried, self.code, self.slopes = trip, [], None, {}
+        self.period, self.high = comparator.PERIOD, comparator.PERIOD / 2
 
     def set_code(self, code):
         self.code = code
 
-    def decide(self, differential, clocked=False):
+    def evaluate(self, differential, clocked=False):
         assert clocked
         self.tried.append(differential)
-        return differential > self.trip_point
+        return differential > self.trip_point, regenerated(differential - self.trip_point)
 
 
 def test_the_clocked_search_starts_above_the_static_trip_point_and_finds_the_clocked_one():
@@ -89,6 +96,24 @@ def test_the_clocked_search_below_zero_scales_the_static_trip_point_outwards():
     found = line.clocked_trip(3, -2e-3)
     assert line.tried[0] == pytest.approx(-1.0035 * 2e-3 + 40e-6)
     assert found == pytest.approx(-2.02e-3, abs=10e-6)
+
+
+def test_a_search_takes_the_latch_slopes_of_the_one_before():
+    line = Line(trip=2.08e-3)
+    line.clocked_trip(7, 2e-3)
+    first = len(line.tried)
+    line.trip_point = 1.2337e-3
+    assert line.refine(8, 1.25e-3) == pytest.approx(1.2337e-3, abs=5e-6)
+    assert first == 3 and len(line.tried) - first == 3
+    assert list(line.slopes) == [(True, comparator.PERIOD, comparator.PERIOD / 2)]
+
+
+def test_a_search_at_a_new_clock_takes_the_slopes_of_the_latest_clocked_one():
+    macro = Clocked({16: 0.25e-3}, {(20e-9, 12e-9): 0.1})
+    macro.refine(16, 0.26e-3)
+    macro.clock_trips({16: 0.25e-3}, 20e-9, 12e-9, expected=30e-6)
+    assert len(macro.tried[(20e-9, 12e-9, 16)]) <= 3
+    assert list(macro.slopes) == [(True, 20e-9, 10e-9), (True, 20e-9, 12e-9)]
 
 
 class Recorder:
@@ -240,7 +265,7 @@ class Clocked(comparator.Comparator):
     """A comparator without ngspice whose clocked trip point moves in proportion to itself at another clock."""
 
     def __init__(self, trips, moves):
-        self.trips, self.moves, self.code, self.tried = trips, moves, None, {}
+        self.trips, self.moves, self.code, self.tried, self.slopes = trips, moves, None, {}, {}
         self.period, self.high = comparator.PERIOD, comparator.PERIOD / 2
 
     def set_clock(self, period=comparator.PERIOD, high=comparator.PERIOD / 2):
@@ -249,10 +274,11 @@ class Clocked(comparator.Comparator):
     def set_code(self, code):
         self.code = code
 
-    def decide(self, differential, clocked=False):
+    def evaluate(self, differential, clocked=False):
         assert clocked
         self.tried.setdefault((self.period, self.high, self.code), []).append(differential)
-        return differential > self.trips[self.code] * (1 + self.moves.get((self.period, self.high), 0.0))
+        trip = self.trips[self.code] * (1 + self.moves.get((self.period, self.high), 0.0))
+        return differential > trip, regenerated(differential - trip)
 
 
 def test_trip_points_at_another_clock_start_from_the_reference_and_move_with_it():
@@ -293,6 +319,7 @@ class Static(comparator.Comparator):
         self.zero, self.latch, self.slope, self.tried = zero, threshold, gain, []
         self.evaluations = self.operating_points = 0
         self.threshold = self.gain = None
+        self.slopes, self.period, self.high = {}, comparator.PERIOD, comparator.PERIOD / 2
 
     def set_code(self, code):
         self.code = code
@@ -300,10 +327,11 @@ class Static(comparator.Comparator):
     def preamp_output(self, differential):
         return self.slope * (differential - self.zero)
 
-    def decide(self, differential, clocked=False):
+    def evaluate(self, differential, clocked=False):
         assert not clocked
         self.tried.append(differential)
-        return self.preamp_output(differential) > self.latch
+        beyond = self.preamp_output(differential) - self.latch
+        return beyond > 0, regenerated(beyond / self.slope)
 
 
 @pytest.mark.parametrize("threshold", [-0.25e-3 * 30, -0.05e-3 * 30, -0.6e-3 * 30, 0.1e-3 * 30])
