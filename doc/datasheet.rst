@@ -86,7 +86,7 @@ Electrical characteristics
 
 The table gives each row of the specification with its limit, its value at the typical corner (tt, 27 C, 1.80 V)
 and its worst value over the five corners with the corner, temperature and common mode where it occurs. The figures
-come from the clean-clone CI run of 2026-12-26 on commit 535e0ef, which ran ``signoff run`` on both
+come from the clean-clone CI run of 2026-12-26 on commit 217db70, which ran ``signoff run`` on both
 configurations. Rows ``trip_clock_shift``, ``trimmed_clock_shift`` and ``test_shift`` are the project's own, beside
 the specification's. In the rows marked "extracted core" the preamplifier, latch and SR stage are the extracted layout,
 while the bias, trim DAC and test switches are schematics with estimated wire loads. The sign-off tool labels those
@@ -116,7 +116,7 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
    * - ``decision_time``
      - at most 4 ns
      - 0.8418 ns
-     - 2.109 ns
+     - 2.11 ns
      - ss_m40C_1v62 temp=-40 vcm=0.6
      - extracted core
    * - ``offset_sigma``
@@ -133,14 +133,14 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - extracted core
    * - ``trim_step``
      - at most 1 mV
-     - 0.8612 mV
-     - 0.8723 mV
+     - 0.8613 mV
+     - 0.8724 mV
      - ff_085C_1v98 temp=85 vcm=0.6
      - extracted core
    * - ``residual_offset``
      - at most 0.8 mV
-     - 0.4391 mV
-     - 0.5764 mV
+     - 0.4385 mV
+     - 0.5722 mV
      - ff_085C_1v98 temp=85 vcm=0.45 sample 4
      - extracted core
    * - ``input_noise``
@@ -163,8 +163,8 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - extracted core
    * - ``model_trip_error``
      - at most 0.3 mV
-     - 0.0341 mV
-     - 0.0536 mV
+     - 0.0345 mV
+     - 0.0518 mV
      - fs_085C_1v62 vcm=0.45
      - model against extracted core
    * - ``logic_bench``
@@ -205,8 +205,8 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - extracted core
    * - ``trim_step_min``
      - at least 0.01 mV
-     - 0.7494 mV
-     - 0.7256 mV
+     - 0.7492 mV
+     - 0.7254 mV
      - fs_085C_1v62 temp=-40 vcm=0.3
      - extracted core
    * - ``preamp_headroom``
@@ -217,8 +217,8 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - preamplifier schematic
    * - ``trip_clock_shift``
      - at most 0.2 mV
-     - 0.03 mV
-     - 0.0875 mV
+     - 0.0366 mV
+     - 0.0806 mV
      - fs_085C_1v62 vcm=0.45
      - extracted core
    * - ``test_shift``
@@ -229,14 +229,14 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - extracted core
    * - ``trimmed_clock_shift``
      - at most 0.2 mV
-     - 0.1204 mV
-     - 0.1489 mV
+     - 0.1124 mV
+     - 0.1541 mV
      - ff_085C_1v98 temp=85 vcm=0.45 sample 4
      - extracted core
    * - ``core_decision_time``
      - at most 4 ns
-     - 0.8339 ns
-     - 2.109 ns
+     - 0.8341 ns
+     - 2.11 ns
      - ss_m40C_1v62 vcm=0.6
      - extracted core
 

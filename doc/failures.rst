@@ -259,7 +259,11 @@ CI's cost with the trip point across clocks
    below the preamplifier's zero, the clocked trip point 40 uV above the static one, a sample's move from its own
    static-to-clocked distance), test mode's shift is measured in bench ``clock``'s five runs instead of bench
    ``trim``'s twenty, and the kickback transient takes 100 ps steps. The second pair spent 150.9 against 130.6 CPU
-   minutes, 1.16 times, with other runs loading the machine. Left open: the aim is missed by a hundredth.
+   minutes, 1.16 times, with other runs loading the machine. Each search still spent one decision on each halving of
+   its bracket, and a sample far from its estimate four to six more. The searches now take their next input from the
+   latch's outputs, whose difference grows in proportion to the input's distance from the trip point while they
+   regenerate, and end, as before, only on two decisions either way no more than the resolution apart. The third
+   pair, on commit 217db70, spent 98.7 against 97.5 CPU minutes, 1.01 times.
 
 Model bench search that stopped short of a fault
    The first run of the model bench on the patched copy with trim bits 3 and 4 swapped stopped with "the output never

@@ -78,7 +78,7 @@ before the fall would ask for the input by 6 ns, which no run has checked.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-26 on commit 535e0ef, made by `signoff run
+Figures from the clean-clone CI run of 2026-12-26 on commit 217db70, made by `signoff run
 signoff/lilvane_core.toml` and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the
 extracted layout in every row that uses the whole macro: function, decision time, offset, trim, residual offset,
 supply current, stability, kickback, the trip point across clocks, test mode's shift and the model's agreement, and
@@ -98,36 +98,37 @@ bench set. The datasheet, "Lilvane datasheet", gives the same figures with the s
 |---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
 | function | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
-| decision_time | at most 4 | ns | 0.8418 | 2.109 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
+| decision_time | at most 4 | ns | 0.8418 | 2.11 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
 | offset_sigma | at most 2.5 | mV | 1.906 | 1.906 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
 | trim_range | at least 10 | mV | 11.67 | 11.32 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
-| trim_step | at most 1 | mV | 0.8612 | 0.8723 | ff_085C_1v98 temp=85 vcm=0.6 | schematic |
-| residual_offset | at most 0.8 | mV | 0.4391 | 0.5764 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
+| trim_step | at most 1 | mV | 0.8613 | 0.8724 | ff_085C_1v98 temp=85 vcm=0.6 | schematic |
+| residual_offset | at most 0.8 | mV | 0.4385 | 0.5722 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
 | input_noise | at most 250 | uV | 116.1 | 119.2 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
 | supply_current | at most 350 | uA | 239.1 | 239.1 | tt_027C_1v80 vcm=0.45 | schematic |
 | preamp_stability | at least 60 | deg | 66.27 | 64.25 | sf_m40C_1v98 temp=85 vcm=0.45 | schematic |
-| model_trip_error | at most 0.3 | mV | 0.0341 | 0.0536 | fs_085C_1v62 vcm=0.45 | schematic |
+| model_trip_error | at most 0.3 | mV | 0.0345 | 0.0518 | fs_085C_1v62 vcm=0.45 | schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | logic_reset | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | flow_violations | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | flow_setup_slack | at least 0 | ns | 2.83 | 2.83 | tt_027C_1v80 | configured |
 | flow_hold_slack | at least 0 | ns | 0.26 | 0.26 | tt_027C_1v80 | configured |
 | kickback | at most 0.5 (stretch) | mV | 17.74 | 29.78 | fs_085C_1v62 vcm=0.3 | schematic |
-| trim_step_min | at least 0.01 | mV | 0.7494 | 0.7256 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| trim_step_min | at least 0.01 | mV | 0.7492 | 0.7254 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
 | preamp_headroom | at least 50 | mV | 121 | 60.76 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
-| trip_clock_shift | at most 0.2 | mV | 0.03 | 0.0875 | fs_085C_1v62 vcm=0.45 | schematic |
+| trip_clock_shift | at most 0.2 | mV | 0.0366 | 0.0806 | fs_085C_1v62 vcm=0.45 | schematic |
 | test_shift | at most 0.1 | step | 0.0275 | 0.0308 | ff_085C_1v98 vcm=0.45 | schematic |
-| trimmed_clock_shift | at most 0.2 | mV | 0.1204 | 0.1489 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
-| core_decision_time | at most 4 | ns | 0.8339 | 2.109 | ss_m40C_1v62 vcm=0.6 | layout |
+| trimmed_clock_shift | at most 0.2 | mV | 0.1124 | 0.1541 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
+| core_decision_time | at most 4 | ns | 0.8341 | 2.11 | ss_m40C_1v62 vcm=0.6 | layout |
 
 Both configurations ended SIGNOFF PASS, and `signoff/pending` is empty. The core's configuration ran DRC with the
 KLayout deck and Magic's full rules, LVS, extraction, its row and the layout fault, which LVS caught. The main
 configuration met every row but the stretch row `kickback`, and its three planted faults were caught: the trim
 steering by `function_typical` (5 wrong decisions), the swapped trim bits by `model_trip_error` (6.0 to 6.9 mV at
-the five corners) and the counter's short skip by `logic_bench` (312 failures). A second clean-clone run of commit
-1624f02 earlier the same day, whose circuit is the same, also ended SIGNOFF PASS for both configurations.
+the five corners) and the counter's short skip by `logic_bench` (312 failures). Clean-clone runs of commits 1624f02
+and 535e0ef earlier the same day, whose circuit is the same, also ended SIGNOFF PASS for both configurations, with
+every figure within the search resolution of these.
 
-The trim step in clocked operation spans 0.726 mV (fs, -40 C, vcm 0.3, where the range is the smallest, 11.32 mV) to
+The trim step in clocked operation spans 0.725 mV (fs, -40 C, vcm 0.3, where the range is the smallest, 11.32 mV) to
 0.872 mV (ff, 85 C, vcm 0.6), a ratio of 1.20 against the 1.55 that the two limits leave, where the DAC before the
 split spanned 0.70 to 0.924 mV. The clocked step is within 0.5 % of the static one at every corner, because the trim
 no longer depends on the mirrors' recovery. The static trip points of the trim bench come from the latch's threshold
@@ -156,9 +157,9 @@ It leaves out 25 MHz and 40 % duty because it runs 100 times in CI (see "Cost of
 With the DAC that steered its units into the folding nodes alone, bench `clock` moved code 31 by +0.41 mV at 60 %
 duty and by -0.29 mV at 25 MHz at the typical corner (extracted core, vcm 0.45), and a trimmed sample moved by 0.265
 mV. The split DAC takes the mirrors' recovery out of the trim's shift. In the CI run of the results the nominal die
-moved by at most 0.030 mV at tt, 0.025 mV at ss, -40 C and sf, -40 C, 0.080 mV at ff, 85 C and 0.088 mV at fs, 85 C
-(row `trip_clock_shift`), the largest at code 31 and 25 MHz. The 100 trimmed samples moved by at most 0.149 mV at 60
-% duty (row `trimmed_clock_shift`, ff, 85 C, sample 4), and by 0.030 mV at the median: mismatch that reaches the
+moved by at most 0.037 mV at tt, 0.022 mV at ss, -40 C, 0.021 mV at sf, -40 C, 0.079 mV at ff, 85 C and 0.081 mV at
+fs, 85 C (row `trip_clock_shift`), the largest at code 31 and 25 MHz. The 100 trimmed samples moved by at most 0.154 mV
+at 60 % duty (row `trimmed_clock_shift`, ff, 85 C, sample 4), and by 0.030 mV at the median: mismatch that reaches the
 latch through the mirrors still moves each die a little with the recovery. "Behavioural model" sets the model's moves
 beside the transistors'. Once outside CI, `make clock_10mhz` (bench `clock_10mhz`, extracted core, vcm 0.45,
 2026-12-26) moved the trip points at codes 0, 16 and 31 from 50 MHz to 10 MHz at 50 % duty by at most 0.04 mV at tt,
@@ -218,45 +219,50 @@ CI must end within the landing's 120 minutes on a machine of two cores. A static
 preamplifier's output reaches the latch's own threshold, and that threshold does not change with the code, so the
 trim, residual, offset, decision and clock benches make one search at code 16 and take every other static trip point
 from one or two operating points in reset. That search starts 0.2 mV below the preamplifier's zero, where bench
-`model` finds the latch's threshold. Clocked searches start from a predicted trip point and step outwards, doubling
-the step while they miss: on the line through the static trip point, from the reference's trip point at another
-clock, and for a mismatch sample at 60 % duty from its own distance between static and clocked trip points. The timed
-decisions use a 20 ps step limit, and the kickback transient a 100 ps one (its deck says what that moved). No row,
-corner, temperature, common mode, sample, code or search resolution was dropped.
+`model` finds the latch's threshold. Clocked searches start from a predicted trip point: on the line through the
+static trip point, from the reference's trip point at another clock, and for a mismatch sample at 60 % duty from its
+own distance between static and clocked trip points. Every search then takes its next input from the latch's own
+outputs, whose difference grows in proportion to the input's distance from the trip point while they regenerate: the
+line through the two nearest decisions, or one decision and the slope that the session's last search left, predicts
+the trip point, and the search tries just under half its resolution to either side of it. Only two decisions either
+way no more than the resolution apart end a search, as before; a prediction that misses twice gives way to a bisection
+or an outward step that doubles. On 20 mismatch samples of bench `residual` at the typical corner this took 248
+decisions against 361 and 350 CPU seconds against 459. The timed decisions use a 20 ps step limit, and the kickback
+transient a 100 ps one (its deck says what that moved). No row, corner, temperature, common mode, sample, code or
+search resolution was dropped.
 
 The two rows on the trip point across clocks cost a bench of their own (`clock`, five runs, 12 clocked searches each,
 three of them at 25 MHz, where an evaluation simulates twice as long) and one more clocked search in each of the 100
 runs of bench `residual`. Bench `clock` also measures test mode's shift, from operating points. The table gives each
-bench's CPU minutes (user plus system) over every run that its rows make, measured on 2026-12-26 on commit 535e0ef by
+bench's CPU minutes (user plus system) over every run that its rows make, measured on 2026-12-26 on commit 217db70 by
 `signoff sim signoff/lilvane.toml BENCH -j 3` under `/usr/bin/time`, held to three cores of the eight-core build
-machine while the two CI runs below held four others. The machine was loaded throughout, so these figures run high
-against the quiet runs of earlier steps (bench residual took 28.8 CPU minutes on 2026-12-25 with the DAC before the
-split and nothing else running).
+machine while the third pair of CI runs below held four others. The earlier figures of the table, measured on commit
+535e0ef before the searches were guided by the latch's outputs and with more load on the machine, are beside them.
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| function | 11 | 16.0 |
-| decision | 20 | 11.9 |
-| offset | 30 | 10.3 |
-| trim | 20 | 19.7 |
-| residual | 100 | 54.0 |
-| noise | 10 | 1.1 |
-| supply | 1 | 3.2 |
-| stability | 10 | 0.3 |
-| kickback | 10 | 2.0 |
-| headroom | 20 | 0.2 |
-| model | 5 | 6.5 |
-| logic | 1 | 0.1 |
-| flow | 1 | 1.4 |
-| clock | 5 | 6.9 |
-| all of the above | | 133.5 |
+| Bench | Runs | CPU minutes | On 535e0ef |
+|---|---|---|---|
+| function | 11 | 10.6 | 16.0 |
+| decision | 20 | 7.2 | 11.9 |
+| offset | 30 | 7.2 | 10.3 |
+| trim | 20 | 13.2 | 19.7 |
+| residual | 100 | 29.1 | 54.0 |
+| noise | 10 | 0.6 | 1.1 |
+| supply | 1 | 2.5 | 3.2 |
+| stability | 10 | 0.3 | 0.3 |
+| kickback | 10 | 1.8 | 2.0 |
+| headroom | 20 | 0.2 | 0.2 |
+| model | 5 | 4.7 | 6.5 |
+| logic | 1 | 0.1 | 0.1 |
+| flow | 1 | 1.3 | 1.4 |
+| clock | 5 | 5.9 | 6.9 |
+| all of the above | | 84.7 | 133.5 |
 
 Beside the benches, CI builds the netlists, layout and counter (with the flow's synthesis), runs the tests, the
 core's configuration (DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the three planted
 faults of the main configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on
-a clean clone with an empty HOME and a copy of the shared folder beside it, timed by `/usr/bin/time`) ran twice on
-2026-12-26, each time beside a clean clone of commit 6020c8f, the last before this step, on the same machine at the
-same time, each held to two cores of its own (`taskset -c 0,1` for this step, `taskset -c 2,3` for 6020c8f):
+a clean clone with an empty HOME and a copy of the shared folder beside it, timed by `/usr/bin/time`) ran three times
+on 2026-12-26, each time beside a clean clone of commit 6020c8f, the last before this step, on the same machine at
+the same time, each held to two cores of its own (`taskset -c 0,1` for this step, `taskset -c 2,3` for 6020c8f):
 
 | Run | Commit | CPU minutes | Wall time | Against 6020c8f beside it |
 |---|---|---|---|---|
@@ -264,15 +270,17 @@ same time, each held to two cores of its own (`taskset -c 0,1` for this step, `t
 | First pair | 6020c8f | 99.6 | 3219 s (54 minutes) | |
 | Second pair | 535e0ef | 150.9 | 4818 s (80 minutes) | 1.16 times |
 | Second pair | 6020c8f | 130.6 | 4185 s (70 minutes) | |
+| Third pair | 217db70 | 98.7 | 3132 s (52 minutes) | 1.01 times |
+| Third pair | 6020c8f | 97.5 | 3113 s (52 minutes) | |
 
-The first pair ran with the same circuit as the second, before the searches started nearer their answers, test
-mode's shift moved from bench trim to bench clock and the kickback transient took 100 ps steps. During the second
-pair the bench measurement above and the crossings held the other four cores, so both runs took longer than in the
-first. Every run ended SIGNOFF PASS for both configurations. Held to two cores, this step's CI took 80 minutes, within
-the 90 that this step allowed and the landing's 120. Its CPU time, 1.16 times that of commit 6020c8f beside it, misses
-the aim of 1.15 times by a hundredth: the new rows added about 22 CPU minutes in the first pair, and the savings above
-win back most but not all of it. The same work varies by a fifth in CPU time from run to run on a loaded machine (the
-same commit 6020c8f took 99.6 and 130.6 CPU minutes in the two pairs), so a figure this near the aim says little.
+All three pairs ran the same circuit. The first ran before the searches started nearer their answers, test mode's
+shift moved from bench trim to bench clock and the kickback transient took 100 ps steps, and the second before the
+searches were guided by the latch's outputs. During the second pair the bench measurement and the crossings held the
+other four cores, and during the third the bench measurement above held three, so the same commit 6020c8f took 99.6,
+130.6 and 97.5 CPU minutes in the three pairs. Every run ended SIGNOFF PASS for both configurations. Held to two
+cores, the CI of commit 217db70 took 52 minutes, within the 90 that this step allows and the landing's 120, and 1.01
+times the CPU time of commit 6020c8f beside it, within the aim of 1.15 times: the guided searches win back the 22 CPU
+minutes or so that the rows on the trip point across clocks added.
 Earlier records of the cost of CI are in the history of this file.
 
 ## Use
