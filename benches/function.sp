@@ -43,7 +43,7 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
+xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test 0 outp outn
 + rst_n ones6 ones5 ones4 ones3 ones2 ones1 ones0 done lilvane
 
 * Next stage

@@ -82,7 +82,7 @@ rtrim2 low_source trim2 1k
 rtrim1 low_source trim1 1k
 rtrim0 low_source trim0 1k
 
-xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvane_analog
+xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test 0 outp outn lilvane_analog
 
 * Next stage
 cload_plus outp 0 20f

@@ -22,7 +22,7 @@ rsource_plus source_plus inp 1k noisy=0
 rsource_minus common inn 1k noisy=0
 vlow low 0 0
 vhigh high 0 {vdd}
-xdut vdd 0 inp inn low ibias high low low low low low outp outn lilvane_analog
+xdut vdd 0 inp inn low ibias high low low low low low low outp outn lilvane_analog
 cload_plus outp 0 20f
 cload_minus outn 0 20f
 

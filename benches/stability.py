@@ -36,7 +36,7 @@ rsource_plus common inp 1k
 rsource_minus common inn 1k
 vlow low 0 0
 vhigh high 0 {{vdd}}
-xdut vdd 0 inp inn low ibias high low low low low low outp outn lilvane_analog
+xdut vdd 0 inp inn low ibias high low low low low low low outp outn lilvane_analog
 cload_plus outp 0 20f
 cload_minus outn 0 20f
 .end

@@ -90,7 +90,7 @@ vtest test_source 0 0
 rtest test_source test 1k
 {trim}
 
-xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvane_analog
+xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test 0 outp outn lilvane_analog
 
 * Next stage
 cload_plus outp 0 20f

@@ -2,7 +2,7 @@
 * in spice/lilvane_core.spice with --schematic.
 
 * Everything but the test counter, for benches in which the counter does not act
-.subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
+.subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn
 xtestsw vdd vss test inp inn vip vin lilvane_testsw
 xbias vdd vss ibias vbp vbl vcasn vcasp lilvane_bias
 xtrimdac vdd vss vbp vcasp trim0 trim1 trim2 trim3 trim4 test foldp foldn gatep gaten lilvane_trimdac
@@ -22,9 +22,9 @@ cwire_outn outn vss 5f
 .ends lilvane_analog
 
 * The counter's definition comes from the bench, as d_cosim or as kit cells
-.subckt lilvane vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
+.subckt lilvane vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn
 + rst_n ones6 ones5 ones4 ones3 ones2 ones1 ones0 done
-xanalog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn lilvane_analog
+xanalog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn lilvane_analog
 xcounter vdd vss clk rst_n test trim0 trim1 trim2 trim3 trim4 outp
 + ones0 ones1 ones2 ones3 ones4 ones5 ones6 done lilvane_counter
 .ends lilvane

@@ -8,7 +8,7 @@ BENCH = Path(__file__).resolve().parent.parent / "benches" / "kickback.sp"
 
 # The macro's pins with each input drawing a given current, so the pin sits 1 mV below its source per uA
 STAND_IN = """
-.subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test outp outn
+.subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn
 rbias ibias vss 10k
 routp outp vss 1meg
 routn outn vss 1meg
