@@ -47,12 +47,16 @@ YIELD_COMMON_MODES := 0.3 0.45
 yield: $(YIELD_RUNS)
 	python3 model/trim_yield.py --dies 10000 --seed 1 \
 		$(foreach vcm,$(YIELD_COMMON_MODES),$(CORNERS:%=build/yield/%/model_parameters_vcm_$(vcm).json))
+	python3 model/trim_yield.py --dies 10000 --seed 1 --mode fast \
+		$(foreach vcm,$(YIELD_COMMON_MODES),$(CORNERS:%=build/yield/%/model_parameters_fast_vcm_$(vcm).json))
 
 $(YIELD_RUNS): yield_%: all
 	signoff sim $(CONFIG) model --corner $* --at vcm=0.3,0.45 -j 1 --out build/yield/$*
 	for vcm in $(YIELD_COMMON_MODES); do \
 		cp build/yield/$*/spec/model/$*_vcm_$$vcm/model_parameters.json build/yield/$*/model_parameters_vcm_$$vcm.json \
 			|| exit 1; \
+		cp build/yield/$*/spec/model/$*_vcm_$$vcm/model_parameters_fast.json \
+			build/yield/$*/model_parameters_fast_vcm_$$vcm.json || exit 1; \
 	done
 	cp build/yield/$*/model_parameters_vcm_0.45.json build/yield/$*/model_parameters.json
 

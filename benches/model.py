@@ -40,6 +40,9 @@ HIGH = PERIOD / 2
 # other clocks, so the model interpolates or runs towards full recovery between them.
 SHORT_PERIOD = 18e-9
 
+# Fast mode's clock
+FAST_PERIOD, FAST_HIGH = 10e-9, 5e-9
+
 # A first step of a search just under four resolutions of 10 uV leaves two halvings once it brackets the trip point
 SEARCH_STEP = 39e-6
 
@@ -78,17 +81,20 @@ def set_code(code):
         session.command(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}")
 
 
-def set_period(period):
-    pulse = clock_pulse(vdd, period, HIGH)
+def set_period(period, high=HIGH):
+    pulse = clock_pulse(vdd, period, high)
     session.command(f"alter @vclock[pulse] = [ {' '.join(f'{value:.6g}' for value in pulse)} ]")
 
 
-def alternating():
-    """Levels and PWL points of the timed pattern: each decision flips, the overdrive growing every second one."""
+def alternating(period=PERIOD):
+    """Levels and PWL points of the timed pattern: each decision flips, the overdrive growing every second one.
+
+    Each level changes a quarter period after the edge that decides the one before, once the latch holds.
+    """
     levels = [-OVERDRIVES[0]] + [sign * overdrive for overdrive in OVERDRIVES for sign in (+1, -1)]
     points, level = [(0.0, levels[0])], levels[0]
     for index, value in enumerate(levels[1:]):
-        start = FIRST_EDGE + index * PERIOD + 5e-9
+        start = FIRST_EDGE + index * period + period / 4
         points += [(start, level), (start + 100e-12, value)]
         level = value
     return levels, points
@@ -121,6 +127,8 @@ rclock clock_source clk 1k
 
 vtest test_source 0 0
 rtest test_source test 1k
+vfast fast_source 0 0
+rfast fast_source fast 1k
 {trim}
 
 * The DAC's test input apart from the switches', so that its shift shows with the inputs apart
@@ -136,7 +144,7 @@ imirror_minus gaten 0 dc 0
 xtestsw vdd 0 test inp inn vip vin lilvane_testsw
 xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
 xtrimdac vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 dactest foldp foldn gatep gaten lilvane_trimdac
-xcore vdd 0 vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten lilvane_core
+xcore vdd 0 vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten fast lilvane_core
 
 * The macro's estimated wire loads and the next stage
 cwire_vip vip 0 8f
@@ -213,12 +221,12 @@ def sampled(period, differential=0.0, current=0.0, mirrored=0.0):
     return float(np.interp(edge, time, difference))
 
 
-def clocked(period, with_gain=True):
+def clocked(period, with_gain=True, high=HIGH):
     """The output at the static zero, its gain, its transresistance and the share of the mirror's gain recovered.
 
     Each step moves the output up by about the same amount, so the output's own curvature cancels in the ratios.
     """
-    set_period(period)
+    set_period(period, high)
     current = gm_static * INPUT_STEP
     base = sampled(period, static_zero)
     folded = (sampled(period, static_zero, current=-current) - base) / -current
@@ -259,31 +267,60 @@ set_sources(vdactest=vdd)
 core_test_shift = -(sampled(PERIOD, static_zero) - base) / clocked_gain
 set_sources(vdactest=0)
 
-# Timed decisions about the clocked zero, each flipping the outputs
-set_sources(vplus=clocked_zero / 2, vminus=clocked_zero / 2)
-session.command(f"alter @vpattern_plus[pwl] = [ {pwl(points, 0.5)} ]")
-session.command(f"alter @vpattern_minus[pwl] = [ {pwl(points, 0.5)} ]")
-stop = FIRST_EDGE + (len(levels) - 1) * PERIOD + 9e-9
-session.command("save v(clk) v(outp) v(outn) v(xcore.lp) v(xcore.ln)")
-session.command(f"tran 10p {stop:.4g} 0 {TIMED_STEP:.4g}")
-waves = {name: session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)", "v(xcore.lp)", "v(xcore.ln)")}
-session.command("destroy all")
-session.command("remcirc")
-time, half = waves["time"], vdd / 2
-split, decided, flips = [], [], []
-for index in range(1, len(levels)):
-    edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + index * PERIOD - 2e-9, True)
-    split.append(crossing(time, np.abs(waves["v(xcore.lp)"] - waves["v(xcore.ln)"]), half, edge, True) - edge)
-    late = np.searchsorted(time, edge + 8e-9)
-    decided.append(waves["v(outp)"][late] > waves["v(outn)"][late])
-    if index > 1 and decided[-1] != decided[-2]:
-        rising, falling = ("v(outp)", "v(outn)") if decided[-1] else ("v(outn)", "v(outp)")
-        valid = max(crossing(time, waves[rising], half, edge, True), crossing(time, waves[falling], half, edge, False))
-        flips.append(valid - edge - split[-1])
-if not flips:
-    raise SimulationError(f"no timed decision flipped the outputs: {list(zip(levels[1:], decided))}")
-threshold, split_at_1mv, tau, residue = regeneration_fit(levels[1:], split, decided)
+def timed(zero, period=PERIOD, high=HIGH):
+    """The latch's threshold, delay at 1 mV, time constant and fit residue, and the SR's delays, from decisions about
+    a clocked zero that flip the outputs."""
+    levels, points = alternating(period)
+    set_period(period, high)
+    set_sources(vplus=zero / 2, vminus=zero / 2)
+    session.command(f"alter @vpattern_plus[pwl] = [ {pwl(points, 0.5)} ]")
+    session.command(f"alter @vpattern_minus[pwl] = [ {pwl(points, 0.5)} ]")
+    late = min(8e-9, high - 1e-9)
+    stop = FIRST_EDGE + (len(levels) - 1) * period + late + 1e-9
+    session.command("save v(clk) v(outp) v(outn) v(xcore.lp) v(xcore.ln)")
+    session.command(f"tran 10p {stop:.4g} 0 {TIMED_STEP:.4g}")
+    waves = {name: session.vector(name) for name in ("time", "v(clk)", "v(outp)", "v(outn)", "v(xcore.lp)",
+                                                     "v(xcore.ln)")}
+    session.command("destroy all")
+    session.command(f"alter @vpattern_plus[pwl] = [ {pwl(points, 0)} ]")
+    session.command(f"alter @vpattern_minus[pwl] = [ {pwl(points, 0)} ]")
+    time, half = waves["time"], vdd / 2
+    split, decided, flips = [], [], []
+    for index in range(1, len(levels)):
+        edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + index * period - 2e-9, True)
+        split.append(crossing(time, np.abs(waves["v(xcore.lp)"] - waves["v(xcore.ln)"]), half, edge, True) - edge)
+        decided.append(waves["v(outp)"][np.searchsorted(time, edge + late)] > waves["v(outn)"][np.searchsorted(
+            time, edge + late)])
+        if index > 1 and decided[-1] != decided[-2]:
+            rising, falling = ("v(outp)", "v(outn)") if decided[-1] else ("v(outn)", "v(outp)")
+            valid = max(crossing(time, waves[rising], half, edge, True),
+                        crossing(time, waves[falling], half, edge, False))
+            flips.append(valid - edge - split[-1])
+    if not flips:
+        raise SimulationError(f"no timed decision flipped the outputs: {list(zip(levels[1:], decided))}")
+    return regeneration_fit(levels[1:], split, decided), flips
+
+
+(threshold, split_at_1mv, tau, residue), flips = timed(clocked_zero)
 latch_delay = split_at_1mv + float(np.mean(flips))
+
+# Fast mode at 100 MHz: the clocked samples give the recovery after 5 ns of reset directly
+set_sources(vfast=vdd)
+fast_base, fast_gain, fast_transresistance, fast_recovery = clocked(FAST_PERIOD, high=FAST_HIGH)
+fast_reset = FAST_PERIOD - FAST_HIGH
+fast_gm = -fast_gain / fast_transresistance
+fast_zero = static_zero - fast_base / fast_gain
+set_code(far_code)
+fast_far = far_zeros[far_code] - sampled(FAST_PERIOD, far_zeros[far_code]) / fast_gain
+set_code(REFERENCE_CODE)
+(fast_threshold, fast_split, fast_tau, fast_residue), fast_flips = timed(fast_zero, FAST_PERIOD, FAST_HIGH)
+fast_delay = fast_split + float(np.mean(fast_flips))
+set_sources(vfast=0)
+set_period(PERIOD)
+session.command("remcirc")
+if not 0 < fast_recovery < short_recovery:
+    raise SimulationError(f"the mirrors recovered {fast_recovery:.4g} after {fast_reset * 1e9:.3g} ns of reset, not "
+                          f"less than the {short_recovery:.4g} after {short_reset * 1e9:.3g} ns")
 
 # DAC alone, its folding and diode nodes held at the core's levels
 load("dac", f"""* Lilvane trim DAC's fold and sink currents
@@ -410,6 +447,20 @@ comparator = from_environment(session=session)
 measured = {code: comparator.refine(code, float(model.trip(code)), SEARCH_STEP) for code in CODES_COMPARED}
 errors = {code: measured[code] - float(model.trip(code)) for code in CODES_COMPARED}
 
+# Fast mode's model: the same blocks, with fast mode's clocked figures, latch and DAC factor
+fast_parameters = dict(parameters, gm_clocked=fast_gm, recovery=fast_recovery, reset_time=fast_reset,
+                       trip_reference=fast_zero + fast_threshold, latch_delay=fast_delay, latch_tau=fast_tau,
+                       dac_factor=1.0)
+plain = Model(fast_parameters)
+fast_parameters["dac_factor"] = (fast_far - fast_zero) / float(plain.trip(far_code) - plain.trip(REFERENCE_CODE))
+(folder / "model_parameters_fast.json").write_text(json.dumps(fast_parameters, indent=1))
+fast_model = Model(fast_parameters)
+
+comparator.set_clock(FAST_PERIOD, FAST_HIGH)
+comparator.set_fast(True)
+fast_measured = {code: comparator.refine(code, float(fast_model.trip(code)), SEARCH_STEP) for code in CODES_COMPARED}
+fast_errors = {code: fast_measured[code] - float(fast_model.trip(code)) for code in CODES_COMPARED}
+
 moved = {}
 for period, high in OTHER_CLOCKS:
     for code in CODES_MOVED:
@@ -453,5 +504,21 @@ print(f"core_test_shift_mv = {core_test_shift * 1e3:.4f}")
 print(f"model_offset_sigma_mv = {model.offset_sigma() * 1e3:.4f}")
 print(f"model_noise_uv = {model.noise() * 1e6:.2f}")
 print(f"model_decision_1mv_ns = {float(model.decision_time(1e-3)) * 1e9:.4f}")
+print(f"fast_clocked_gain = {fast_gain:.3f}")
+print(f"fast_gm_clocked_ms = {fast_gm * 1e3:.5f}")
+print(f"fast_recovery = {fast_recovery:.4f}")
+print(f"fast_output_zero_mv = {fast_zero * 1e3:.4f}")
+print(f"fast_dac_factor = {fast_model.dac_factor:.5f}")
+print(f"fast_latch_threshold_mv = {fast_threshold * 1e3:.4f}")
+print(f"fast_latch_tau_ps = {fast_tau * 1e12:.2f}")
+print(f"fast_latch_fit_residue_ps = {fast_residue * 1e12:.2f}")
+print(f"fast_sr_delay_ps = {np.mean(fast_flips) * 1e12:.2f}")
+for code in CODES_COMPARED:
+    print(f"fast_model_trip{code}_mv = {float(fast_model.trip(code)) * 1e3:.4f}")
+    print(f"fast_transistor_trip{code}_mv = {fast_measured[code] * 1e3:.4f}")
+print(f"fast_model_step_mv = {fast_model.step() * 1e3:.4f}")
+print(f"fast_model_noise_uv = {fast_model.noise() * 1e6:.2f}")
+print(f"fast_model_decision_1mv_ns = {float(fast_model.decision_time(1e-3)) * 1e9:.4f}")
 print(f"evaluations = {comparator.evaluations}")
 print(f"trip_error_mv = {max(abs(error) for error in errors.values()) * 1e3:.4f}")
+print(f"trip_error_fast_mv = {max(abs(error) for error in fast_errors.values()) * 1e3:.4f}")

@@ -88,9 +88,11 @@ rclock clock_source clk 1k
 * Static controls
 vtest test_source 0 0
 rtest test_source test 1k
+vfast fast_source 0 0
+rfast fast_source fast 1k
 {trim}
 
-xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test 0 outp outn lilvane_analog
+xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn lilvane_analog
 
 * Next stage
 cload_plus outp 0 20f
@@ -187,6 +189,10 @@ class Comparator:
     def set_test(self, on):
         """Test mode, in which the test switches join both preamplifier inputs to inp."""
         self.session.command(f"alter vtest dc = {self.vdd if on else 0}")
+
+    def set_fast(self, on):
+        """Fast mode, in which the latch and SR stage are switched strong."""
+        self.session.command(f"alter vfast dc = {self.vdd if on else 0}")
 
     def set_input(self, differential):
         self.session.command(f"alter vplus dc = {differential / 2:.9g}")

@@ -99,8 +99,8 @@ def step_statistics(steps, nominal):
             "carry_sigma_percent": 100 * np.std(steps[:, CARRY]) / nominal}
 
 
-def label(comparator):
-    return f"{comparator.corner}_vcm_{comparator.vcm:g}"
+def label(comparator, mode=""):
+    return f"{mode + '_' if mode else ''}{comparator.corner}_vcm_{comparator.vcm:g}"
 
 
 def main(arguments=None):
@@ -109,6 +109,7 @@ def main(arguments=None):
     parser.add_argument("files", nargs="+", type=Path)
     parser.add_argument("--dies", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mode", default="", help="a name set before each figure, such as fast")
     arguments = parser.parse_args(arguments)
     if arguments.dies < 1:
         parser.error(f"--dies must be 1 or more, not {arguments.dies}")
@@ -117,7 +118,9 @@ def main(arguments=None):
         comparators = [load(path) for path in arguments.files]
     except ParameterError as error:
         parser.exit(1, f"trim_yield: {error}\n")
-    labels = [label(comparator) for comparator in comparators]
+    if arguments.mode and not arguments.mode.isidentifier():
+        parser.error(f"--mode must be a plain name, not {arguments.mode!r}")
+    labels = [label(comparator, arguments.mode) for comparator in comparators]
     if len(set(labels)) != len(labels):
         parser.exit(1, f"trim_yield: each file must be a corner and common mode of its own, not {labels}\n")
 

@@ -6,7 +6,7 @@
 xtestsw vdd vss test inp inn vip vin lilvane_testsw
 xbias vdd vss ibias vbp vbl vcasn vcasp lilvane_bias
 xtrimdac vdd vss vbp vcasp trim0 trim1 trim2 trim3 trim4 test foldp foldn gatep gaten lilvane_trimdac
-xcore vdd vss vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten lilvane_core
+xcore vdd vss vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten fast lilvane_core
 
 * Estimated wire loads, between the blocks
 cwire_vip vip vss 8f

@@ -445,6 +445,15 @@ def test_the_command_line_prints_each_corner_and_common_mode(tmp_path, parameter
         assert float(lines[f"{name}_largest_step_max_mv"]) > float(lines[f"{name}_step_mv"])
 
 
+def test_the_command_line_names_a_mode_before_each_figure_and_refuses_a_garbled_one(capsys):
+    main([str(CASE), "--dies", "50", "--mode", "fast"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert "fast_tt_027C_1v80_vcm_0.45_max_mv" in lines and "tt_027C_1v80_vcm_0.45_max_mv" not in lines
+    with pytest.raises(SystemExit) as exit:
+        main([str(CASE), "--mode", "fast mode"])
+    assert exit.value.code == 2
+
+
 def test_the_command_line_refuses_a_repeated_corner_and_a_missing_file(tmp_path):
     with pytest.raises(SystemExit) as exit:
         main([str(CASE), str(CASE)])
