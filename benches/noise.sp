@@ -8,7 +8,8 @@
 * and divided by its gain. At the latch's metastable operating point the input pair sits in triode, so
 * .noise there says nothing of the integration phase. The latch term is instead the channel noise of its
 * input pair, 2 x 4kT/gm with gm at its peak after the clock edge, over 1/(2 T) with T the time that
-* the integrating nodes take to fall to mid-supply. Both are referred to the comparator's input.
+* the integrating nodes take to fall to mid-supply. Both are referred to the comparator's input. The
+* estimate is made in normal mode and again in fast mode, whose figures are named _fast.
 
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
@@ -22,7 +23,8 @@ rsource_plus source_plus inp 1k noisy=0
 rsource_minus common inn 1k noisy=0
 vlow low 0 0
 vhigh high 0 {vdd}
-xdut vdd 0 inp inn low ibias high low low low low low low outp outn lilvane_analog
+vfast fast 0 0
+xdut vdd 0 inp inn low ibias high low low low low low fast outp outn lilvane_analog
 cload_plus outp 0 20f
 cload_minus outn 0 20f
 
@@ -37,10 +39,16 @@ clatch_minus latch_outn 0 20f
 
 .control
 * Each analysis makes a new plot, so results are carried between them as variables
+foreach fast 0 1
+save all
+if $fast > 0
+alter vfast dc = $supply
+end
 op
 let common_mode = (v(xdut.xcore.ap) + v(xdut.xcore.an)) / 2
 set common_mode = "$&common_mode"
 set kelvin = "$&v(kelvin)"
+set supply = "$&v(vdd)"
 ac lin 1 1k 1k
 let preamp_gain = abs(v(xdut.xcore.ap) - v(xdut.xcore.an))
 set preamp_gain = "$&preamp_gain"
@@ -59,8 +67,21 @@ let latch_input_uv = 1e6 * sqrt(2 * 4 * boltz * $kelvin / latch_gm / (2 * (integ
 let latch_uv = latch_input_uv / $preamp_gain
 let preamp_uv = $preamp_output_uv * 1e6 / $preamp_gain
 let noise_uv = sqrt(preamp_uv^2 + latch_uv^2)
+if $fast = 0
 echo "common_mode = $common_mode"
 echo "preamp_gain = $preamp_gain"
 print integration_ps latch_gm latch_input_uv latch_uv preamp_uv noise_uv
+else
+echo "common_mode_fast = $common_mode"
+echo "preamp_gain_fast = $preamp_gain"
+let integration_fast_ps = integration_ps
+let latch_gm_fast = latch_gm
+let latch_input_fast_uv = latch_input_uv
+let latch_fast_uv = latch_uv
+let preamp_fast_uv = preamp_uv
+let noise_fast_uv = noise_uv
+print integration_fast_ps latch_gm_fast latch_input_fast_uv latch_fast_uv preamp_fast_uv noise_fast_uv
+end
+end
 .endc
 .end

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import CODES, clock_name, from_environment
+from measure.comparator import CODES, clock_name, from_environment, nearest_zero
 from measure.figures import largest_move, offset, trim_code
 
 # Only 60 % duty, whose 8 ns of reset moved the nominal die's trip point most. The bench runs 100 times in CI, so
@@ -15,6 +15,12 @@ CLOCKS = [(20e-9, 12e-9)]
 # 0.65 times that distance less 9 uV within 28 uV rms, so each search starts there.
 MOVE_SLOPE = 0.65
 MOVE_OFFSET = -9e-6
+
+# Fast mode's 5 ns of reset moves a sample the same way as 60 % duty's 8 ns, and further. Two samples at fs, 85 C
+# and two at tt, -40 C, vcm 0.45, moved 0.09 to 0.12 mV plus 4.7 to 5.0 times their move at 60 % duty (extracted
+# core, fast pin not yet reaching the latch), so each search starts there.
+FAST_MOVE_SLOPE = 4.8
+FAST_MOVE_OFFSET = 0.1e-3
 
 comparator = from_environment()
 
@@ -43,6 +49,13 @@ expected_move = MOVE_SLOPE * (trimmed - static) + MOVE_OFFSET
 found = {clock_name(period, high): comparator.clock_trips({code: trimmed}, period, high, expected=expected_move)
          for period, high in CLOCKS}
 
+# Fast mode at 100 MHz. The tester trims again there and ends on the code nearest zero, which is found from the
+# computed code's trip point and the step. Fast mode leaves the preamplifier and DAC alone, so the step is the one
+# measured above.
+moved = found[clock_name(*CLOCKS[0])][code] - trimmed
+start = comparator.fast_trips({code: trimmed}, expected=FAST_MOVE_SLOPE * moved + FAST_MOVE_OFFSET)[code]
+fast_code, fast_trimmed = nearest_zero(comparator.refine, code, start, step)
+
 print(f"offset_mv = {untrimmed * 1e3:.4f}")
 print(f"step_mv = {step * 1e3:.4f}")
 print(f"code = {code}")
@@ -52,5 +65,9 @@ print(f"residual_mv = {abs(trimmed) * 1e3:.4f}")
 for name, trips in found.items():
     print(f"trimmed_{name}_mv = {trips[code] * 1e3:.4f}")
 print(f"clock_shift_mv = {largest_move({code: trimmed}, found) * 1e3:.4f}")
+print(f"fast_computed_mv = {start * 1e3:.4f}")
+print(f"fast_code = {fast_code}")
+print(f"fast_trimmed_mv = {fast_trimmed * 1e3:.4f}")
+print(f"residual_fast_mv = {abs(fast_trimmed) * 1e3:.4f}")
 print(f"evaluations = {comparator.evaluations}")
 print(f"operating_points = {comparator.operating_points}")

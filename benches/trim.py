@@ -29,6 +29,11 @@ for code, step in ((middle - 1, 15e-6), (CODES - 1, 60e-6), (0, 15e-6)):
 ends = sorted(clocked)
 scale = (clocked[CODES - 1] - clocked[0]) / (trips[-1] - trips[0])
 
+# The same codes in fast mode at 100 MHz, each search from its clocked trip point. The ends come before code 15,
+# so that the line through the middle and an end predicts the others' moves.
+fast = comparator.fast_trips({code: clocked[code] for code in (middle, CODES - 1, 0, middle - 1)})
+fast_scale = (fast[CODES - 1] - fast[0]) / (trips[-1] - trips[0])
+
 for code, trip in enumerate(trips):
     print(f"trip{code}_mv = {trip * 1e3:.4f}")
 for code in ends:
@@ -41,5 +46,11 @@ print(f"static_range_mv = {trim_range(trips) * 1e3:.4f}")
 print(f"step_max_mv = {max(every) * scale * 1e3:.4f}")
 print(f"step_min_mv = {min(every) * scale * 1e3:.4f}")
 print(f"range_mv = {trim_range([clocked[code] for code in ends]) * 1e3:.4f}")
+for code in ends:
+    print(f"fast_trip{code}_mv = {fast[code] * 1e3:.4f}")
+print(f"fast_scale = {fast_scale:.5f}")
+print(f"step_max_fast_mv = {max(every) * fast_scale * 1e3:.4f}")
+print(f"step_min_fast_mv = {min(every) * fast_scale * 1e3:.4f}")
+print(f"range_fast_mv = {trim_range([fast[code] for code in ends]) * 1e3:.4f}")
 print(f"evaluations = {comparator.evaluations}")
 print(f"operating_points = {comparator.operating_points}")

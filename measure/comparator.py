@@ -47,6 +47,9 @@ LATCH_THRESHOLD = -0.2e-3
 CLOCKED_SCALE = 1.0035
 CLOCKED_SHIFT = 40e-6
 
+# Fast mode's clock, as period and high time
+FAST_CLOCK = (10e-9, 5e-9)
+
 # Clocks about the 50 MHz reference at which the trim must hold, shortest reset first, as period and high time
 OTHER_CLOCKS = [(20e-9, 12e-9), (20e-9, 8e-9), (40e-9, 20e-9)]
 
@@ -88,9 +91,11 @@ rclock clock_source clk 1k
 * Static controls
 vtest test_source 0 0
 rtest test_source test 1k
+vfast fast_source 0 0
+rfast fast_source fast 1k
 {trim}
 
-xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test 0 outp outn lilvane_analog
+xdut vdd 0 inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn lilvane_analog
 
 * Next stage
 cload_plus outp 0 20f
@@ -138,6 +143,25 @@ def predicted_move(reference, trips, code):
     return first + slope * (reference[code] - reference[known[0]])
 
 
+def nearest_zero(find, code, trip, step, codes=CODES):
+    """The code whose trip point is nearest zero, and that trip point, as a search from one code's trip point ends.
+
+    The code step by step away from zero comes from the trip point and the step per code, and find(code, estimate)
+    gives each new code's trip point. A code that is tried twice ends the search on the nearest one found.
+    """
+    if not step > 0 or not math.isfinite(trip):
+        raise ValueError(f"the nearest code needs a finite trip point and a positive step, not {trip}, {step}")
+    found = {code: trip}
+    while True:
+        following = min(codes - 1, max(0, round(code - found[code] / step)))
+        if following in found:
+            break
+        found[following] = find(following, found[code] + (following - code) * step)
+        code = following
+    nearest = min(found, key=lambda other: abs(found[other]))
+    return nearest, found[nearest]
+
+
 def decision_delays(waves, vdd, period=PERIOD):
     """Clock edge to valid outputs at each decision of the pattern after the first, which flips both outputs."""
     time, half, delays = waves["time"], vdd / 2, []
@@ -151,6 +175,8 @@ def decision_delays(waves, vdd, period=PERIOD):
 
 class Comparator:
     """The analog macro in one ngspice session: its trim code and input are changed with alter, never re-read."""
+
+    fast = False
 
     def __init__(self, folder, header, netlist, root, vdd, includes=(), session=None):
         self.folder, self.vdd = Path(folder), float(vdd)
@@ -187,6 +213,16 @@ class Comparator:
     def set_test(self, on):
         """Test mode, in which the test switches join both preamplifier inputs to inp."""
         self.session.command(f"alter vtest dc = {self.vdd if on else 0}")
+
+    def set_fast(self, on):
+        """Fast mode's pin alone, leaving the clock as it was set."""
+        self.session.command(f"alter vfast dc = {self.vdd if on else 0}")
+        self.fast = bool(on)
+
+    def set_mode(self, fast):
+        """Fast mode at 100 MHz, or normal mode at 50 MHz and 50 % duty."""
+        self.set_fast(fast)
+        self.set_clock(*(FAST_CLOCK if fast else (PERIOD, PERIOD / 2)))
 
     def set_input(self, differential):
         self.session.command(f"alter vplus dc = {differential / 2:.9g}")
@@ -279,10 +315,11 @@ class Comparator:
     def search(self, clocked, estimate, step, resolution, widenings=9):
         """A trip point by decisions at the code set, guided by the latch's slopes from the latest search like it.
 
-        Static decisions share one set of slopes, and clocked ones a set for each clock. Where a clock has none yet,
-        the latest clocked set serves, and before any clocked search the static set.
+        Static decisions share one set of slopes, and clocked ones a set for each clock. Fast mode keeps sets of its
+        own, since its latch regenerates at another rate. Where a clock has none yet, the latest clocked set serves,
+        and before any clocked search the static set.
         """
-        key = (True, self.period, self.high) if clocked else (False,)
+        key = ((True, self.period, self.high) if clocked else (False,)) + (("fast",) if self.fast else ())
         similar = [slopes for other, slopes in self.slopes.items() if other[0] == clocked]
         known = self.slopes.get(key, similar[-1] if similar else None)
         if known is None and self.slopes:
@@ -311,6 +348,11 @@ class Comparator:
             move = predicted_move(reference, trips, code) if trips else expected
             trips[code] = self.refine(code, trip + move, step, resolution)
         return trips
+
+    def fast_trips(self, reference, step=CLOCK_STEP, resolution=10e-6, expected=0.0):
+        """Clocked trip points in fast mode at its clock, searched from reference trip points as clock_trips does."""
+        self.set_fast(True)
+        return self.clock_trips(reference, *FAST_CLOCK, step, resolution, expected)
 
     def timed_decisions(self, trip, code, overdrive=1e-3, step=TIMED_STEP, window=5e-9):
         """Clock, outp and outn over the pattern of decisions about the trip point, to a window after its last edge."""

@@ -341,3 +341,114 @@ def test_the_threshold_search_starts_below_the_zero_and_finds_the_trip_point(thr
     assert macro.tried[0] == pytest.approx(0.4e-3 - 0.2e-3)
     assert trip == pytest.approx(0.4e-3 + threshold / 30, abs=10e-6)
     assert macro.threshold == pytest.approx(threshold, abs=30 * 10e-6)
+
+
+def test_the_deck_drives_the_fast_pin_from_its_own_source(tmp_path):
+    recorded(tmp_path)
+    deck = (tmp_path / "comparator.sp").read_text()
+    assert "vfast fast_source 0 0\nrfast fast_source fast 1k" in deck
+    assert " test fast outp outn lilvane_analog" in deck
+
+
+def test_fast_mode_clocks_at_100_mhz_and_decides_at_its_second_edge(tmp_path):
+    macro, session = recorded(tmp_path, [HIGH, HIGH])
+    macro.set_mode(True)
+    assert session.sent("alter vfast") == ["alter vfast dc = 1.8"]
+    assert session.sent("alter @vclock") == ["alter @vclock[pulse] = [ 0 1.8 5e-10 1e-10 1e-10 4.9e-09 1e-08 ]"]
+    assert macro.decide(0.1e-3, clocked=True)
+    assert stops(session) == pytest.approx([15e-9])
+    macro.set_mode(False)
+    assert session.sent("alter vfast")[-1] == "alter vfast dc = 0"
+    assert session.sent("alter @vclock")[-1].endswith(" 9.9e-09 2e-08 ]")
+    assert macro.decide(0.1e-3, clocked=True)
+    assert stops(session)[-1] == pytest.approx(25.5e-9)
+
+
+def test_timed_decisions_in_fast_mode_run_to_the_pattern_at_100_mhz(tmp_path):
+    macro, session = recorded(tmp_path)
+    macro.set_mode(True)
+    macro.timed_decisions(0.1e-3, 16)
+    assert stops(session) == pytest.approx([65.5e-9])
+    assert float(session.sent("alter @vpattern_plus")[-1].split("[ ")[1].split()[2]) == pytest.approx(23e-9)
+
+
+def test_decision_delays_follow_the_fast_clock():
+    waves = waves_with([0.6e-9, 1.9e-9, 0.9e-9], step=10e-12, period=10e-9)
+    assert comparator.decision_delays(waves, 1.8, 10e-9) == pytest.approx([0.6e-9, 1.9e-9, 0.9e-9], abs=20e-12)
+
+
+class Modes(Clocked):
+    """A clocked comparator without ngspice whose trip points move by a fraction of themselves in fast mode."""
+
+    def set_fast(self, on):
+        self.fast = on
+
+    def evaluate(self, differential, clocked=False):
+        key = (self.period, self.high, self.code, self.fast)
+        self.tried.setdefault(key, []).append(differential)
+        trip = self.trips[self.code] * (1 + self.moves.get((self.period, self.high, self.fast), 0.0))
+        return differential > trip, regenerated(differential - trip)
+
+
+def test_fast_trips_search_at_the_fast_clock_in_fast_mode_with_slopes_of_their_own():
+    trips = {16: 0.25e-3, 31: 13.16e-3, 0: -13.53e-3}
+    macro = Modes(trips, {(10e-9, 5e-9, True): 0.02})
+    macro.refine(16, 0.26e-3)
+    found = macro.fast_trips(dict(trips))
+    assert found == pytest.approx({16: 0.255e-3, 31: 13.42e-3, 0: -13.80e-3}, abs=10e-6)
+    assert macro.fast and (macro.period, macro.high) == (10e-9, 5e-9)
+    assert set(key[3] for key in macro.tried if key[:2] == (10e-9, 5e-9)) == {True}
+    assert list(macro.slopes) == [(True, 20e-9, 10e-9), (True, 10e-9, 5e-9, "fast")]
+
+
+def linear_trips(zero, step):
+    """Trip points of a die whose trim crosses zero at a fractional code, and the codes asked for."""
+    asked = []
+
+    def find(code, estimate):
+        asked.append((code, estimate))
+        return (code - zero) * step
+
+    return find, asked
+
+
+def test_the_nearest_code_steps_down_to_zero_from_a_trip_point_above():
+    find, asked = linear_trips(12.3, 0.85e-3)
+    code, trip = comparator.nearest_zero(find, 16, 3.7 * 0.85e-3, 0.85e-3)
+    assert code == 12 and trip == pytest.approx(-0.3 * 0.85e-3)
+    assert asked == [(12, pytest.approx(-0.3 * 0.85e-3))]
+
+
+def test_the_nearest_code_steps_up_from_a_trip_point_below():
+    find, asked = linear_trips(17.6, 0.85e-3)
+    code, trip = comparator.nearest_zero(find, 16, -1.6 * 0.85e-3, 0.85e-3)
+    assert code == 18 and trip == pytest.approx(0.4 * 0.85e-3)
+    assert [code for code, _ in asked] == [18]
+
+
+def test_the_nearest_code_keeps_a_trip_point_within_half_a_step():
+    find, asked = linear_trips(16.4, 0.85e-3)
+    assert comparator.nearest_zero(find, 16, -0.4 * 0.85e-3, 0.85e-3) == (16, -0.4 * 0.85e-3)
+    assert not asked
+
+
+@pytest.mark.parametrize("start, other", [(10, 9), (9, 10)])
+def test_the_nearest_code_ends_on_the_nearer_of_two_codes_that_point_at_each_other(start, other):
+    trips = {10: 0.46e-3, 9: -0.43e-3}
+
+    def find(code, estimate):
+        return trips[code]
+
+    assert comparator.nearest_zero(find, start, trips[start], 0.85e-3) == (9, -0.43e-3)
+
+
+def test_the_nearest_code_stops_at_the_end_of_the_range():
+    find, asked = linear_trips(33.0, 0.85e-3)
+    assert comparator.nearest_zero(find, 30, -3 * 0.85e-3, 0.85e-3) == (31, pytest.approx(-2 * 0.85e-3))
+    assert [code for code, _ in asked] == [31]
+
+
+@pytest.mark.parametrize("trip, step", [(float("nan"), 0.85e-3), (0.1e-3, 0.0), (0.1e-3, -0.85e-3)])
+def test_the_nearest_code_refuses_a_garbled_trip_point_or_step(trip, step):
+    with pytest.raises(ValueError):
+        comparator.nearest_zero(lambda code, estimate: 0.0, 16, trip, step)

@@ -167,6 +167,41 @@ beside the transistors'. Once outside CI, `make clock_10mhz` (bench `clock_10mhz
 run once through `signoff sim` with the clock 10/5 (100 MHz, 5 ns of reset) at fs, 85 C moved them by at most 0.16 mV
 and left the step at 0.845 mV against 0.852 mV at 50 MHz, where the DAC before the split went from 0.861 to 1.026 mV.
 
+## Fast mode's figures
+
+In fast mode (`fast` high) the comparator runs from a 100 MHz clock, 5 ns high and 5 ns low, with a stronger latch
+and SR and the same input pair, bias and DAC. Each mode has its own trim code, because the mirrors' shorter recovery
+moves each die's clocked trip point, so the tester runs its search in test mode once in normal mode at 50 MHz and
+again in fast mode at 100 MHz. The benches take the fast figures in the same ngspice session as the normal ones and
+after them, so the normal rows' searches are unchanged. `Comparator.set_mode` sets the pin and the clock together,
+and `fast_trips` searches clocked trip points in fast mode from the normal ones, with the latch's slopes of its own.
+
+| Row | Bench | What it does in fast mode |
+|---|---|---|
+| `decision_time_fast` | decision | The clocked trip point at code 16, searched from the normal one, then the timed decisions at 1 mV at 100 MHz |
+| `trim_range_fast`, `trim_step_fast`, `trim_step_fast_min` | trim | Codes 16, 31, 0 and 15, each searched from its clocked trip point, and the static steps scaled by the fast span |
+| `residual_offset_fast` | residual | The computed code's trip point, then the code nearest zero from it and the step, as the tester's search ends, and that code's trip point |
+| `input_noise_fast` | noise | The estimate of `input_noise` again with the macro's `fast` high |
+
+The fast pin does not reach the latch and SR yet, so these figures are those of the normal-mode circuit clocked at
+100 MHz, and row `decision_time_fast` stands in `signoff/pending`. The noise deck's latch term comes from the latch
+and SR alone, which have no `fast` pin yet either. The figures below come from `signoff sim` of each bench at one
+corner on the extracted core, with the bias, DAC and test switches as schematics.
+
+| Row | Figure | Corner | Normal row beside it |
+|---|---|---|---|
+| `decision_time_fast` | 2.037 ns | ss_m40C_1v62, -40 C, vcm 0.6 | 2.110 ns |
+| `trim_range_fast` | 13.19 mV | fs_085C_1v62, 85 C, vcm 0.3 | 13.43 mV |
+| `trim_step_fast` | 0.857 mV | fs_085C_1v62, 85 C, vcm 0.3 | 0.872 mV |
+| `trim_step_fast_min` | 0.847 mV | fs_085C_1v62, 85 C, vcm 0.3 | 0.862 mV |
+| `residual_offset_fast` | 0.048 and 0.249 mV, code 12 | fs_085C_1v62, 85 C, vcm 0.45, samples 1 and 2 | 0.420 and 0.212 mV, code 13 |
+| `residual_offset_fast` | 0.033 and 0.210 mV, codes 12 and 13 | tt_027C_1v80, -40 C, vcm 0.45, samples 1 and 2 | 0.269 and 0.112 mV |
+| `input_noise_fast` | 119.2 uV | fs_085C_1v62, 85 C, vcm 0.45 | 119.2 uV |
+
+At 100 MHz the trip point of both fs samples rose by 0.34 to 0.41 mV, so the tester's fast-mode search ends one code
+lower than the normal one. The fast source's 1 kohm and its node moved the normal figures of bench trim and residual by
+at most 1.5 uV, within the searches' 10 uV resolution.
+
 ## Behavioural model
 
 `model/lilvane.py` is the comparator in equations: the trip point at each code, in normal and in test mode, from the
@@ -282,6 +317,23 @@ cores, the CI of commit 217db70 took 52 minutes, within the 90 that this step al
 times the CPU time of commit 6020c8f beside it, within the aim of 1.15 times: the guided searches win back the 22 CPU
 minutes or so that the rows on the trip point across clocks added.
 Earlier records of the cost of CI are in the history of this file.
+
+Fast mode's figures add CPU time to four benches. The table gives the user plus system seconds of one run of each
+bench at one corner before and after, by `signoff sim signoff/lilvane.toml BENCH -j 1` under `/usr/bin/time`, held to
+two cores of the build machine, on the extracted core. Bench residual ran two samples. Bench model sources the noise
+deck too, and the core's own decision row runs bench decision with `--normal`, which leaves fast mode out.
+
+| Bench | Corner | Before | After | Added | Runs in CI | Added CPU minutes |
+|---|---|---|---|---|---|---|
+| decision | ss_m40C_1v62, -40 C, vcm 0.6 | 28.1 s | 37.6 s | 9.5 s | 20 | 3.2 |
+| trim | fs_085C_1v62, 85 C, vcm 0.3 | 27.7 s | 37.3 s | 9.6 s | 20 | 3.2 |
+| residual | fs_085C_1v62, 85 C, vcm 0.45, 2 samples | 33.1 s | 40.8 s | 3.9 s a sample | 100 | 6.5 |
+| noise | fs_085C_1v62, 85 C, vcm 0.45 | 5.0 s | 7.9 s | 2.9 s | 10 | 0.5 |
+| model (noise deck) | | | | about 2.9 s | 10 with its fault | 0.5 |
+
+That is about 14 CPU minutes, against the 35 that CI's limit of 1.4 times commit 6020c8f leaves. Every fast search
+keeps the 10 uV resolution, the timed decisions keep their 20 ps step, and no row, corner, temperature, common mode
+or sample was dropped. The whole CI has not been run with fast mode's rows.
 
 ## Use
 
