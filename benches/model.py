@@ -413,7 +413,8 @@ noise = {}
 for line in said:
     if match := re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line):
         noise[match.group(1)] = float(match.group(2))
-if missing := [name for name in ("preamp_gain", "preamp_uv", "latch_gm", "integration_ps") if name not in noise]:
+needed = ("preamp_gain", "preamp_uv", "latch_gm", "integration_ps", "latch_gm_fast", "integration_fast_ps")
+if missing := [name for name in needed if name not in noise]:
     raise SimulationError(f"the noise deck printed no {', '.join(missing)}")
 session.command("remcirc")
 
@@ -450,6 +451,7 @@ errors = {code: measured[code] - float(model.trip(code)) for code in CODES_COMPA
 # Fast mode's model: the same blocks, with fast mode's clocked figures, latch and DAC factor
 fast_parameters = dict(parameters, gm_clocked=fast_gm, recovery=fast_recovery, reset_time=fast_reset,
                        trip_reference=fast_zero + fast_threshold, latch_delay=fast_delay, latch_tau=fast_tau,
+                       latch_gm=noise["latch_gm_fast"], latch_integration_time=noise["integration_fast_ps"] * 1e-12,
                        dac_factor=1.0)
 plain = Model(fast_parameters)
 fast_parameters["dac_factor"] = (fast_far - fast_zero) / float(plain.trip(far_code) - plain.trip(REFERENCE_CODE))
