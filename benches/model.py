@@ -127,8 +127,6 @@ rclock clock_source clk 1k
 
 vtest test_source 0 0
 rtest test_source test 1k
-vfast fast_source 0 0
-rfast fast_source fast 1k
 {trim}
 
 * The DAC's test input apart from the switches', so that its shift shows with the inputs apart
@@ -144,7 +142,7 @@ imirror_minus gaten 0 dc 0
 xtestsw vdd 0 test inp inn vip vin lilvane_testsw
 xbias vdd 0 ibias vbp vbl vcasn vcasp lilvane_bias
 xtrimdac vdd 0 vbp vcasp trim0 trim1 trim2 trim3 trim4 dactest foldp foldn gatep gaten lilvane_trimdac
-xcore vdd 0 vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten fast lilvane_core
+xcore vdd 0 vip vin clk foldp foldn vbp vbl vcasn outp outn gatep gaten lilvane_core
 
 * The macro's estimated wire loads and the next stage
 cwire_vip vip 0 8f
@@ -304,8 +302,8 @@ def timed(zero, period=PERIOD, high=HIGH):
 (threshold, split_at_1mv, tau, residue), flips = timed(clocked_zero)
 latch_delay = split_at_1mv + float(np.mean(flips))
 
-# Fast mode at 100 MHz: the clocked samples give the recovery after 5 ns of reset directly
-set_sources(vfast=vdd)
+# Fast mode at 100 MHz: the clocked samples give the recovery after 5 ns of reset directly. The fast pin reaches no
+# device of the core yet, so the core's deck has none.
 fast_base, fast_gain, fast_transresistance, fast_recovery = clocked(FAST_PERIOD, high=FAST_HIGH)
 fast_reset = FAST_PERIOD - FAST_HIGH
 fast_gm = -fast_gain / fast_transresistance
@@ -315,7 +313,6 @@ fast_far = far_zeros[far_code] - sampled(FAST_PERIOD, far_zeros[far_code]) / fas
 set_code(REFERENCE_CODE)
 (fast_threshold, fast_split, fast_tau, fast_residue), fast_flips = timed(fast_zero, FAST_PERIOD, FAST_HIGH)
 fast_delay = fast_split + float(np.mean(fast_flips))
-set_sources(vfast=0)
 set_period(PERIOD)
 session.command("remcirc")
 if not 0 < fast_recovery < short_recovery:

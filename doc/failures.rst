@@ -271,3 +271,18 @@ Model bench search that stopped short of a fault
    the transistors' trip points had moved by eight steps, 6.4 mV. A row that gives no value fails, so the fault was
    still caught, but without a figure. Clocked searches now step outwards from their estimate with up to nine
    doublings of the step, and the fault reads 6.43 mV at the typical corner.
+
+Fast-mode devices that slowed both modes
+   A fast mode for the latch and SR stage was first tried with added devices switched by ``fast`` on the extracted
+   core at ss, -40 C, 1.62 V, vcm 0.6 (scratch bench of the clocked decision at 1 mV, split at each stage). On today's
+   core at 100 MHz the decision takes 2.04 ns: clock buffer 0.18, integration 0.36, regeneration 0.58, the SR input
+   inverters 0.45, the NAND gates 0.33 and the output inverters 0.14 ns. The latch outputs carry 22 fF of drawn wiring
+   and fall slowly, and the SR input inverter's low threshold waits 0.35 ns for them. A second clocked tail saved
+   only 0.02 ns, because the input pair and not the tail sets the current, and its wiring on tail and clkbuf slowed
+   normal mode from 2.11 to 2.20 ns. PMOS of 3.36 in series with a switch beside each SR input inverter, in a row of
+   their own, slowed normal mode to 2.55 ns through the spines that the new row added to ln, lp, lnb and lpb. In the
+   SR rows, with dummies to keep the columns, the raised threshold fired both sides in the latch's common-mode dip and
+   the SR stage stayed undecided. A fast NMOS beside the first clock inverter could not be wired without the SR's
+   fast-mode inverters. The stronger devices must sit beside the ones they help, in the same row and channel, so none
+   was kept: the fast pin reaches no device, and row ``decision_time_fast`` stays open with the circuit of normal mode
+   at 100 MHz.
