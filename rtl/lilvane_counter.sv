@@ -22,9 +22,6 @@ module lilvane_counter (
     logic [6:0] decisions;
     logic [4:0] trim_seen;
 
-    // Done is decoded from the held count, which saves a flop's clock power.
-    assign done = decisions == 7'(LAST + 1);
-
     // The edge that sees a new code is the first skipped decision.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -44,6 +41,15 @@ module lilvane_counter (
             if (decisions >= 7'(SKIPPED) && outp)
                 ones <= ones + 7'd1;
         end
+    end
+
+    // Done comes straight from a flop, since a decode of the count reached the tester's strobe too late at 100 MHz. It
+    // is high after the edge that leaves the count held at LAST + 1.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            done <= 1'b0;
+        else
+            done <= test && trim == trim_seen && decisions >= 7'(LAST);
     end
 
 endmodule
