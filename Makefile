@@ -8,7 +8,7 @@ CONFIG := signoff/lilvane.toml
 CORE_CONFIG := signoff/lilvane_core.toml
 CORNERS := tt_027C_1v80 ss_m40C_1v62 ff_085C_1v98 fs_085C_1v62 sf_m40C_1v98
 
-.PHONY: all netlists sim test montecarlo yield crossings input_timing overdrive plots clean
+.PHONY: all netlists sim test montecarlo yield crossings input_timing input_timing_fast overdrive plots clean
 
 all: netlists rtl layout
 
@@ -91,6 +91,13 @@ input_timing: all
 	for corner in $(CORNERS); do for vcm in 0.3 0.6; do \
 		signoff sim $(CONFIG) input_timing --corner $$corner --at vcm=$$vcm -j 1 \
 			--out build/input_timing/$${corner}_vcm$$vcm || exit 1; \
+	done; done
+
+# The same in fast mode at 100 MHz, outside CI
+input_timing_fast: all
+	for corner in $(CORNERS); do for vcm in 0.3 0.6; do \
+		signoff sim $(CONFIG) input_timing --corner $$corner --at vcm=$$vcm --at fast=1 -j 1 \
+			--out build/input_timing_fast/$${corner}_vcm$$vcm || exit 1; \
 	done; done
 
 # Moves of the nominal die's clocked trip points at codes 0, 16 and 31 from 50 MHz to 10 MHz, both at 50 % duty, at

@@ -194,6 +194,182 @@ vcm=VCM -j 1 --out build/input_timing/CORNER_vcmVCM``, the commands that ``make 
 its own temperature. The core (preamplifier, latch and SR stage) is the extracted layout, and the bias, trim DAC and
 test switches are their schematics. Each run took about 35 s of CPU time, extraction included.
 
+Fast mode
+---------
+
+The input must change to its next value no later than 2 ns after the rising edge in fast mode, at 100 MHz. The same
+bench with ``fast=1`` runs a 10 ns period, steps to the large input 2.5 ns after the first edge, sweeps the change time
+from 1 to 6.5 ns in steps of 0.5 ns and reads each small decision 4.5 ns after its edge. At every corner and both
+common modes the small decisions are right when the input changes up to 2.5 ns after the edge. The first wrong ones
+come at 3 ns at fs_085C_1v62 and at ss_m40C_1v62 with vcm 0.6 V, and the requirement is one step earlier than the
+latest change time that is right everywhere. It leaves no time between the decision, valid up to 2.2 ns after the
+edge at the slow corner, and the input change, so fast mode's input window is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm (V)
+     - 1 ns
+     - 1.5 ns
+     - 2 ns
+     - 2.5 ns
+     - 3 ns
+     - 3.5 ns
+     - 4 ns
+     - 4.5 ns
+     - 5 ns
+     - 5.5 ns
+     - 6 ns
+     - 6.5 ns
+   * - tt_027C_1v80
+     - 0.3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - tt_027C_1v80
+     - 0.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ss_m40C_1v62
+     - 0.3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ss_m40C_1v62
+     - 0.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ff_085C_1v98
+     - 0.3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - ff_085C_1v98
+     - 0.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - fs_085C_1v62
+     - 0.3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - fs_085C_1v62
+     - 0.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - sf_m40C_1v98
+     - 0.3
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - sf_m40C_1v98
+     - 0.6
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+
+The table comes from runs of 2026-12-26 of ``signoff sim signoff/lilvane.toml input_timing --corner CORNER --at
+vcm=VCM --at fast=1 -j 1 --out build/input_timing_fast/CORNER_vcmVCM``, the commands that ``make input_timing_fast``
+runs, each corner at its own temperature, on the extracted core with the bias, trim DAC and test switches as
+schematics. The fast pin was driven high but did not yet reach the latch and SR stage, so the sweep shows the normal
+latch at 100 MHz. Each run took about 22 s of CPU time. A rerun of the deck at fs_085C_1v62 and vcm 0.3 V with
+``fast=0`` gave the 50 MHz row of the table above again.
+
 Function bench
 --------------
 
