@@ -48,6 +48,10 @@ Pins
    * - test
      - in
      - Test mode. Both preamplifier inputs follow inp, inn is cut off, and the trip point is half a step lower
+   * - fast
+     - in
+     - Fast mode, 1.8 V logic. High for a 100 MHz clock with a stronger latch and SR stage, low for normal mode. Change
+       it only between conversions, in the reset phase
    * - outp, outn
      - out
      - Decision, valid after the rising clock edge and held through reset
@@ -270,6 +274,10 @@ Timing
      - at most 4 ns, worst 2.11 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
    * - Input change after the rising clock edge
      - at most 8 ns
+   * - Clock in fast mode
+     - 100 MHz, high 5 ns to evaluate, low 5 ns to reset
+   * - Input change after the rising clock edge, fast mode
+     - at most 2 ns
    * - Counter samples outp
      - on the falling clock edge
 
@@ -283,6 +291,16 @@ changing up to 9 ns after the edge, and the first wrong ones at 10 ns. "Input ti
 bench changes its inputs 8 ns after each edge, so rows ``function_typical`` and ``function`` guard the requirement.
 The sweep ran at 50 MHz and 50 % duty with the trim DAC before its split. At 40 % duty the clock falls 8 ns after
 the rising edge, and the same 2 ns before the fall would ask for the input by 6 ns, which no run has checked.
+
+In fast mode the input must change no later than 2 ns after the rising edge. ``make input_timing_fast`` ran the same
+bench at 100 MHz with fast high, with change times from 1 to 6.5 ns in steps of 0.5 ns (extracted core, five corners,
+vcm 0.3 and 0.6 V). Every decision was right with the input changing up to 2.5 ns after the edge, and up to 3 to 4 ns
+at most corners. The requirement is one step of the sweep earlier, as in normal mode. Through 1 kohm the pins need
+about 4.5 ns to come within 0.1 mV of a new input, and the mirrors have only the 5 ns of the reset phase to recover.
+At the slow corner the latch of normal mode decides 1 mV 2.2 ns after the edge, so a SAR cannot take outp and switch
+its DAC within 2 ns. Fast mode needs a later input window before its timing can be met. The function bench changes its fast-mode inputs 2 ns after each edge,
+so row ``function_fast`` guards the requirement. The sweep ran before the latch and SR stage took fast mode, with
+fast driven but not yet connected.
 
 The trim holds across the clock range. Bench ``clock`` finds the nominal die's clocked trip points at codes 0, 16
 and 31 at 50 MHz and 50 % duty, then at 25 MHz and at 50 MHz with 40 % and 60 % duty, and row ``trip_clock_shift``
@@ -321,12 +339,19 @@ changes or test falls.
    * - 64 decisions counted
      - done high, ones held until trim changes or test falls
 
-The tester's trim procedure:
+The tester trims each die once in each mode, since the latch and SR stage differ between the modes and the trip
+point moves with the clock. The SAR applies the code of the mode it uses.
 
-#. Hold rst_n high, test high and inp at the common mode of use, with the clock at 50 MHz and 50 % duty.
+#. Hold rst_n high, test high and inp at the common mode of use. For normal mode hold fast low with the clock at
+   50 MHz, and for fast mode hold fast high with the clock at 100 MHz, both at 50 % duty.
 #. Search by five counts, MSB first. Set the trial code, wait for done, and keep the trial bit when ones reads 32
    or more.
-#. Keep the code found.
+#. Keep the code found for that mode.
+#. Repeat for the other mode.
+
+The tester changes trim, test and rst_n between 1 and 2.5 ns after a rising clock edge in either mode, and strobes
+ones and done at a rising edge with 2 ns of setup and 1 ns of hold. In normal mode it may change them up to 5 ns after
+the edge, since the counter then has 10 ns to the falling edge that samples them. A count at 100 MHz takes 0.66 us.
 
 The search ends on the highest code whose trip point in test mode is below zero. Test mode lowers the trip point by
 half a step at every code (row ``test_shift``), so in normal mode that code's trip point lies within half a step of
@@ -412,10 +437,13 @@ Test counter
 ------------
 
 The counter is synthesisable SystemVerilog, taken through the kit's stock OpenROAD flow for sky130hd by
-``flow/run.sh`` with a 50 MHz clock, a 5 % derate early and late, and the slow (ss, -40 C, 1.60 V) and fast (ff,
--40 C, 1.95 V) Liberty views nearest the supply range. outp may arrive up to 4 ns after the rising edge and is taken
-on the falling one. The tester changes trim, test and rst_n 1 to 5 ns after the rising edge and strobes ones and done
-at the next rising edge.
+``flow/run.sh`` with a 100 MHz clock, a 5 % derate early and late, and the slow (ss, -40 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty views nearest the supply range. outp may arrive up to 2 ns after the rising edge and is taken
+on the falling one. The tester changes trim, test and rst_n 1 to 2.5 ns after the rising edge and strobes ones and
+done at the next rising edge. At 50 MHz every one of these paths has more time to its capture edge.
+The figures below are those of the CI run on commit 217db70, timed at 50 MHz. At 100 MHz, with done taken from a flop
+of its own, ``bash flow/run.sh`` of 2026-12-26 gave 0 routing violations, 0.10 ns of setup slack (the path from the
+done flop to its pin, slow corner) and 0.24 ns of hold slack.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.stand_in import run_deck
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "kickback.sp"
 
@@ -26,16 +26,7 @@ def pulse(start_ns, width_ns, current_ua):
 
 
 def measures(tmp_path, plus="1n 0", minus="1n 0", edit=lambda deck: deck):
-    lines = [line for line in BENCH.read_text().splitlines()
-             if not line.lower().startswith((".lib", ".include", ".end"))]
-    deck = "\n".join(lines[:1] + [".param vdd=1.8"] + lines[1:])
-    deck = edit(deck) + STAND_IN.format(plus=plus, minus=minus) + ".end\n"
-    (tmp_path / "bench.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            check=True)
-    found = re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    return {name: float(value) for name, value in found}
+    return run_deck(BENCH, STAND_IN.format(plus=plus, minus=minus), tmp_path, edit)
 
 
 def test_known_charge_and_error_at_the_next_decision(tmp_path):
