@@ -55,8 +55,8 @@ def test_datasheet_row_names_its_source():
     rows = {"trim_range": {"min": 10.0, "unit": "mV"}}
     records = [dict(record(11.2), row="trim_range"), dict(record(10.9, "fs_085C_1v62 temp=-40"), row="trim_range")]
     lines = datasheet_table(rows, records)
-    assert lines[-6:] == ["   * - ``trim_range``", "     - at least 10 mV", "     - 11.2 mV", "     - 10.9 mV",
-                          "     - fs_085C_1v62 temp=-40", "     - extracted core"]
+    assert lines[-7:] == ["   * - ``trim_range``", "     - at least 10 mV", "     - 11.2 mV", "     - 10.9 mV",
+                          "     - fs_085C_1v62 temp=-40", "     - ", "     - extracted core"]
 
 
 def test_datasheet_row_without_figure_fails():
@@ -67,5 +67,26 @@ def test_datasheet_row_without_figure_fails():
 def test_datasheet_flow_row_has_no_corner():
     rows = {"flow_hold_slack": {"min": 0.0, "unit": "ns"}}
     lines = datasheet_table(rows, [dict(record(0.26, "tt_027C_1v80"), row="flow_hold_slack")])
-    assert lines[-4:] == ["     - no corner", "     - 0.26 ns", "     - slow and fast Liberty views",
+    assert lines[-5:] == ["     - no corner", "     - 0.26 ns", "     - slow and fast Liberty views", "     - ",
                           "     - OpenROAD flow"]
+
+
+def test_datasheet_puts_the_fast_row_beside_its_normal_row():
+    rows = {"trim_step": {"max": 1.0, "unit": "mV"}, "trim_step_fast": {"max": 1.0, "unit": "mV"},
+            "mode_change": {"max": 1000, "unit": "ns"}}
+    records = [dict(record(0.86), row="trim_step"), dict(record(0.91, "ff_085C_1v98 vcm=0.6"), row="trim_step_fast"),
+               dict(record(0.88, "fs_085C_1v62 vcm=0.3"), row="trim_step_fast"), dict(record(9.0), row="mode_change")]
+    lines = datasheet_table(rows, records)
+    assert lines[3:10] == ["   * - Row", "     - Limit", "     - Typical", "     - Worst", "     - Worst at",
+                           "     - Fast mode, worst", "     - Source"]
+    assert lines[10:17] == ["   * - ``trim_step``", "     - at most 1 mV", "     - 0.86 mV", "     - 0.86 mV",
+                            "     - tt_027C_1v80 vcm=0.3", "     - 0.91 mV (at most 1 mV) at ff_085C_1v98 vcm=0.6",
+                            "     - extracted core"]
+    assert lines[17:] == ["   * - ``mode_change``", "     - ", "     - ", "     - ", "     - ",
+                          "     - 9 ns (at most 1000 ns) at tt_027C_1v80 vcm=0.3", "     - extracted core"]
+
+
+def test_datasheet_fast_row_without_figure_fails():
+    rows = {"trim_step": {"max": 1.0}, "trim_step_fast": {"max": 1.0}}
+    with pytest.raises(ValueError, match="trim_step_fast"):
+        datasheet_table(rows, [dict(record(0.86), row="trim_step")])

@@ -17,7 +17,17 @@ SOURCE = {
     "model_trip_error": "model against extracted core",
     "logic_bench": "RTL", "logic_reset": "RTL and synthesised gates",
     "flow_violations": "OpenROAD flow", "flow_setup_slack": "OpenROAD flow", "flow_hold_slack": "OpenROAD flow",
+    "mode_change": CORE,
 }
+
+# Fast mode's row beside each normal row that has one, shown in the datasheet's fast-mode column
+FAST = {
+    "function": "function_fast", "decision_time": "decision_time_fast", "trim_range": "trim_range_fast",
+    "trim_step": "trim_step_fast", "trim_step_min": "trim_step_fast_min", "residual_offset": "residual_offset_fast",
+    "input_noise": "input_noise_fast", "supply_current": "supply_current_fast",
+    "model_trip_error": "model_trip_error_fast",
+}
+FAST_ALONE = {"mode_change"}
 NO_CORNER = {
     "logic_bench": "logic simulation", "logic_reset": "logic simulation",
     "flow_violations": "detailed route", "flow_setup_slack": "slow and fast Liberty views",
@@ -76,18 +86,33 @@ def table(rows, records):
     return lines
 
 
+def fast_cell(row, bad):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return f"{float(bad['value']):.4g}{unit} ({limit(row)}{unit}) at {bad['where']}"
+
+
 def datasheet_table(rows, records):
+    """Each normal row with its fast-mode row's worst figure, limit and corner beside it. A row of fast mode alone
+    has its figure in the fast-mode column only."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    cells = [["Row", "Limit", "Typical", "Worst", "Worst at", "Source"]]
-    for name, row, bad, typical in by_row(rows, records):
-        if bad is None:
-            raise ValueError(f"row {name} has no figure")
+    cells = [["Row", "Limit", "Typical", "Worst", "Worst at", "Fast mode, worst", "Source"]]
+    found = {name: (row, bad, typical) for name, row, bad, typical in by_row(rows, records)}
+    if missing := [name for name, (_, bad, _) in found.items() if bad is None]:
+        raise ValueError(f"rows {', '.join(missing)} have no figure")
+    beside = {FAST[name] for name in found if FAST.get(name) in found}
+    for name, (row, bad, typical) in found.items():
+        if name in beside:
+            continue
+        if name in FAST_ALONE or "_fast" in name:
+            cells.append([f"``{name}``", "", "", "", "", fast_cell(row, bad), SOURCE[name]])
+            continue
         unit = f" {row['unit']}" if row.get("unit") else ""
         shown = f"{float(typical['value']):.4g}{unit}" if typical else "not at this corner"
         where = bad["where"]
         if name in NO_CORNER:
             shown, where = "no corner", NO_CORNER[name]
-        cells.append([f"``{name}``", limit(row) + unit, shown, f"{float(bad['value']):.4g}{unit}", where,
+        fast = fast_cell(*found[FAST[name]][:2]) if FAST.get(name) in found else ""
+        cells.append([f"``{name}``", limit(row) + unit, shown, f"{float(bad['value']):.4g}{unit}", where, fast,
                       SOURCE[name]])
     for line in cells:
         lines.append(f"   * - {line[0]}")
