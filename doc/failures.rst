@@ -281,8 +281,53 @@ Fast-mode devices that slowed both modes
    only 0.02 ns, because the input pair and not the tail sets the current, and its wiring on tail and clkbuf slowed
    normal mode from 2.11 to 2.20 ns. PMOS of 3.36 in series with a switch beside each SR input inverter, in a row of
    their own, slowed normal mode to 2.55 ns through the spines that the new row added to ln, lp, lnb and lpb. In the
-   SR rows, with dummies to keep the columns, the raised threshold fired both sides in the latch's common-mode dip and
-   the SR stage stayed undecided. A fast NMOS beside the first clock inverter could not be wired without the SR's
-   fast-mode inverters. The stronger devices must sit beside the ones they help, in the same row and channel, so none
-   was kept: the fast pin reaches no device, and row ``decision_time_fast`` stays open with the circuit of normal mode
-   at 100 MHz.
+   SR rows, with dummies to keep the columns, the same PMOS fired both sides in the latch's common-mode dip.
+
+   The last try removed the second tail and gave each SR input inverter, in the SR rows, a pull-up of 0.84 in series
+   with a PMOS switch of 0.84, both switched on by an inverter of ``fast`` on the axis. The table gives the input
+   inverter's threshold from a DC sweep of its schematic devices, the lowest point of the held latch output from the
+   scratch split bench on the extracted core in fast mode at 100 MHz, and the fast-mode decision from the same runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Threshold, fast low
+        - Threshold, fast high
+        - Lowest held output, vcm 0.3 and 0.6
+        - Fast-mode decision, vcm 0.3 and 0.6
+      * - tt_027C_1v80
+        - 871 mV
+        - 893 mV
+        - 1147 and 1156 mV
+        - 0.88 and 0.89 ns
+      * - ss_m40C_1v62
+        - 741 mV
+        - 754 mV
+        - 1343 and 1367 mV
+        - 1.93 and 2.14 ns
+      * - ff_085C_1v98
+        - 978 mV
+        - 1019 mV
+        - 1139 and 1145 mV
+        - 0.67 and 0.67 ns
+      * - fs_085C_1v62
+        - 904 mV
+        - 930 mV
+        - 1063 and 1098 mV
+        - 1.06 and 1.07 ns
+      * - sf_m40C_1v98
+        - 833 mV
+        - 850 mV
+        - 1219 and 1226 mV
+        - 0.76 and 0.77 ns
+
+   No side fired twice. With inputs of +-1 mV alternating about the trip point at ss, -40 C and at ff, 85 C, every
+   decision was right, and the held side's inverter output rose at most to 184 mV, at ff, 85 C. At ss, -40 C, vcm 0.6
+   and 100 MHz the pull-up saves only 0.03 ns, from 2.17 ns with ``fast`` low to 2.14 ns, because the threshold moves
+   by 13 mV where the latch outputs cross it. The wider SR rows cost more than that in both modes, and bench
+   ``core_decision`` on the extracted core gives 2.24 ns at ss, -40 C, vcm 0.6 in normal mode against 2.11 ns before.
+   A larger pull-up cannot make up the difference, since at ff, 85 C the threshold already stands only 120 mV below
+   the dip. The SR stage alone does not bring the decision to 2.0 ns at 100 MHz. Neither device was kept: the fast pin reaches no device of the core, and row
+   ``decision_time_fast`` stays open with the circuit of normal mode at 100 MHz. The latch outputs' drawn wiring is
+   where the time goes, so a shorter path from the latch to the SR stage in layout is the next step.
