@@ -324,10 +324,11 @@ Fast-mode devices that slowed both modes
 
    No side fired twice. With inputs of +-1 mV alternating about the trip point at ss, -40 C and at ff, 85 C, every
    decision was right, and the held side's inverter output rose at most to 184 mV, at ff, 85 C. At ss, -40 C, vcm 0.6
-   and 100 MHz the pull-up saves only 0.03 ns, from 2.17 ns with ``fast`` low to 2.14 ns, because the threshold moves
-   by 13 mV where the latch outputs cross it. The wider SR rows cost more than that in both modes, and bench
-   ``core_decision`` on the extracted core gives 2.24 ns at ss, -40 C, vcm 0.6 in normal mode against 2.11 ns before.
-   A larger pull-up cannot make up the difference, since at ff, 85 C the threshold already stands only 120 mV below
-   the dip. The SR stage alone does not bring the decision to 2.0 ns at 100 MHz. Neither device was kept: the fast pin reaches no device of the core, and row
-   ``decision_time_fast`` stays open with the circuit of normal mode at 100 MHz. The latch outputs' drawn wiring is
-   where the time goes, so a shorter path from the latch to the SR stage in layout is the next step.
+   and 100 MHz the pull-up saves only 0.03 ns, from 2.17 ns with ``fast`` low to 2.14 ns, because the threshold moves by
+   13 mV where the latch outputs cross it. The wider SR rows cost more than that in both modes, and bench
+   ``core_decision`` on the extracted core gives 2.24 ns at ss, -40 C, vcm 0.6 in normal mode against 2.11 ns before. A
+   larger pull-up cannot make up the difference, since at ff, 85 C the threshold already stands only 120 mV below the
+   dip. The SR stage alone does not bring the decision to 2.0 ns at 100 MHz. Neither device was kept: the fast pin
+   reaches no device of the core, and row ``decision_time_fast`` stays open with the circuit of normal mode at 100 MHz.
+   The latch outputs' drawn wiring is where the time goes, so a shorter path from the latch to the SR stage in layout is
+   the next step.
