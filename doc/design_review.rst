@@ -391,8 +391,10 @@ cases than those of "Review of the changed preamplifier".
      - The 2x speed option could not be built: the step at 100 MHz broke 1.0 mV, and the extracted decision at 1 mV
        takes 2.21 ns at ss, -40 C, vcm 0.6 against the 2 ns of half a 10 ns period.
      - high
-     - E1 first. The step no longer depends on the clock. The faster latch and SR stage belong to the fast mode.
-     - Open for the fast mode and its rows.
+     - E1 first. The step no longer depends on the clock. Fast mode has its own rows at 100 MHz. Three tries at a
+       latch and SR stage strengthened by ``fast`` gained at most 0.03 ns and slowed normal mode through their
+       wiring ("Design failures"), so none was kept.
+     - Open. Row ``decision_time_fast`` stands in ``signoff/pending`` with the circuit of normal mode at 100 MHz.
    * - E3
      - Kickback's stated cause was wrong, and the bench gave only the single-ended peak.
      - medium
@@ -453,13 +455,16 @@ and the model on 10,000 dies, and estimated the rest.
        through the clocked transconductance, so each die's trip point still moves with the recovery.
      - high
      - The move is measured on the residual bench's samples at their computed codes, at 60 % duty, the shortest
-       reset of the stated clocks. The fast mode's own rows come with it.
-     - Row ``trimmed_clock_shift``.
+       reset of the stated clocks. At 100 MHz a sample moved by up to 0.41 mV, so the tester searches in each mode
+       and fast mode keeps a code of its own.
+     - Rows ``trimmed_clock_shift`` and ``residual_offset_fast``.
    * - F3
      - An equalizer released a fixed delay after the fall would land 6 to 9 ns after it at ss, -40 C.
      - high
-     - No change of the release in this step.
-     - E5, open.
+     - No change of the release. In fast mode the input must change by 2 ns after the rising edge (``make
+       input_timing_fast``), before the decision is valid at the slow corners, so a SAR cannot yet wait for outp
+       in fast mode there.
+     - E5, open, in both modes.
    * - F4
      - The split's DC cost. A source into each diode node raised the common-mode device from 8 to 19 uA, lowered the
        output common mode from 1.18 to 1.05 V and the b halves' headroom from 55.2 to 50.6 mV.
@@ -472,5 +477,6 @@ and the model on 10,000 dies, and estimated the rest.
      - A fast mode that raises the input pair's current changes the step and waits on the DAC's unit gate, and
        fast-mode benches of their own would add 60 to 80 CPU minutes.
      - high
-     - Left to the fast mode. The trim no longer depends on the reset time, which a fast mode needs.
-     - The fast mode's rows.
+     - Fast mode leaves the input pair, bias and DAC alone. Its figures come from the normal benches' sessions,
+       after the normal ones.
+     - The fast mode's rows; "Cost of CI" in the README.
