@@ -50,8 +50,8 @@ Pins
      - Test mode. Both preamplifier inputs follow inp, inn is cut off, and the trip point is half a step lower
    * - fast
      - in
-     - Fast mode, 1.8 V logic. High for a 100 MHz clock with a stronger latch and SR stage, low for normal mode. Change
-       it only between conversions, in the reset phase
+     - Fast mode, 1.8 V logic. High for a 100 MHz clock and the fast-mode trim code, low for normal mode. It reaches
+       no block in this release (see "Fast mode"). Change it only between conversions, in the reset phase
    * - outp, outn
      - out
      - Decision, valid after the rising clock edge and held through reset
@@ -80,6 +80,8 @@ Operating conditions
      - 25 to 50 MHz, 40 to 60 % duty cycle
    * - Clock in test mode
      - 50 MHz, 50 % duty cycle
+   * - Clock in fast mode, in use and in test mode
+     - 100 MHz, 50 % duty cycle
    * - Input source, as in every bench
      - 1 kohm with 100 ps edges
    * - Load on outp and outn, as in every bench
@@ -258,6 +260,42 @@ and 0.6), after a 300 mV input the conducting input drew up to 37.6 fC an event 
 differential error was left at the next decision, both at fs, 85 C, vcm 0.3 (15.1 fC and 1.77 mV at the typical
 corner). "Design failures" records the cause.
 
+Fast mode
+---------
+
+Fast mode runs the comparator from a 100 MHz clock with a trim code of its own, and leaves the input pair, the bias
+and the trim DAC as they are. Raising the input pair's current would lower its gm/I, so the step would grow and a
+trimmed die would move, and the DAC's unit gate follows a bias change only within 0.2 to 0.4 us. The faster decision
+was to come from the latch and SR stage alone. Three tries at devices that ``fast`` switches in there lost more to
+their drawn wiring than they gained, so none was kept ("Design failures"). In this release ``fast`` reaches no block,
+fast mode is the circuit of normal mode at 100 MHz, and its decision at 1 mV takes 2.04 ns at ss, -40 C, vcm 0.6,
+against the 2.0 ns of row ``decision_time_fast``, which stays open.
+
+With 5 ns of reset the mirrors recover less of their signal at the decision, so each die's trip point moves with
+its mismatch between the modes. The tester therefore finds a code in each mode ("Test mode and trim"), and every
+fast-mode row of the electrical table is taken with fast mode's code. A change of ``fast`` needs no settling: row
+``mode_change`` found every decision right from the first one after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Clock
+     - Supply current, typical corner, trim at full code
+     - Energy per decision
+   * - Normal
+     - 50 MHz
+     - NORMAL_UA uA
+     - NORMAL_PJ pJ
+   * - Fast
+     - 100 MHz
+     - FAST_UA uA
+     - FAST_PJ pJ
+
+The supply current is mostly the bias and the preamplifier's, which do not change with the clock, so a decision
+costs less energy in fast mode. The figures are rows ``supply_current`` and ``supply_current_fast`` of the CI run
+above at 1.80 V, and the energy is the current times the supply divided by the clock.
+
 Timing
 ------
 
@@ -276,10 +314,32 @@ Timing
      - at most 8 ns
    * - Clock in fast mode
      - 100 MHz, high 5 ns to evaluate, low 5 ns to reset
+   * - Decision valid after the rising clock edge in fast mode, 1 mV overdrive
+     - at most 2.0 ns, not met: worst 2.04 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
    * - Input change after the rising clock edge, fast mode
      - at most 2 ns
    * - Counter samples outp
      - on the falling clock edge
+
+Both modes, with outp valid at the slow corner and the latest input change from a 1 kohm source:
+
+.. code-block:: text
+
+   Normal mode, 50 MHz              0        4        8   10                20 ns
+   clk                              ┌────────────────────┐                   ┌──
+                                 ───┘                    └───────────────────┘
+   outp, outn                    ═══╳════════╪══ valid, held through reset ══╳══
+                                             2.11 ns worst
+   input                         ════════════════════╳═══ next value ═══════════
+                                                     by 8 ns
+
+   Fast mode, 100 MHz               0      2    5         10 ns
+   clk                              ┌──────────┐         ┌──
+                                 ───┘          └─────────┘
+   outp, outn                    ═══╳═════╪══ valid ═════╳══
+                                          2.04 ns worst
+   input                         ══════╳═══ next value ═════
+                                     by 2 ns
 
 The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A
 small input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can
@@ -293,14 +353,14 @@ The sweep ran at 50 MHz and 50 % duty with the trim DAC before its split. At 40 
 the rising edge, and the same 2 ns before the fall would ask for the input by 6 ns, which no run has checked.
 
 In fast mode the input must change no later than 2 ns after the rising edge. ``make input_timing_fast`` ran the same
-bench at 100 MHz with fast high, with change times from 1 to 6.5 ns in steps of 0.5 ns (extracted core, five corners,
-vcm 0.3 and 0.6 V). Every decision was right with the input changing up to 2.5 ns after the edge, and up to 3 to 4 ns
-at most corners. The requirement is one step of the sweep earlier, as in normal mode. Through 1 kohm the pins need
-about 4.5 ns to come within 0.1 mV of a new input, and the mirrors have only the 5 ns of the reset phase to recover.
-At the slow corner the latch of normal mode decides 1 mV 2.2 ns after the edge, so a SAR cannot take outp and switch
-its DAC within 2 ns. Fast mode needs a later input window before its timing can be met. The function bench changes its fast-mode inputs 2 ns after each edge,
-so row ``function_fast`` guards the requirement. The sweep ran before the latch and SR stage took fast mode, with
-fast driven but not yet connected.
+bench at 100 MHz with fast high, with change times from 1 to 6.5 ns in steps of 0.5 ns (extracted core, five
+corners, vcm 0.3 and 0.6 V). Every decision was right with the input changing up to 2.5 ns after the edge, and up to
+3 to 4 ns at most corners. The requirement is one step of the sweep earlier, as in normal mode. Through 1 kohm the
+pins need about 4.5 ns to come within 0.1 mV of a new input, and the mirrors have only the 5 ns of the reset phase
+to recover. At the slow corner the decision of 1 mV is valid 2.04 ns after the edge, so a SAR cannot take outp and
+switch its DAC within 2 ns there. Fast mode needs a later input window before its timing can be met at every corner.
+The function bench changes its fast-mode inputs 2 ns after each edge, so row ``function_fast`` guards the
+requirement. The fast pin reaches no block, so the sweep is that of the circuit of normal mode at 100 MHz.
 
 The trim holds across the clock range. Bench ``clock`` finds the nominal die's clocked trip points at codes 0, 16
 and 31 at 50 MHz and 50 % duty, then at 25 MHz and at 50 MHz with 40 % and 60 % duty, and row ``trip_clock_shift``
@@ -339,8 +399,8 @@ changes or test falls.
    * - 64 decisions counted
      - done high, ones held until trim changes or test falls
 
-The tester trims each die once in each mode, since the latch and SR stage differ between the modes and the trip
-point moves with the clock. The SAR applies the code of the mode it uses.
+The tester trims each die once in each mode, since each die's trip point moves with the mirrors' shorter recovery
+at 100 MHz (by -0.73 to +0.61 mV over the 100 samples of the CI run). The SAR applies the code of the mode it uses.
 
 #. Hold rst_n high, test high and inp at the common mode of use. For normal mode hold fast low with the clock at
    50 MHz, and for fast mode hold fast high with the clock at 100 MHz, both at 50 % duty.

@@ -7,7 +7,8 @@ splits each of its units like the input pair's signal, into a folding node and o
 so its shift does not depend on how far the mirrors recover before a decision, and the trim holds from 25 to 50 MHz
 and from 40 to 60 % duty ("Trip point across clocks"). In test mode an on-die counter lets the production tester find the trim code
 of each die from the ones it counts over 64 decisions, and the trip point is half a step lower, so that the tester's
-search ends on the code nearest zero.
+search ends on the code nearest zero. A fast mode, selected by pin `fast`, runs from a 100 MHz clock with a trim code
+of its own ("Fast mode"). Its decision at the slow corner is not yet within 2 ns.
 
 The datasheet, "Lilvane datasheet" in `doc/`, gives the pins, operating conditions, electrical table, timing, test
 mode and the tester's trim procedure, with the main curves.
@@ -18,6 +19,7 @@ mode and the tester's trim procedure, with the main curves.
  inn ──┘   test            vin ┘        ▲ foldp/foldn, gatep/gaten           ▲ clk                   │
  trim[4:0], test ────[trim DAC]──────────┘                                                           ▼
  ibias ──────────────[bias]── vbp, vbl, vcasn, vcasp                        rst_n ──[test counter]── ones[6:0], done
+ fast ───── fast mode: 100 MHz clock and its own trim code, reaching no block yet
 ```
 
 In test mode the switches connect both preamplifier inputs to inp alone and cut inn off, so the tester's two drivers
@@ -49,6 +51,9 @@ when test changes.
 | Clock in use | 25 to 50 MHz, 40 to 60 % duty (rows `trip_clock_shift` and `trimmed_clock_shift`) |
 | Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.11 ns at ss, -40 C, extracted core, row `decision_time` in the results below) |
 | Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns |
+| Clock in fast mode | 100 MHz, high 5 ns to evaluate, low 5 ns to reset, in test mode too |
+| Decision valid after the rising clock edge in fast mode, 1 mV overdrive | at most 2.0 ns, not met (2.04 ns at ss, -40 C, extracted core, row `decision_time_fast`) |
+| Input change after the rising clock edge in fast mode | at most 2 ns ("Fast mode") |
 
 The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A small
 input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can be
@@ -72,6 +77,7 @@ before the fall would ask for the input by 6 ns, which no run has checked.
 | ibias | in | 10 uA reference current, pushed into the pin |
 | trim[4:0] | in | Trim code |
 | test | in | Test mode |
+| fast | in | Fast mode at 100 MHz with its own trim code, changed only between conversions |
 | outp, outn | out | Decision, valid after the rising clock edge and held through reset |
 | rst_n | in | Counter reset, active low |
 | ones[6:0], done | out | Ones over 64 decisions after each change of trim, and their validity |
@@ -167,40 +173,43 @@ beside the transistors'. Once outside CI, `make clock_10mhz` (bench `clock_10mhz
 run once through `signoff sim` with the clock 10/5 (100 MHz, 5 ns of reset) at fs, 85 C moved them by at most 0.16 mV
 and left the step at 0.845 mV against 0.852 mV at 50 MHz, where the DAC before the split went from 0.861 to 1.026 mV.
 
-## Fast mode's figures
+## Fast mode
 
-In fast mode (`fast` high) the comparator runs from a 100 MHz clock, 5 ns high and 5 ns low, with a stronger latch
-and SR and the same input pair, bias and DAC. Each mode has its own trim code, because the mirrors' shorter recovery
-moves each die's clocked trip point, so the tester runs its search in test mode once in normal mode at 50 MHz and
-again in fast mode at 100 MHz. The benches take the fast figures in the same ngspice session as the normal ones and
-after them, so the normal rows' searches are unchanged. `Comparator.set_mode` sets the pin and the clock together,
-and `fast_trips` searches clocked trip points in fast mode from the normal ones, with the latch's slopes of its own.
+`fast` high selects fast mode: a 100 MHz clock, 5 ns to evaluate and 5 ns to reset, and a trim code of its own.
+Fast mode leaves the input pair, the bias and the trim DAC alone. A larger input-pair current would lower its gm/I and
+move the step, and the DAC's unit gate follows a bias change only within 0.2 to 0.4 us, so fast mode was to
+strengthen the latch and SR stage instead, which take 2.04 ns at 100 MHz at ss, -40 C, vcm 0.6 against the 2.0 ns of
+row `decision_time_fast`. Three tries at devices switched in by `fast` (a second clocked tail, and pull-ups that
+raise the SR input inverters' threshold, in a row of their own and in the SR's rows) gained at most 0.03 ns and
+slowed normal mode through their drawn wiring, which already doubles the schematic's decision time ("Design
+failures"). None was kept. The pin reaches no block yet, so fast mode is the circuit of normal mode clocked at
+100 MHz, and row `decision_time_fast` stands in `signoff/pending` with its figure.
+
+With 5 ns of reset the K mirrors recover 68 % of their signal at the decision instead of 95 %, and the clocked gain
+falls from 29.0 to 20.8 (bench `model` at tt on the extracted core). Mismatch that reaches the latch through the
+mirrors therefore moves each die's trip point with the mode: in the CI run of the results the 100 trimmed samples
+moved by -0.73 to +0.61 mV from 50 to 100 MHz at their normal code, and 30 of them end on another code in fast mode.
+The tester therefore searches in each mode, and the SAR applies the code of the mode it uses. The benches take the
+fast figures in the same ngspice session as the normal ones and after them, so the normal rows' searches are
+unchanged. `Comparator.set_mode` sets the pin and the clock together, and `fast_trips` searches clocked trip points in
+fast mode from the normal ones, with the latch's slopes of their own.
 
 | Row | Bench | What it does in fast mode |
 |---|---|---|
+| `function_fast` | function | After the normal part of the same transient, the same 15 decisions at 100 MHz with the inputs changing 2 ns after each edge, and test-mode counts at codes 0 and 31 |
 | `decision_time_fast` | decision | The clocked trip point at code 16, searched from the normal one, then the timed decisions at 1 mV at 100 MHz |
 | `trim_range_fast`, `trim_step_fast`, `trim_step_fast_min` | trim | Codes 16, 31, 0 and 15, each searched from its clocked trip point, and the static steps scaled by the fast span |
 | `residual_offset_fast` | residual | The computed code's trip point, then the code nearest zero from it and the step, as the tester's search ends, and that code's trip point |
 | `input_noise_fast` | noise | The estimate of `input_noise` again with the macro's `fast` high |
+| `supply_current_fast` | supply | A second transient at 100 MHz with the trim at full code |
+| `mode_change` | mode_change | Decisions of +-1 mV after +-50 mV at 50 MHz, then 40 at 100 MHz after fast rises and 20 at 50 MHz after it falls |
+| `model_trip_error_fast` | model | The model's parameters in fast mode from the same block simulations at 100 MHz, and the transistors' trip points at codes 0, 15, 16 and 31 |
 
-The fast pin does not reach the latch and SR yet, so these figures are those of the normal-mode circuit clocked at
-100 MHz, and row `decision_time_fast` stands in `signoff/pending`. The noise deck's latch term comes from the latch
-and SR alone, which have no `fast` pin yet either. The figures below come from `signoff sim` of each bench at one
-corner on the extracted core, with the bias, DAC and test switches as schematics.
-
-| Row | Figure | Corner | Normal row beside it |
-|---|---|---|---|
-| `decision_time_fast` | 2.037 ns | ss_m40C_1v62, -40 C, vcm 0.6 | 2.110 ns |
-| `trim_range_fast` | 13.19 mV | fs_085C_1v62, 85 C, vcm 0.3 | 13.43 mV |
-| `trim_step_fast` | 0.857 mV | fs_085C_1v62, 85 C, vcm 0.3 | 0.872 mV |
-| `trim_step_fast_min` | 0.847 mV | fs_085C_1v62, 85 C, vcm 0.3 | 0.862 mV |
-| `residual_offset_fast` | 0.048 and 0.249 mV, code 12 | fs_085C_1v62, 85 C, vcm 0.45, samples 1 and 2 | 0.420 and 0.212 mV, code 13 |
-| `residual_offset_fast` | 0.033 and 0.210 mV, codes 12 and 13 | tt_027C_1v80, -40 C, vcm 0.45, samples 1 and 2 | 0.269 and 0.112 mV |
-| `input_noise_fast` | 119.2 uV | fs_085C_1v62, 85 C, vcm 0.45 | 119.2 uV |
-
-At 100 MHz the trip point of both fs samples rose by 0.34 to 0.41 mV, so the tester's fast-mode search ends one code
-lower than the normal one. The fast source's 1 kohm and its node moved the normal figures of bench trim and residual by
-at most 1.5 uV, within the searches' 10 uV resolution.
+In fast mode the input must change no later than 2 ns after the rising edge. `make input_timing_fast` (bench
+`input_timing` at 100 MHz, extracted core, five corners, vcm 0.3 and 0.6, 2026-12-26) found every decision right
+with the input changing up to 2.5 ns after the edge at ss and fs, and up to 3 to 4 ns elsewhere. At the slow corner
+the decision is valid only about 2 ns after the edge, so a SAR that waits for outp cannot switch its DAC in time
+there: fast mode needs the later input window of case E5 before a SAR can use it at every corner.
 
 ## Behavioural model
 
