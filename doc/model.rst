@@ -919,3 +919,123 @@ units' mismatch of 0.8 to 1.0 % moves the MSB carry's step by 3.3 to 4.1 % of a 
 1.0 mV. The largest, 0.98 mV, is at fs, 85 C and vcm 0.3 V, where the nominal step is 0.867 mV, so the margin to the
 limit of row ``trim_step`` is thin there. The reference that sets every unit's current is left out of the draw, and
 its mismatch would scale all steps of a die together.
+
+Fast mode
+---------
+
+Bench ``model`` also measures fast mode at each corner, in the same session: the clocked samples of gain,
+transresistance and recovery at 100 MHz, where the 5 ns of reset give the recovery directly, the clocked zero at the
+far code for the DAC's factor, the timed decisions for the latch's threshold, delay and time constant, and the noise
+deck's latch term with ``fast`` high. Every other parameter is the normal mode's, since fast mode changes only the
+clock. The fast parameters go to ``model_parameters_fast.json`` beside the normal ones, and row
+``model_trip_error_fast`` compares the fast model's trip points at codes 0, 15, 16 and 31 with the transistors' at
+100 MHz. At tt on the extracted core the recovery falls from 0.951 to 0.683 and the clocked gain from 29.0 to 20.8.
+
+``make yield`` runs the tester's procedure a second time on the fast parameters, with ``--mode fast`` setting
+``fast_`` before each figure's name: the search in test mode at 100 MHz and the code it finds kept for fast mode.
+Its run of 2026-12-26 on commit b53ee10 (ten runs of bench ``model``, extracted core, seed 1, 10,000 dies) met
+``model_trip_error_fast`` in every run (at most 0.120 mV) and gave the table below, in the units of the normal
+mode's table. No die in either mode had a step over 1.0 mV or a residual over 0.6 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm (V)
+     - Step
+     - Median
+     - 99.9 %
+     - Largest
+     - Over 0.6 mV
+     - Largest step
+     - MSB carry
+   * - tt_027C_1v80
+     - 0.3
+     - 0.809
+     - 0.203
+     - 0.450
+     - 0.469
+     - 0.00
+     - 0.917
+     - 3.5
+   * - tt_027C_1v80
+     - 0.45
+     - 0.814
+     - 0.204
+     - 0.448
+     - 0.467
+     - 0.00
+     - 0.923
+     - 3.5
+   * - ss_m40C_1v62
+     - 0.3
+     - 0.740
+     - 0.184
+     - 0.414
+     - 0.455
+     - 0.00
+     - 0.853
+     - 4.0
+   * - ss_m40C_1v62
+     - 0.45
+     - 0.748
+     - 0.185
+     - 0.419
+     - 0.468
+     - 0.00
+     - 0.862
+     - 4.0
+   * - ff_085C_1v98
+     - 0.3
+     - 0.858
+     - 0.216
+     - 0.479
+     - 0.535
+     - 0.00
+     - 0.963
+     - 3.2
+   * - ff_085C_1v98
+     - 0.45
+     - 0.862
+     - 0.217
+     - 0.486
+     - 0.533
+     - 0.00
+     - 0.968
+     - 3.2
+   * - fs_085C_1v62
+     - 0.3
+     - 0.847
+     - 0.214
+     - 0.472
+     - 0.498
+     - 0.00
+     - 0.950
+     - 3.2
+   * - fs_085C_1v62
+     - 0.45
+     - 0.842
+     - 0.213
+     - 0.471
+     - 0.509
+     - 0.00
+     - 0.945
+     - 3.2
+   * - sf_m40C_1v98
+     - 0.3
+     - 0.768
+     - 0.192
+     - 0.423
+     - 0.444
+     - 0.00
+     - 0.884
+     - 3.9
+   * - sf_m40C_1v98
+     - 0.45
+     - 0.772
+     - 0.193
+     - 0.430
+     - 0.448
+     - 0.00
+     - 0.889
+     - 3.9

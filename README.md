@@ -226,7 +226,9 @@ and the preamplifier's schematic. It then finds the transistors' clocked trip po
 reset time beside the transistors', and `make yield`: the tester's procedure on 10,000 model dies at each corner and
 at vcm 0.3 and 0.45, from parameters that bench `model` measured on the extracted core. With the search in test mode
 and the code it finds kept, `make yield` of 2026-12-26 left no die over 0.6 mV (largest 0.52 mV, at ff, 85 C, vcm
-0.3) and no die with a step over 1.0 mV, and the MSB carry's step varied by 3.3 to 4.1 % of a step, one sigma.
+0.3) and no die with a step over 1.0 mV, and the MSB carry's step varied by 3.3 to 4.1 % of a step, one sigma. In fast mode,
+with the search at 100 MHz and fast mode's own parameters, the same run left no die over 0.6 mV either (largest 0.53
+mV, at ff, 85 C) and none with a step over 1.0 mV.
 
 ## Test counter
 
