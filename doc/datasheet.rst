@@ -285,12 +285,12 @@ fast-mode row of the electrical table is taken with fast mode's code. A change o
      - Energy per decision
    * - Normal
      - 50 MHz
-     - NORMAL_UA uA
-     - NORMAL_PJ pJ
+     - 239.1 uA
+     - 8.61 pJ
    * - Fast
      - 100 MHz
-     - FAST_UA uA
-     - FAST_PJ pJ
+     - 270.7 uA
+     - 4.87 pJ
 
 The supply current is mostly the bias and the preamplifier's, which do not change with the clock, so a decision
 costs less energy in fast mode. The figures are rows ``supply_current`` and ``supply_current_fast`` of the CI run
