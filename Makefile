@@ -120,6 +120,7 @@ OVERDRIVE_RUNS := $(CORNERS:%=overdrive_%)
 .PHONY: $(OVERDRIVE_RUNS)
 overdrive: $(OVERDRIVE_RUNS) $(YIELD_RUNS)
 	python3 model/overdrive.py $(CORNERS:%=build/yield/%/model_parameters.json)
+	python3 model/overdrive.py --mode fast $(CORNERS:%=build/yield/%/model_parameters_fast_vcm_0.45.json)
 
 $(OVERDRIVE_RUNS): overdrive_%: all
 	signoff sim $(CONFIG) overdrive --corner $* --at vcm=0.45 -j 1 --out build/overdrive/$*

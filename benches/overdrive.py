@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import PERIOD, decision_delays, from_environment
+from measure.comparator import decision_delays, from_environment
 
 CODE = 16
 OVERDRIVES = {"10mv": 10e-3, "1mv": 1e-3, "100uv": 100e-6, "10uv": 10e-6}
@@ -21,10 +21,10 @@ def timed_decisions(comparator, trip, overdrive):
     The run lasts to the end of the last decision's high phase, since a decision at 10 uV takes 3.5 ns at ss and
     -40 C.
     """
-    waves = comparator.timed_decisions(trip, CODE, overdrive, TIME_STEP, PERIOD / 2 - 0.5e-9)
-    delays = decision_delays(waves, comparator.vdd)
+    waves = comparator.timed_decisions(trip, CODE, overdrive, TIME_STEP, comparator.high - 0.5e-9)
+    delays = decision_delays(waves, comparator.vdd, comparator.period)
     for index, delay in enumerate(delays, 1):
-        if delay > PERIOD / 2:
+        if delay > comparator.high:
             raise SystemExit(f"decision {index} at {overdrive * 1e6:.0f} uV did not flip the outputs in its high phase")
     return delays
 
@@ -49,3 +49,11 @@ for name, overdrive in OVERDRIVES.items():
     for index, delay in enumerate(delays, 1):
         print(f"decision{index}_{name}_ns = {delay * 1e9:.4f}")
     print(f"decision_{name}_ns = {max(delays) * 1e9:.4f}")
+
+# Fast mode at 100 MHz, searched from the normal trip point
+comparator.set_mode(True)
+trip = comparator.refine(CODE, trip, step=SEARCH_STEP, resolution=RESOLUTION)
+print(f"trip_fast_uv = {trip * 1e6:.2f}")
+for name, overdrive in OVERDRIVES.items():
+    delays = timed_decisions(comparator, trip, overdrive)
+    print(f"decision_{name}_fast_ns = {max(delays) * 1e9:.4f}")

@@ -471,3 +471,9 @@ def test_the_overdrive_curve_rises_as_the_overdrive_falls_and_refuses_a_missing_
     assert times[1] == pytest.approx(load(CASE).latch_delay * 1e9, abs=1e-4)
     missing = subprocess.run([sys.executable, str(script), str(tmp_path / "nokit.json")], capture_output=True, text=True)
     assert missing.returncode != 0
+    fast = subprocess.run([sys.executable, str(script), "--mode", "fast", str(CASE)], capture_output=True, text=True,
+                          check=True)
+    assert fast.stdout.splitlines()[1] == "fast_" + done.stdout.splitlines()[1]
+    garbled = subprocess.run([sys.executable, str(script), "--mode", "fast mode", str(CASE)], capture_output=True,
+                             text=True)
+    assert garbled.returncode == 2
