@@ -303,7 +303,7 @@ def timed(zero, period=PERIOD, high=HIGH):
 latch_delay = split_at_1mv + float(np.mean(flips))
 
 # Fast mode at 100 MHz: the clocked samples give the recovery after 5 ns of reset directly. The fast pin reaches no
-# device of the core, so the core's deck has none.
+# device of the core yet, so the core's deck has none.
 fast_base, fast_gain, fast_transresistance, fast_recovery = clocked(FAST_PERIOD, high=FAST_HIGH)
 fast_reset = FAST_PERIOD - FAST_HIGH
 fast_gm = -fast_gain / fast_transresistance

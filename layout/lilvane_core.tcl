@@ -421,26 +421,11 @@ proc levels {terminals base} {
 # Stubs on metal 2 from the terminals to their levels
 proc channel {terminals base} {
     set count [levels $terminals $base]
-    set vias {}
     foreach t $terminals {
         lassign $t net sx sy
         set ly [expr {$base + $level($net) * $::track_pitch}]
         rect m2 [expr {$sx - $::stub_half}] [expr {min($sy, $ly)}] [expr {$sx + $::stub_half}] [expr {max($sy, $ly)}]
-
-        # Stubs of one net from above and below that land close together share one via, since two
-        # would stand closer than via 2 allows.
-        set shared ""
-        foreach v $vias {
-            lassign $v vnet vx vy
-            if {$vnet eq $net && $vy == $ly && abs($vx - $sx) < [u 0.6]} {set shared $vx}
-        }
-        if {$shared eq ""} {
-            via2 $sx $ly
-            lappend vias [list $net $sx $ly]
-        } else {
-            rect m2 [expr {min($sx, $shared) - [u 0.14]}] [expr {$ly - [u 0.19]}] \
-                [expr {max($sx, $shared) + [u 0.14]}] [expr {$ly + [u 0.19]}]
-        }
+        via2 $sx $ly
     }
     foreach net [array names span] {
         lappend ::channels [list $net [expr {$base + $level($net) * $::track_pitch}] {*}$span($net)]
@@ -453,14 +438,12 @@ proc channel {terminals base} {
     return $count
 }
 
-# Rails take a channel's lowest levels and the nets named in high its highest.
-set high {}
 proc rails_first {a b} {
     set order {vdd vss}
     set ia [lsearch $order $a]
     set ib [lsearch $order $b]
-    if {$ia < 0} {set ia [expr {[lsearch $::high $a] < 0 ? 9 : 10}]}
-    if {$ib < 0} {set ib [expr {[lsearch $::high $b] < 0 ? 9 : 10}]}
+    if {$ia < 0} {set ia 9}
+    if {$ib < 0} {set ib 9}
     if {$ia != $ib} {return [expr {$ia - $ib}]}
     return [string compare $a $b]
 }
@@ -505,22 +488,18 @@ snap internal
 drc off
 set unit_count 0
 
-# SR stage, packed tighter, its input inverters at the ends and its two rows facing one channel.
-# The latch's outputs take the channel's top levels, which shortens their spines.
+# SR stage, packed tighter, its input inverters at the ends and its two rows facing one channel
 set gap [u 0.9]
-set high {lp ln}
 row nmos [whole Minset_n Mbufset_n Mnandset_n2 Mnandset_n1 Moutn_n Mdecided_n1 Mdecided_n2 Moutp_n \
               Mnandreset_n1 Mnandreset_n2 Mbufreset_n Minreset_n] open
 row pmos [whole Minset_p Mbufset_p Mnandset_p1 Mnandset_p2 Moutn_p Mdecided_p1 Mdecided_p2 Moutp_p \
               Mnandreset_p2 Mnandreset_p1 Mbufreset_p Minreset_p] down
 set gap [u 1.6]
-set high {}
 
-# Latch, with its clock buffers on the axis, its cross-coupled devices beside them so that lp and
-# ln take short tracks, and its two rows facing one channel
+# Latch, with its clock buffers on the axis and its two rows facing one channel
 set pair [units {Minp Minn Minn Minp} 2]
-row nmos [concat [lrange $pair 0 1] [whole Mn1 Mbuf1n Mtail Mbuf2n Mn2] [lrange $pair 2 3]] open
-row pmos [whole Mreset1 Mreset2 Mp1 Mbuf1p Mbuf2p Mp2 Mreset3 Mreset4] down
+row nmos [concat [whole Mn1] [lrange $pair 0 1] [whole Mbuf1n Mtail Mbuf2n] [lrange $pair 2 3] [whole Mn2]] open
+row pmos [whole Mp1 Mreset1 Mreset2 Mbuf1p Mbuf2p Mreset3 Mreset4 Mp2] down
 
 # Common-mode resistors
 row nmos [whole R1 R2]

@@ -3,8 +3,8 @@
 
 * Everything but the test counter, for benches in which the counter does not act
 .subckt lilvane_analog vdd vss inp inn clk ibias trim4 trim3 trim2 trim1 trim0 test fast outp outn
-* fast reaches no block: the drawn core decides within fast mode's 2 ns as it is, so fast mode is the same circuit
-* clocked at 100 MHz with a trim code of its own.
+* fast reaches no block yet: the latch and SR stage that it is to strengthen are open, so fast mode is the same
+* circuit clocked at 100 MHz with a trim code of its own.
 xtestsw vdd vss test inp inn vip vin lilvane_testsw
 xbias vdd vss ibias vbp vbl vcasn vcasp lilvane_bias
 xtrimdac vdd vss vbp vcasp trim0 trim1 trim2 trim3 trim4 test foldp foldn gatep gaten lilvane_trimdac
