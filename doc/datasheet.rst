@@ -51,7 +51,7 @@ Pins
    * - fast
      - in
      - Fast mode, 1.8 V logic. High for a 100 MHz clock and the fast-mode trim code, low for normal mode. It reaches
-       no block in this release (see "Fast mode"). Change it only between conversions, in the reset phase
+       no block yet (see "Fast mode"). Change it only between conversions, in the reset phase
    * - outp, outn
      - out
      - Decision, valid after the rising clock edge and held through reset
@@ -267,9 +267,10 @@ Fast mode runs the comparator from a 100 MHz clock with a trim code of its own, 
 and the trim DAC as they are. Raising the input pair's current would lower its gm/I, so the step would grow and a
 trimmed die would move, and the DAC's unit gate follows a bias change only within 0.2 to 0.4 us. The faster decision
 was to come from the latch and SR stage alone. Three tries at devices that ``fast`` switches in there lost more to
-their drawn wiring than they gained, so none was kept ("Design failures"). In this release ``fast`` reaches no block,
-fast mode is the circuit of normal mode at 100 MHz, and its decision at 1 mV takes 2.04 ns at ss, -40 C, vcm 0.6,
-against the 2.0 ns of row ``decision_time_fast``, which stays open.
+their drawn wiring than they gained, and shorter wiring of the latch's outputs, which gave 1.94 ns, moved the trip
+point through the clock's unequal coupling into them, so none was kept ("Design failures"). In this release ``fast``
+reaches no block, fast mode is the circuit of normal mode at 100 MHz, and its decision at 1 mV takes 2.04 ns at ss,
+-40 C, vcm 0.6, against the 2.0 ns of row ``decision_time_fast``, which stays open.
 
 With 5 ns of reset the mirrors recover less of their signal at the decision, so each die's trip point moves with
 its mismatch between the modes. The tester therefore finds a code in each mode ("Test mode and trim"), and every
@@ -352,15 +353,16 @@ bench changes its inputs 8 ns after each edge, so rows ``function_typical`` and 
 The sweep ran at 50 MHz and 50 % duty with the trim DAC before its split. At 40 % duty the clock falls 8 ns after
 the rising edge, and the same 2 ns before the fall would ask for the input by 6 ns, which no run has checked.
 
-In fast mode the input must change no later than 2 ns after the rising edge. ``make input_timing_fast`` ran the same
-bench at 100 MHz with fast high, with change times from 1 to 6.5 ns in steps of 0.5 ns (extracted core, five
-corners, vcm 0.3 and 0.6 V). Every decision was right with the input changing up to 2.5 ns after the edge, and up to
-3 to 4 ns at most corners. The requirement is one step of the sweep earlier, as in normal mode. Through 1 kohm the
-pins need about 4.5 ns to come within 0.1 mV of a new input, and the mirrors have only the 5 ns of the reset phase
-to recover. At the slow corner the decision of 1 mV is valid 2.04 ns after the edge, so a SAR cannot take outp and
-switch its DAC within 2 ns there. Fast mode needs a later input window before its timing can be met at every corner.
-The function bench changes its fast-mode inputs 2 ns after each edge, so row ``function_fast`` guards the
-requirement. The fast pin reaches no block, so the sweep is that of the circuit of normal mode at 100 MHz.
+In fast mode the input must change no later than 2 ns after the rising edge. ``make input_timing_fast`` of
+2026-12-26 ran the same bench at 100 MHz with fast high, with change times from 1 to 6.5 ns in steps of 0.5 ns
+(extracted core, five corners, vcm 0.3 and 0.6 V). Every decision was right with the input changing up to 2.5 ns
+after the edge, and up to 3 to 4 ns at most corners. The requirement is one step of the sweep earlier, as in normal
+mode. Through 1 kohm the pins need about 4.5 ns to come within 0.1 mV of a new input, and the mirrors have only the
+5 ns of the reset phase to recover. At the slow corner the decision of 1 mV is valid 2.04 ns after the edge, so a
+SAR cannot take outp and switch its DAC within 2 ns there. Fast mode needs a later input window before its timing
+can be met at every corner. The function bench changes its fast-mode inputs 2 ns after each edge, so row
+``function_fast`` guards the requirement. The fast pin reaches no block, so the sweep is that of the circuit of
+normal mode at 100 MHz.
 
 The trim holds across the clock range. Bench ``clock`` finds the nominal die's clocked trip points at codes 0, 16
 and 31 at 50 MHz and 50 % duty, then at 25 MHz and at 50 MHz with 40 % and 60 % duty, and row ``trip_clock_shift``

@@ -393,7 +393,8 @@ cases than those of "Review of the changed preamplifier".
      - high
      - E1 first. The step no longer depends on the clock. Fast mode has its own rows at 100 MHz. Three tries at a
        latch and SR stage strengthened by ``fast`` gained at most 0.03 ns and slowed normal mode through their
-       wiring ("Design failures"), so none was kept.
+       wiring, and shorter wiring of the latch's outputs gave 1.94 ns but moved the trip point by up to 1.4 mV
+       through the clock's unequal coupling ("Design failures"), so none was kept.
      - Open. Row ``decision_time_fast`` stands in ``signoff/pending`` with the circuit of normal mode at 100 MHz.
    * - E3
      - Kickback's stated cause was wrong, and the bench gave only the single-ended peak.

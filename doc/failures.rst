@@ -328,7 +328,16 @@ Fast-mode devices that slowed both modes
    13 mV where the latch outputs cross it. The wider SR rows cost more than that in both modes, and bench
    ``core_decision`` on the extracted core gives 2.24 ns at ss, -40 C, vcm 0.6 in normal mode against 2.11 ns before. A
    larger pull-up cannot make up the difference, since at ff, 85 C the threshold already stands only 120 mV below the
-   dip. The SR stage alone does not bring the decision to 2.0 ns at 100 MHz. Neither device was kept: the fast pin
-   reaches no device of the core, and row ``decision_time_fast`` stays open with the circuit of normal mode at 100 MHz.
-   The latch outputs' drawn wiring is where the time goes, so a shorter path from the latch to the SR stage in layout is
-   the next step.
+   dip. The SR stage alone does not bring the decision to 2.0 ns at 100 MHz. Neither device was kept.
+
+   The time is in the latch outputs' drawn wiring. The cross-coupled pairs stood at the ends of the latch's rows, so
+   lp's and ln's tracks ran 24 um across the latch's channel. A fourth try placed them beside the axis, keeping the
+   input pair's common-centroid order and the rows' mirror symmetry, and gave lp and ln the top tracks of the SR
+   stage's channel. Their wiring fell from 21.9 to 18.6 fF, and bench ``decision`` on the extracted core at ss, -40 C,
+   vcm 0.6 gave 1.94 ns at 100 MHz and 2.01 ns at 50 MHz (``signoff sim`` of commit 0d8ff8d, 2026-12-26). But the first clock inverter stands on one side of the axis
+   only, and next to Mn1 and Mp1 it coupled 0.67 fF of clk into ln against 0.05 fF into lp, and 0.82 fF of clkb into
+   lp against 0.14 fF into ln. In ``signoff sim`` of benches ``decision`` and ``function`` on commit b1c8225, which drew it, the
+   nominal die's clocked trip point at code 16 rose from 0.14 to 1.39 mV at ff, 85 C, vcm 0.3 (0.62 mV at tt, -40 C),
+   and row ``function`` found 6 wrong decisions there and ``function_fast`` 6 at tt.
+   The try was taken back, and row ``decision_time_fast`` stays open with the circuit of normal mode at 100 MHz. A
+   clock inverter split into halves on both sides of the axis should cancel the coupling, and has not been tried.

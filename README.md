@@ -178,12 +178,17 @@ and left the step at 0.845 mV against 0.852 mV at 50 MHz, where the DAC before t
 `fast` high selects fast mode: a 100 MHz clock, 5 ns to evaluate and 5 ns to reset, and a trim code of its own.
 Fast mode leaves the input pair, the bias and the trim DAC alone. A larger input-pair current would lower its gm/I and
 move the step, and the DAC's unit gate follows a bias change only within 0.2 to 0.4 us, so fast mode was to
-strengthen the latch and SR stage instead, which take 2.04 ns at 100 MHz at ss, -40 C, vcm 0.6 against the 2.0 ns of
-row `decision_time_fast`. Three tries at devices switched in by `fast` (a second clocked tail, and pull-ups that
-raise the SR input inverters' threshold, in a row of their own and in the SR's rows) gained at most 0.03 ns and
-slowed normal mode through their drawn wiring, which already doubles the schematic's decision time ("Design
-failures"). None was kept. The pin reaches no block yet, so fast mode is the circuit of normal mode clocked at
-100 MHz, and row `decision_time_fast` stands in `signoff/pending` with its figure.
+strengthen the latch and SR stage instead, which take 2.04 ns at 100 MHz at ss, -40 C, vcm 0.6 against the 2.0 ns
+of row `decision_time_fast`, twice the schematic's 1.07 ns. Three tries at devices switched in by `fast` (a second
+clocked tail, and pull-ups that raise the SR input inverters' threshold, in a row of their own and in the SR's rows)
+gained at most 0.03 ns and slowed normal mode through their drawn wiring ("Design failures"). The time is in the latch
+outputs' wiring, 22 fF on each of lp and ln, most of it in tracks 24 um long across the latch's channel. A fourth
+try placed the cross-coupled pairs beside the axis and gave lp and ln the top tracks of the SR stage's channel: their
+wiring fell to 18.6 fF and the decision to 1.94 ns, but the first clock inverter, which stands on one side of the
+axis, then coupled into ln several times more than into lp, and the nominal die's trip point at code 16 rose by up to
+1.4 mV at ff, 85 C, which rows `function` and `function_fast` caught. None of the four was kept. The pin reaches no
+block yet, so fast mode is the circuit of normal mode clocked at 100 MHz, and row `decision_time_fast` stands in
+`signoff/pending` with its figure.
 
 With 5 ns of reset the K mirrors recover 68 % of their signal at the decision instead of 95 %, and the clocked gain
 falls from 29.0 to 20.8 (bench `model` at tt on the extracted core). Mismatch that reaches the latch through the
@@ -353,9 +358,10 @@ make sim         # the whole circuit at the typical corner, printing its decisio
 make layout      # the core's GDS in build/layout and its LVS schematic in build/lvs
 make test        # builds everything, runs the measurement code's tests and both sign-off configurations
 make montecarlo  # offset over 100 mismatch samples at the typical corner, outside CI
-make yield       # the tester's trim on 10,000 model dies at each corner, parameters from bench model, outside CI
-make overdrive   # decision time against overdrive down to 10 uV, transistors and model, outside CI
+make yield       # the tester's trim on 10,000 model dies at each corner in both modes, parameters from bench model, outside CI
+make overdrive   # decision time against overdrive down to 10 uV in both modes, transistors and model, outside CI
 make input_timing  # the small decision after a large input against the time the input changes, outside CI
+make input_timing_fast  # the same in fast mode at 100 MHz, outside CI
 make crossings   # each block's shortest bench at the crossings outside the locked corners, outside CI
 make trip_curves # clocked trip points of all 32 codes at five corners for the datasheet, outside CI
 make clock_10mhz # the nominal die's trip points at 10 MHz against 50 MHz at five corners, outside CI
