@@ -718,6 +718,46 @@ runs, found to 1 uV, are 214, 274, 161, 245 and 190 uV in the order of the table
 The two sections above come from runs made before the trim DAC's units were split, with the model of that time,
 and have not been repeated since.
 
+In fast mode, at 100 MHz with 5 ns high, bench ``overdrive`` searches the clocked trip point again from the normal
+one, to 10 uV, since at ss, -40 C a search to 1 uV met an input that had not decided by the end of the high phase.
+It then times the same decisions at 10 mV, 1 mV and 100 uV. The model's figures come from the fast parameters of
+bench ``model``. Both ran in ``make overdrive`` of 2026-12-26 on commit 5fd633c (extracted core, vcm 0.45). Each cell
+gives the model's time and then the transistors', in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 mV
+     - 1 mV
+     - 100 uV
+     - 10 uV, model
+   * - tt, 27 C, 1.80 V
+     - 0.68 / 0.74
+     - 0.85 / 0.84
+     - 1.03 / 0.98
+     - 1.21
+   * - ss, -40 C, 1.62 V
+     - 1.37 / 1.32
+     - 1.95 / 1.95
+     - 2.52 / 2.41
+     - 3.10
+   * - ff, 85 C, 1.98 V
+     - 0.53 / 0.57
+     - 0.65 / 0.64
+     - 0.78 / 0.73
+     - 0.90
+   * - fs, 85 C, 1.62 V
+     - 0.82 / 0.89
+     - 1.03 / 1.02
+     - 1.24 / 1.19
+     - 1.45
+   * - sf, -40 C, 1.98 V
+     - 0.59 / 0.64
+     - 0.74 / 0.72
+     - 0.89 / 0.84
+     - 1.04
+
 The tester's trim procedure
 ---------------------------
 
