@@ -92,7 +92,7 @@ Electrical characteristics
 
 The table gives each row of the specification with its limit, its value at the typical corner (tt, 27 C, 1.80 V)
 and its worst value over the five corners with the corner, temperature and common mode where it occurs. The figures
-come from the clean-clone CI run of 2026-12-26 on commit 217db70, which ran ``signoff run`` on both
+come from the clean-clone CI run of 2026-12-26 on commit a26020a, which ran ``signoff run`` on both
 configurations. Rows ``trip_clock_shift``, ``trimmed_clock_shift`` and ``test_shift`` are the project's own, beside
 the specification's. In the rows marked "extracted core" the preamplifier, latch and SR stage are the extracted layout,
 while the bias, trim DAC and test switches are schematics with estimated wire loads. The sign-off tool labels those
@@ -106,144 +106,175 @@ rows "schematic", because some of their cells are. The logic and flow rows have 
      - Typical
      - Worst
      - Worst at
+     - Fast mode, worst
      - Source
    * - ``function_typical``
      - at most 0
      - 0
      - 0
      - tt_027C_1v80 vcm=0.3
+     - 
      - extracted core
    * - ``function``
      - at most 0
      - 0
      - 0
      - tt_027C_1v80 vcm=0.3
+     - 0 (at most 0) at tt_027C_1v80 vcm=0.3
      - extracted core
    * - ``decision_time``
      - at most 4 ns
      - 0.8418 ns
      - 2.11 ns
      - ss_m40C_1v62 temp=-40 vcm=0.6
+     - 2.037 ns (at most 2 ns) at ss_m40C_1v62 temp=-40 vcm=0.6
      - extracted core
    * - ``offset_sigma``
      - at most 2.5 mV
      - 1.906 mV
      - 1.906 mV
      - tt_027C_1v80 vcm=0.45, sigma of 30 samples
+     - 
      - extracted core
    * - ``trim_range``
      - at least 10 mV
      - 11.67 mV
      - 11.32 mV
      - fs_085C_1v62 temp=-40 vcm=0.3
+     - 11.21 mV (at least 10 mV) at fs_085C_1v62 temp=-40 vcm=0.3
      - extracted core
    * - ``trim_step``
      - at most 1 mV
-     - 0.8613 mV
+     - 0.8612 mV
      - 0.8724 mV
      - ff_085C_1v98 temp=85 vcm=0.6
+     - 0.874 mV (at most 1 mV) at ff_085C_1v98 temp=85 vcm=0.6
      - extracted core
    * - ``residual_offset``
      - at most 0.8 mV
      - 0.4385 mV
      - 0.5722 mV
      - ff_085C_1v98 temp=85 vcm=0.45 sample 4
+     - 0.415 mV (at most 0.8 mV) at fs_085C_1v62 temp=85 vcm=0.45 sample 5
      - extracted core
    * - ``input_noise``
      - at most 250 uV
      - 116.1 uV
      - 119.2 uV
      - fs_085C_1v62 temp=85 vcm=0.45
+     - 119.2 uV (at most 250 uV) at fs_085C_1v62 temp=85 vcm=0.45
      - extracted core, latch schematic
    * - ``supply_current``
      - at most 350 uA
-     - 239.1 uA
-     - 239.1 uA
+     - 238.6 uA
+     - 238.6 uA
      - tt_027C_1v80 vcm=0.45
+     - 269.6 uA (at most 500 uA) at tt_027C_1v80 vcm=0.45
      - extracted core
    * - ``preamp_stability``
      - at least 60 deg
      - 66.27 deg
      - 64.25 deg
      - sf_m40C_1v98 temp=85 vcm=0.45
+     - 
      - extracted core
    * - ``model_trip_error``
      - at most 0.3 mV
      - 0.0345 mV
-     - 0.0518 mV
+     - 0.0519 mV
      - fs_085C_1v62 vcm=0.45
+     - 0.077 mV (at most 0.3 mV) at fs_085C_1v62 vcm=0.45
      - model against extracted core
    * - ``logic_bench``
      - at most 0
      - no corner
      - 0
      - logic simulation
+     - 
      - RTL
    * - ``logic_reset``
      - at most 0
      - no corner
      - 0
      - logic simulation
+     - 
      - RTL and synthesised gates
    * - ``flow_violations``
      - at most 0
      - no corner
      - 0
      - detailed route
+     - 
      - OpenROAD flow
    * - ``flow_setup_slack``
      - at least 0 ns
      - no corner
-     - 2.83 ns
+     - 0.1 ns
      - slow and fast Liberty views
+     - 
      - OpenROAD flow
    * - ``flow_hold_slack``
      - at least 0 ns
      - no corner
-     - 0.26 ns
+     - 0.24 ns
      - slow and fast Liberty views
+     - 
      - OpenROAD flow
    * - ``kickback``
      - at most 0.5 (stretch) mV
      - 17.74 mV
      - 29.78 mV
      - fs_085C_1v62 vcm=0.3
+     - 
+     - extracted core
+   * - ``mode_change``
+     - 
+     - 
+     - 
+     - 
+     - 9 ns (at most 1000 ns) at tt_027C_1v80 vcm=0.45
      - extracted core
    * - ``trim_step_min``
      - at least 0.01 mV
      - 0.7492 mV
      - 0.7254 mV
      - fs_085C_1v62 temp=-40 vcm=0.3
+     - 0.7182 mV (at least 0.01 mV) at fs_085C_1v62 temp=-40 vcm=0.3
      - extracted core
    * - ``preamp_headroom``
      - at least 50 mV
      - 121 mV
      - 60.76 mV
      - fs_085C_1v62 temp=85 vcm=0.3
+     - 
      - preamplifier schematic
    * - ``trip_clock_shift``
      - at most 0.2 mV
      - 0.0366 mV
      - 0.0806 mV
      - fs_085C_1v62 vcm=0.45
+     - 
      - extracted core
    * - ``test_shift``
      - at most 0.1 step
      - 0.0275 step
      - 0.0308 step
      - ff_085C_1v98 vcm=0.45
+     - 
      - extracted core
    * - ``trimmed_clock_shift``
      - at most 0.2 mV
      - 0.1124 mV
      - 0.1541 mV
      - ff_085C_1v98 temp=85 vcm=0.45 sample 4
+     - 
      - extracted core
    * - ``core_decision_time``
      - at most 4 ns
      - 0.8341 ns
      - 2.11 ns
      - ss_m40C_1v62 vcm=0.6
+     - 
      - extracted core
 
 The table is generated. ``python3 -m tools.results_table --datasheet`` printed it from the ``spec/values.csv`` of
@@ -286,12 +317,12 @@ fast-mode row of the electrical table is taken with fast mode's code. A change o
      - Energy per decision
    * - Normal
      - 50 MHz
-     - 239.1 uA
-     - 8.61 pJ
+     - 238.6 uA
+     - 8.59 pJ
    * - Fast
      - 100 MHz
-     - 270.7 uA
-     - 4.87 pJ
+     - 269.6 uA
+     - 4.85 pJ
 
 The supply current is mostly the bias and the preamplifier's, which do not change with the clock, so a decision
 costs less energy in fast mode. The figures are rows ``supply_current`` and ``supply_current_fast`` of the CI run
@@ -503,27 +534,27 @@ The counter is synthesisable SystemVerilog, taken through the kit's stock OpenRO
 -40 C, 1.95 V) Liberty views nearest the supply range. outp may arrive up to 2 ns after the rising edge and is taken
 on the falling one. The tester changes trim, test and rst_n 1 to 2.5 ns after the rising edge and strobes ones and
 done at the next rising edge. At 50 MHz every one of these paths has more time to its capture edge.
-The figures below are those of the CI run on commit 217db70, timed at 50 MHz. At 100 MHz, with done taken from a flop
-of its own, ``bash flow/run.sh`` of 2026-12-26 gave 0 routing violations, 0.10 ns of setup slack (the path from the
-done flop to its pin, slow corner) and 0.24 ns of hold slack.
+The figures below are those of the CI run on commit a26020a, timed at 100 MHz with done taken from a flop of its
+own, but the cell count, which is that of the run on commit 217db70 at 50 MHz. The tightest path runs from the done
+flop to its pin at the slow corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Standard cells, with 30 taps
+   * - Standard cells, with 30 taps, at 50 MHz
      - 146
    * - Cell area
-     - 1,287 um2
+     - 1,279 um2
    * - Die
-     - 2,785 um2
+     - 2,791 um2
    * - Routing violations
      - 0
    * - Worst setup slack, both corners
-     - 2.83 ns
+     - 0.10 ns
    * - Worst hold slack, both corners
-     - 0.26 ns
+     - 0.24 ns
 
 The area figures come from the flow's final report of the same run. Its self-checking bench and reset test are
 described in the README's "Test counter" section.

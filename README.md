@@ -84,7 +84,7 @@ before the fall would ask for the input by 6 ns, which no run has checked.
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-26 on commit 217db70, made by `signoff run
+Figures from the clean-clone CI run of 2026-12-26 on commit a26020a, made by `signoff run
 signoff/lilvane_core.toml` and `signoff run signoff/lilvane.toml`. The core (preamplifier, latch and SR stage) is the
 extracted layout in every row that uses the whole macro: function, decision time, offset, trim, residual offset,
 supply current, stability, kickback, the trip point across clocks, test mode's shift and the model's agreement, and
@@ -107,32 +107,44 @@ bench set. The datasheet, "Lilvane datasheet", gives the same figures with the s
 | decision_time | at most 4 | ns | 0.8418 | 2.11 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
 | offset_sigma | at most 2.5 | mV | 1.906 | 1.906 | tt_027C_1v80 vcm=0.45, sigma of 30 samples | schematic |
 | trim_range | at least 10 | mV | 11.67 | 11.32 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
-| trim_step | at most 1 | mV | 0.8613 | 0.8724 | ff_085C_1v98 temp=85 vcm=0.6 | schematic |
+| trim_step | at most 1 | mV | 0.8612 | 0.8724 | ff_085C_1v98 temp=85 vcm=0.6 | schematic |
 | residual_offset | at most 0.8 | mV | 0.4385 | 0.5722 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
 | input_noise | at most 250 | uV | 116.1 | 119.2 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
-| supply_current | at most 350 | uA | 239.1 | 239.1 | tt_027C_1v80 vcm=0.45 | schematic |
+| supply_current | at most 350 | uA | 238.6 | 238.6 | tt_027C_1v80 vcm=0.45 | schematic |
 | preamp_stability | at least 60 | deg | 66.27 | 64.25 | sf_m40C_1v98 temp=85 vcm=0.45 | schematic |
-| model_trip_error | at most 0.3 | mV | 0.0345 | 0.0518 | fs_085C_1v62 vcm=0.45 | schematic |
+| model_trip_error | at most 0.3 | mV | 0.0345 | 0.0519 | fs_085C_1v62 vcm=0.45 | schematic |
 | logic_bench | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | logic_reset | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
 | flow_violations | at most 0 |  | 0 | 0 | tt_027C_1v80 | configured |
-| flow_setup_slack | at least 0 | ns | 2.83 | 2.83 | tt_027C_1v80 | configured |
-| flow_hold_slack | at least 0 | ns | 0.26 | 0.26 | tt_027C_1v80 | configured |
+| flow_setup_slack | at least 0 | ns | 0.1 | 0.1 | tt_027C_1v80 | configured |
+| flow_hold_slack | at least 0 | ns | 0.24 | 0.24 | tt_027C_1v80 | configured |
 | kickback | at most 0.5 (stretch) | mV | 17.74 | 29.78 | fs_085C_1v62 vcm=0.3 | schematic |
+| function_fast | at most 0 |  | 0 | 0 | tt_027C_1v80 vcm=0.3 | schematic |
+| supply_current_fast | at most 500 | uA | 269.6 | 269.6 | tt_027C_1v80 vcm=0.45 | schematic |
+| mode_change | at most 1000 | ns | 9 | 9 | tt_027C_1v80 vcm=0.45 | schematic |
 | trim_step_min | at least 0.01 | mV | 0.7492 | 0.7254 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
 | preamp_headroom | at least 50 | mV | 121 | 60.76 | fs_085C_1v62 temp=85 vcm=0.3 | schematic |
 | trip_clock_shift | at most 0.2 | mV | 0.0366 | 0.0806 | fs_085C_1v62 vcm=0.45 | schematic |
 | test_shift | at most 0.1 | step | 0.0275 | 0.0308 | ff_085C_1v98 vcm=0.45 | schematic |
 | trimmed_clock_shift | at most 0.2 | mV | 0.1124 | 0.1541 | ff_085C_1v98 temp=85 vcm=0.45 sample 4 | schematic |
+| decision_time_fast | at most 2 | ns | 0.8481 | 2.037 | ss_m40C_1v62 temp=-40 vcm=0.6 | schematic |
+| trim_range_fast | at least 10 | mV | 11.6 | 11.21 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| trim_step_fast | at most 1 | mV | 0.8582 | 0.874 | ff_085C_1v98 temp=85 vcm=0.6 | schematic |
+| trim_step_fast_min | at least 0.01 | mV | 0.7449 | 0.7182 | fs_085C_1v62 temp=-40 vcm=0.3 | schematic |
+| residual_offset_fast | at most 0.8 | mV | 0.3646 | 0.415 | fs_085C_1v62 temp=85 vcm=0.45 sample 5 | schematic |
+| input_noise_fast | at most 250 | uV | 116.1 | 119.2 | fs_085C_1v62 temp=85 vcm=0.45 | schematic |
+| model_trip_error_fast | at most 0.3 | mV | 0.0229 | 0.077 | fs_085C_1v62 vcm=0.45 | schematic |
 | core_decision_time | at most 4 | ns | 0.8341 | 2.11 | ss_m40C_1v62 vcm=0.6 | layout |
 
-Both configurations ended SIGNOFF PASS, and `signoff/pending` is empty. The core's configuration ran DRC with the
-KLayout deck and Magic's full rules, LVS, extraction, its row and the layout fault, which LVS caught. The main
-configuration met every row but the stretch row `kickback`, and its three planted faults were caught: the trim
-steering by `function_typical` (5 wrong decisions), the swapped trim bits by `model_trip_error` (6.0 to 6.9 mV at
-the five corners) and the counter's short skip by `logic_bench` (312 failures). Clean-clone runs of commits 1624f02
-and 535e0ef earlier the same day, whose circuit is the same, also ended SIGNOFF PASS for both configurations, with
-every figure within the search resolution of these.
+The core's configuration ended SIGNOFF PASS, and the main configuration SIGNOFF OPEN, so the main configuration is
+not signed off: row `decision_time_fast` (2.037 ns at ss, -40 C, vcm 0.6 against 2.0 ns) stands in
+`signoff/pending`, the only row there ("Fast mode"). The core's configuration ran DRC with the KLayout deck and
+Magic's full rules, LVS, extraction, its row and the layout fault, which LVS caught. The main configuration met every
+other row but the stretch row `kickback`, and its three planted faults were caught: the trim steering by
+`function_typical` (5 wrong decisions), the swapped trim bits by `model_trip_error` (6.0 to 6.9 mV at the five
+corners) and the counter's short skip by `logic_bench` (312 failures). Every normal-mode figure equals that of the
+clean-clone run of commit 217db70, which ended SIGNOFF PASS for both configurations, but the counter's flow figures,
+now timed at 100 MHz, and the supply current, 0.5 uA lower with the counter's done taken from a flop of its own.
 
 The trim step in clocked operation spans 0.725 mV (fs, -40 C, vcm 0.3, where the range is the smallest, 11.32 mV) to
 0.872 mV (ff, 85 C, vcm 0.6), a ratio of 1.20 against the 1.55 that the two limits leave, where the DAC before the
@@ -250,10 +262,10 @@ flow's synthesised netlist with the kit's functional cell models, because Icarus
 (see "Design failures"). It prints `reset_unknowns`.
 
 Bench `flow` runs `flow/run.sh`, which takes the counter through the stock OpenROAD-flow-scripts for sky130hd in
-`build/flow`, with `flow/config.mk` and `flow/constraint.sdc`: a 50 MHz clock, the slow corner ss at -40 C and
+`build/flow`, with `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz clock, fast mode's, the slow corner ss at -40 C and
 1.60 V and the fast corner ff at -40 C and 1.95 V (the nearest Liberty views to the supply range, each the worse of
-its temperatures on this layout), a 5 % derate early and late, outp arriving up to 4 ns after the rising edge and
-taken on the falling one, and the tester's inputs and strobe around the rising edge. It prints `route_violations`
+its temperatures on this layout), a 5 % derate early and late, outp arriving up to 2 ns after the rising edge and
+taken on the falling one, and the tester's inputs 1 to 2.5 ns after the rising edge and its strobe at it. It prints `route_violations`
 from the detailed router's metrics and `setup_slack_ns` and `hold_slack_ns`, the worst of both corners, from the
 final report. `make` runs the flow's synthesis first, and the supply bench simulates that netlist as kit cells,
 written by OpenROAD's `write_cdl` with the kit's SPICE as masters (`flow/counter_spice.tcl`). The flow's netlist has
@@ -276,7 +288,7 @@ own distance between static and clocked trip points. Every search then takes its
 outputs, whose difference grows in proportion to the input's distance from the trip point while they regenerate: the
 line through the two nearest decisions, or one decision and the slope that the session's last search left, predicts
 the trip point, and the search tries just under half its resolution to either side of it. Only two decisions either
-way no more than the resolution apart end a search, as before; a prediction that misses twice gives way to a bisection
+way no more than the resolution apart end a search, as before. A prediction that misses twice gives way to a bisection
 or an outward step that doubles. On 20 mismatch samples of bench `residual` at the typical corner this took 248
 decisions against 361 and 350 CPU seconds against 459. The timed decisions use a 20 ps step limit, and the kickback
 transient a 100 ps one (its deck says what that moved). No row, corner, temperature, common mode, sample, code or
@@ -284,36 +296,45 @@ search resolution was dropped.
 
 The two rows on the trip point across clocks cost a bench of their own (`clock`, five runs, 12 clocked searches each,
 three of them at 25 MHz, where an evaluation simulates twice as long) and one more clocked search in each of the 100
-runs of bench `residual`. Bench `clock` also measures test mode's shift, from operating points. The table gives each
-bench's CPU minutes (user plus system) over every run that its rows make, measured on 2026-12-26 on commit 217db70 by
-`signoff sim signoff/lilvane.toml BENCH -j 3` under `/usr/bin/time`, held to three cores of the eight-core build
-machine while the third pair of CI runs below held four others. The earlier figures of the table, measured on commit
-535e0ef before the searches were guided by the latch's outputs and with more load on the machine, are beside them.
+runs of bench `residual`. Fast mode's rows take their figures in the normal benches' sessions, after the normal
+ones: bench `function` runs on to a fast part in the same transient, `supply` runs a second transient, `decision`,
+`trim` and `residual` search again at 100 MHz from the normal trip points (bench `residual` also at the code nearest
+zero where that differs), `noise` runs its control block twice and `model` measures the fast parameters and searches
+four more codes. Only `mode_change` is a bench of its own, a 0.6 us transient at each corner. The core's own
+configuration runs bench `decision` with `--normal`, which leaves fast mode out.
 
-| Bench | Runs | CPU minutes | On 535e0ef |
+The table gives each bench's CPU minutes (user plus system) over every run that its rows make, measured on
+2026-12-26 on commit a26020a by `signoff sim signoff/lilvane.toml BENCH -j 3` under `/usr/bin/time`, held to three
+cores of the eight-core build machine while the fourth pair of CI runs below held four others and `make overdrive`
+the eighth. Beside it are the figures of commit 217db70, before fast mode, measured the same way with one core less
+in use. The machine was fully loaded for the first, so the two columns differ by more than fast mode's work.
+
+| Bench | Runs | CPU minutes | On 217db70 |
 |---|---|---|---|
-| function | 11 | 10.6 | 16.0 |
-| decision | 20 | 7.2 | 11.9 |
-| offset | 30 | 7.2 | 10.3 |
-| trim | 20 | 13.2 | 19.7 |
-| residual | 100 | 29.1 | 54.0 |
-| noise | 10 | 0.6 | 1.1 |
-| supply | 1 | 2.5 | 3.2 |
+| function | 11 | 23.5 | 10.6 |
+| decision | 20 | 13.2 | 7.2 |
+| offset | 30 | 7.5 | 7.2 |
+| trim | 20 | 21.6 | 13.2 |
+| residual | 100 | 72.7 | 29.1 |
+| noise | 10 | 1.0 | 0.6 |
+| supply | 1 | 3.5 | 2.5 |
 | stability | 10 | 0.3 | 0.3 |
-| kickback | 10 | 1.8 | 2.0 |
+| kickback | 10 | 1.9 | 1.8 |
 | headroom | 20 | 0.2 | 0.2 |
-| model | 5 | 4.7 | 6.5 |
+| model | 5 | 7.2 | 4.7 |
 | logic | 1 | 0.1 | 0.1 |
-| flow | 1 | 1.3 | 1.4 |
-| clock | 5 | 5.9 | 6.9 |
-| all of the above | | 84.7 | 133.5 |
+| flow | 1 | 1.1 | 1.3 |
+| mode_change | 5 | 2.1 | |
+| clock | 5 | 5.9 | 5.9 |
+| all of the above | | 161.6 | 84.7 |
 
 Beside the benches, CI builds the netlists, layout and counter (with the flow's synthesis), runs the tests, the
 core's configuration (DRC, LVS, extraction, row `core_decision_time` and the layout fault) and the three planted
 faults of the main configuration, whose model fault reruns bench `model` at five corners. The whole CI (`.ci/run` on
-a clean clone with an empty HOME and a copy of the shared folder beside it, timed by `/usr/bin/time`) ran three times
-on 2026-12-26, each time beside a clean clone of commit 6020c8f, the last before this step, on the same machine at
-the same time, each held to two cores of its own (`taskset -c 0,1` for this step, `taskset -c 2,3` for 6020c8f):
+a clean clone with an empty HOME and a copy of the shared folder beside it, timed by `/usr/bin/time`) ran four times
+on 2026-12-26, each time beside a clean clone of commit 6020c8f, the commit before the trip point across clocks, on
+the same machine at the same time, each held to two cores of its own (`taskset -c 0,1` for the commit named,
+`taskset -c 2,3` for 6020c8f):
 
 | Run | Commit | CPU minutes | Wall time | Against 6020c8f beside it |
 |---|---|---|---|---|
@@ -323,33 +344,18 @@ the same time, each held to two cores of its own (`taskset -c 0,1` for this step
 | Second pair | 6020c8f | 130.6 | 4185 s (70 minutes) | |
 | Third pair | 217db70 | 98.7 | 3132 s (52 minutes) | 1.01 times |
 | Third pair | 6020c8f | 97.5 | 3113 s (52 minutes) | |
+| Fourth pair, with fast mode | a26020a | 162.4 | 5096 s (85 minutes) | 1.32 times |
+| Fourth pair | 6020c8f | 123.0 | 3890 s (65 minutes) | |
 
-All three pairs ran the same circuit. The first ran before the searches started nearer their answers, test mode's
-shift moved from bench trim to bench clock and the kickback transient took 100 ps steps, and the second before the
-searches were guided by the latch's outputs. During the second pair the bench measurement and the crossings held the
-other four cores, and during the third the bench measurement above held three, so the same commit 6020c8f took 99.6,
-130.6 and 97.5 CPU minutes in the three pairs. Every run ended SIGNOFF PASS for both configurations. Held to two
-cores, the CI of commit 217db70 took 52 minutes, within the 90 that this step allows and the landing's 120, and 1.01
-times the CPU time of commit 6020c8f beside it, within the aim of 1.15 times: the guided searches win back the 22 CPU
-minutes or so that the rows on the trip point across clocks added.
-Earlier records of the cost of CI are in the history of this file.
-
-Fast mode's figures add CPU time to four benches. The table gives the user plus system seconds of one run of each
-bench at one corner before and after, by `signoff sim signoff/lilvane.toml BENCH -j 1` under `/usr/bin/time`, held to
-two cores of the build machine, on the extracted core. Bench residual ran two samples. Bench model sources the noise
-deck too, and the core's own decision row runs bench decision with `--normal`, which leaves fast mode out.
-
-| Bench | Corner | Before | After | Added | Runs in CI | Added CPU minutes |
-|---|---|---|---|---|---|---|
-| decision | ss_m40C_1v62, -40 C, vcm 0.6 | 28.1 s | 37.6 s | 9.5 s | 20 | 3.2 |
-| trim | fs_085C_1v62, 85 C, vcm 0.3 | 27.7 s | 37.3 s | 9.6 s | 20 | 3.2 |
-| residual | fs_085C_1v62, 85 C, vcm 0.45, 2 samples | 33.1 s | 40.8 s | 3.9 s a sample | 100 | 6.5 |
-| noise | fs_085C_1v62, 85 C, vcm 0.45 | 5.0 s | 7.9 s | 2.9 s | 10 | 0.5 |
-| model (noise deck) | | | | about 2.9 s | 10 with its fault | 0.5 |
-
-That is about 14 CPU minutes, against the 35 that CI's limit of 1.4 times commit 6020c8f leaves. Every fast search
-keeps the 10 uV resolution, the timed decisions keep their 20 ps step, and no row, corner, temperature, common mode
-or sample was dropped. The whole CI has not been run with fast mode's rows.
+The first three pairs ran the circuit without fast mode. The first ran before the searches started nearer their
+answers, test mode's shift moved from bench trim to bench clock and the kickback transient took 100 ps steps, and
+the second before the searches were guided by the latch's outputs. Other runs loaded the machine during the second
+and the fourth pair, so the same commit 6020c8f took 99.6, 130.6, 97.5 and 123.0 CPU minutes in the four pairs. Every
+run ended SIGNOFF PASS for both configurations but the fourth pair's commit a26020a, whose main configuration ended
+SIGNOFF OPEN with row `decision_time_fast` pending. Held to two cores, the CI of commit 217db70 took 52 minutes and
+1.01 times the CPU time of commit 6020c8f, and the CI with fast mode 85 minutes and 1.32 times, within the 90 minutes
+and the 1.4 times allowed and the landing's 120 minutes. Fast mode's rows add about a third to CI's CPU time, most of
+it in bench `residual`, whose 100 runs each search one or two more trip points at 100 MHz.
 
 ## Use
 
