@@ -5,10 +5,10 @@ Lilvane is a trimmed low-offset clocked comparator for SKY130, the decision elem
 recycling folded-cascode preamplifier with a PMOS input drives a StrongARM latch and an SR stage. A 5-bit trim DAC
 splits each of its units like the input pair's signal, into a folding node and out of the other side's mirror diode,
 so its shift does not depend on how far the mirrors recover before a decision, and the trim holds from 25 to 50 MHz
-and from 40 to 60 % duty ("Trip point across clocks"). In test mode an on-die counter lets the production tester find the trim code
-of each die from the ones it counts over 64 decisions, and the trip point is half a step lower, so that the tester's
-search ends on the code nearest zero. A fast mode, selected by pin `fast`, runs from a 100 MHz clock with a trim code
-of its own ("Fast mode"). Its decision at the slow corner is not yet within 2 ns.
+and from 40 to 60 % duty ("Trip point across clocks"). In test mode an on-die counter lets the production tester find
+the trim code of each die from the ones it counts over 64 decisions, and the trip point is half a step lower, so that
+the tester's search ends on the code nearest zero. A fast mode, selected by pin `fast`, runs from a 100 MHz clock with
+a trim code of its own ("Fast mode"). Its decision at the slow corner is not yet within 2 ns.
 
 The datasheet, "Lilvane datasheet" in `doc/`, gives the pins, operating conditions, electrical table, timing, test
 mode and the tester's trim procedure, with the main curves.
@@ -242,10 +242,10 @@ and the preamplifier's schematic. It then finds the transistors' clocked trip po
 "Behavioural model" in `doc/` holds the equations, the error budget, the model's move of the trip point against the
 reset time beside the transistors', and `make yield`: the tester's procedure on 10,000 model dies at each corner and
 at vcm 0.3 and 0.45, from parameters that bench `model` measured on the extracted core. With the search in test mode
-and the code it finds kept, `make yield` of 2026-12-26 left no die over 0.6 mV (largest 0.52 mV, at ff, 85 C, vcm
-0.3) and no die with a step over 1.0 mV, and the MSB carry's step varied by 3.3 to 4.1 % of a step, one sigma. In fast mode,
-with the search at 100 MHz and fast mode's own parameters, the same run left no die over 0.6 mV either (largest 0.53
-mV, at ff, 85 C) and none with a step over 1.0 mV.
+and the code it finds kept, `make yield` of 2026-12-26 left no die over 0.6 mV (largest 0.52 mV, at ff, 85 C, vcm 0.3)
+and no die with a step over 1.0 mV, and the MSB carry's step varied by 3.3 to 4.1 % of a step, one sigma. In fast
+mode, with the search at 100 MHz and fast mode's own parameters, the same run left no die over 0.6 mV either (largest
+0.53 mV, at ff, 85 C) and none with a step over 1.0 mV.
 
 ## Test counter
 
@@ -262,19 +262,18 @@ flow's synthesised netlist with the kit's functional cell models, because Icarus
 (see "Design failures"). It prints `reset_unknowns`.
 
 Bench `flow` runs `flow/run.sh`, which takes the counter through the stock OpenROAD-flow-scripts for sky130hd in
-`build/flow`, with `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz clock, fast mode's, the slow corner ss at -40 C and
-1.60 V and the fast corner ff at -40 C and 1.95 V (the nearest Liberty views to the supply range, each the worse of
-its temperatures on this layout), a 5 % derate early and late, outp arriving up to 2 ns after the rising edge and
-taken on the falling one, and the tester's inputs 1 to 2.5 ns after the rising edge and its strobe at it. It prints `route_violations`
-from the detailed router's metrics and `setup_slack_ns` and `hold_slack_ns`, the worst of both corners, from the
-final report. `make` runs the flow's synthesis first, and the supply bench simulates that netlist as kit cells,
-written by OpenROAD's `write_cdl` with the kit's SPICE as masters (`flow/counter_spice.tcl`). The flow's netlist has
-no clock gating, which raised the supply current from 248.7 to 252.6 uA at the typical corner, before the split DAC
-brought it to 239.1 uA. The routed netlist,
-with the buffers that hold repair and the clock tree add, drew 261.3 uA in one run of the supply deck by hand. The planted fault
-`tests/faults/counter_short_skip.patch` restarts the decision count one too high after a code change, so only one
-decision is skipped, and row `logic_bench` catches it (312 failures in the CI run of the results, whose model die
-draws from the split DAC's parameters).
+`build/flow`, with `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz clock, fast mode's, the slow corner ss at -40
+C and 1.60 V and the fast corner ff at -40 C and 1.95 V (the nearest Liberty views to the supply range, each the worse
+of its temperatures on this layout), a 5 % derate early and late, outp arriving up to 2 ns after the rising edge and
+taken on the falling one, and the tester's inputs 1 to 2.5 ns after the rising edge and its strobe at it. It prints
+`route_violations` from the detailed router's metrics and `setup_slack_ns` and `hold_slack_ns`, the worst of both
+corners, from the final report. `make` runs the flow's synthesis first, and the supply bench simulates that netlist as
+kit cells, written by OpenROAD's `write_cdl` with the kit's SPICE as masters (`flow/counter_spice.tcl`). The flow's
+netlist has no clock gating, which raised the supply current from 248.7 to 252.6 uA at the typical corner, before the
+split DAC brought it to 239.1 uA. The routed netlist, with the buffers that hold repair and the clock tree add, drew
+261.3 uA in one run of the supply deck by hand. The planted fault `tests/faults/counter_short_skip.patch` restarts the
+decision count one too high after a code change, so only one decision is skipped, and row `logic_bench` catches it
+(312 failures in the CI run of the results, whose model die draws from the split DAC's parameters).
 
 ## Cost of CI
 
