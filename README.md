@@ -270,7 +270,7 @@ taken on the falling one, and the tester's inputs 1 to 2.5 ns after the rising e
 corners, from the final report. `make` runs the flow's synthesis first, and the supply bench simulates that netlist as
 kit cells, written by OpenROAD's `write_cdl` with the kit's SPICE as masters (`flow/counter_spice.tcl`). The flow's
 netlist has no clock gating, which raised the supply current from 248.7 to 252.6 uA at the typical corner, before the
-split DAC brought it to 239.1 uA. The routed netlist, with the buffers that hold repair and the clock tree add, drew
+split DAC brought it to 239.1 uA, and 238.6 uA once done came from a flop of its own. The routed netlist, with the buffers that hold repair and the clock tree add, drew
 261.3 uA in one run of the supply deck by hand. The planted fault `tests/faults/counter_short_skip.patch` restarts the
 decision count one too high after a code change, so only one decision is skipped, and row `logic_bench` catches it
 (312 failures in the CI run of the results, whose model die draws from the split DAC's parameters).
