@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.comparator import (CODES, FIRST_EDGE, MAXIMUM_STEP, OTHER_CLOCKS, PERIOD, STEP, TIMED_STEP, clock_name,
-                                 clock_pulse, from_environment)
+from measure.comparator import (CODES, FAST_CLOCK, FIRST_EDGE, MAXIMUM_STEP, OTHER_CLOCKS, PERIOD, STEP, TIMED_STEP,
+                                 clock_name, clock_pulse, from_environment)
 from measure.figures import crossing, regeneration_fit
 from measure.ngspice import Session, SimulationError
 from measure.search import level_point
@@ -40,8 +40,7 @@ HIGH = PERIOD / 2
 # other clocks, so the model interpolates or runs towards full recovery between them.
 SHORT_PERIOD = 18e-9
 
-# Fast mode's clock
-FAST_PERIOD, FAST_HIGH = 10e-9, 5e-9
+FAST_PERIOD, FAST_HIGH = FAST_CLOCK
 
 # A first step of a search just under four resolutions of 10 uV leaves two halvings once it brackets the trip point
 SEARCH_STEP = 39e-6
@@ -287,8 +286,8 @@ def timed(zero, period=PERIOD, high=HIGH):
     for index in range(1, len(levels)):
         edge = crossing(time, waves["v(clk)"], half, FIRST_EDGE + index * period - 2e-9, True)
         split.append(crossing(time, np.abs(waves["v(xcore.lp)"] - waves["v(xcore.ln)"]), half, edge, True) - edge)
-        decided.append(waves["v(outp)"][np.searchsorted(time, edge + late)] > waves["v(outn)"][np.searchsorted(
-            time, edge + late)])
+        held = np.searchsorted(time, edge + late)
+        decided.append(waves["v(outp)"][held] > waves["v(outn)"][held])
         if index > 1 and decided[-1] != decided[-2]:
             rising, falling = ("v(outp)", "v(outn)") if decided[-1] else ("v(outn)", "v(outp)")
             valid = max(crossing(time, waves[rising], half, edge, True),
@@ -455,8 +454,7 @@ fast_parameters["dac_factor"] = (fast_far - fast_zero) / float(plain.trip(far_co
 (folder / "model_parameters_fast.json").write_text(json.dumps(fast_parameters, indent=1))
 fast_model = Model(fast_parameters)
 
-comparator.set_clock(FAST_PERIOD, FAST_HIGH)
-comparator.set_fast(True)
+comparator.set_mode(True)
 fast_measured = {code: comparator.refine(code, float(fast_model.trip(code)), SEARCH_STEP) for code in CODES_COMPARED}
 fast_errors = {code: fast_measured[code] - float(fast_model.trip(code)) for code in CODES_COMPARED}
 
