@@ -341,3 +341,19 @@ Fast-mode devices that slowed both modes
    and row ``function`` found 6 wrong decisions there and ``function_fast`` 6 at tt.
    The try was taken back, and row ``decision_time_fast`` stays open with the circuit of normal mode at 100 MHz. A
    clock inverter split into halves on both sides of the axis should cancel the coupling, and has not been tried.
+
+Counter's done too late at 100 MHz
+   With the flow's clock at 10 ns, done, decoded from the held count, reached its pin 0.33 ns after the tester's
+   strobe allowed at the slow corner. Done now comes from a flop of its own with the same cycle behaviour, and bench
+   ``flow`` gave 0.10 ns of setup slack in the CI run of commit a26020a. The counter's bench and the planted counter
+   fault were run again on it.
+
+First fast-mode decision after test mode
+   In the function bench's fast part, the first decision at 100 MHz after test fell at code 31 read +1 mV as low,
+   because the preamplifier and the DAC's nodes still moved from the test-mode input and code. The bench now lets two
+   decisions pass after the change before it reads any, as the counter skips two after a change of code.
+
+Fast-mode search to 1 uV
+   Bench ``overdrive`` searched fast mode's trip point to 1 uV at ss, -40 C and met an input that had not decided by
+   the end of the 5 ns high phase, which the search rightly refuses. Fast mode's search there stops at the rows'
+   10 uV, and its timed decisions go down to 100 uV.
