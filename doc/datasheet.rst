@@ -343,7 +343,7 @@ Timing
    * - Decision valid after the rising clock edge, 1 mV overdrive
      - at most 4 ns, worst 2.11 ns at ss, -40 C, 1.62 V, vcm 0.6 V, extracted core
    * - Input change after the rising clock edge
-     - at most 8 ns
+     - at most 8 ns, and no later than 2 ns before the clock falls (6 ns at 40 % duty)
    * - Clock in fast mode
      - 100 MHz, high 5 ns to evaluate, low 5 ns to reset
    * - Decision valid after the rising clock edge in fast mode, 1 mV overdrive
@@ -375,14 +375,15 @@ Both modes, with outp valid at the slow corner and the latest input change from 
 
 The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A
 small input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can
-be decided wrongly, because the equalizer releases the mirrors at the fall while the old input still cuts half of
-the input pair off. A SAR must therefore take outp once it is valid and switch its DAC before 8 ns. Logic that takes
-outp on the falling edge and only then switches its DAC is too late. ``make input_timing`` of 2026-12-25 (bench
-``input_timing``, extracted core, five corners, vcm 0.3 and 0.6 V) found every decision right with the input
-changing up to 9 ns after the edge, and the first wrong ones at 10 ns. "Input timing" holds the sweep. The function
-bench changes its inputs 8 ns after each edge, so rows ``function_typical`` and ``function`` guard the requirement.
-The sweep ran at 50 MHz and 50 % duty with the trim DAC before its split. At 40 % duty the clock falls 8 ns after
-the rising edge, and the same 2 ns before the fall would ask for the input by 6 ns, which no run has checked.
+be decided wrongly, because the equalizer releases the mirrors at the fall while the old input still cuts half of the
+input pair off. A SAR must therefore take outp once it is valid and switch its DAC by 8 ns and 2 ns before the clock
+falls. Logic that takes outp on the falling edge and only then switches its DAC is too late. ``make input_timing`` of
+2026-12-25 (bench ``input_timing``, extracted core, five corners, vcm 0.3 and 0.6 V) found every decision right with
+the input changing up to 9 ns after the edge, and the first wrong ones at 10 ns. "Input timing" holds the sweep. The
+function bench changes its inputs 8 ns after each edge, so rows ``function_typical`` and ``function`` guard the
+requirement. The sweep ran at 50 MHz and 50 % duty with the trim DAC before its split. At 40 % duty the clock falls
+8 ns after the rising edge, and a small input that changed then, right after a large one of the other sign, was decided
+wrongly at fs, 85 C, 1.62 V, so the input must change by 6 ns there.
 
 In fast mode the input must change no later than 2 ns after the rising edge. ``make input_timing_fast`` of
 2026-12-26 ran the same bench at 100 MHz with fast high, with change times from 1 to 6.5 ns in steps of 0.5 ns

@@ -481,3 +481,22 @@ and the model on 10,000 dies, and estimated the rest.
      - Fast mode leaves the input pair, bias and DAC alone. Its figures come from the normal benches' sessions,
        after the normal ones.
      - The fast mode's rows; "Cost of CI" in the README.
+
+Reading of the timing table
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At 40 % duty a small input changing at the clock's fall after a large one of the other sign was decided
+       wrongly at fs, 85 C, 1.62 V.
+     - medium
+     - The Timing tables add 2 ns before the fall.
+     - None.

@@ -2,19 +2,19 @@ Input timing
 ============
 
 Once the latch has decided, the diode equalizer shorts the preamplifier's K-mirror diode nodes and folding nodes
-until the clock falls, 10 ns after the rising edge. If a large input is still at the pins when the equalizer releases
-them, the b half of the input pair cuts off again and its diode node cannot recover before the next rising edge, so
-a small input of the other sign that follows is decided wrongly. The input must therefore change to its next value
-before the clock falls.
+until the clock falls (10 ns after the rising edge at 50 % duty). If a large input is still at the pins when the
+equalizer releases them, the b half of the input pair cuts off again and its diode node cannot recover before the
+next rising edge, so a small input of the other sign that follows is decided wrongly. The input must therefore change
+to its next value before the clock falls.
 
 Requirement
 -----------
 
-The input must change to its next value no later than 8 ns after the rising edge of the clock, driven through 1 kohm
-with a 100 ps edge as in the benches. At every corner and both
-common modes the small decisions are right when the input changes up to 9 ns after the edge. The first wrong ones
-come at 10 ns, when the clock falls, and at 11 ns at sf_m40C_1v98. The requirement is 1 ns earlier than the latest
-change time that is right everywhere.
+The input must change to its next value no later than 8 ns after the rising edge of the clock, and 2 ns before the
+clock falls, driven through 1 kohm with a 100 ps edge as in the benches. At every corner and both common modes the
+small decisions are right when the input changes up to 9 ns after the edge. The first wrong ones come at 10 ns, when
+the clock falls, and at 11 ns at sf_m40C_1v98. The requirement is 1 ns earlier than the latest change time that is
+right everywhere.
 
 Sweep
 -----

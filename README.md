@@ -50,22 +50,23 @@ when test changes.
 | Clock | 50 MHz, high 10 ns to evaluate, low 10 ns to reset, in test mode |
 | Clock in use | 25 to 50 MHz, 40 to 60 % duty (rows `trip_clock_shift` and `trimmed_clock_shift`) |
 | Decision valid after the rising clock edge, 1 mV overdrive | at most 4 ns (2.11 ns at ss, -40 C, extracted core, row `decision_time` in the results below) |
-| Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns |
+| Input change after the rising clock edge, from a 1 kohm source with a 100 ps edge | at most 8 ns, and no later than 2 ns before the clock falls (6 ns at 40 % duty) |
 | Clock in fast mode | 100 MHz, high 5 ns to evaluate, low 5 ns to reset, in test mode too |
 | Decision valid after the rising clock edge in fast mode, 1 mV overdrive | at most 2.0 ns, not met (2.04 ns at ss, -40 C, extracted core, row `decision_time_fast`) |
 | Input change after the rising clock edge in fast mode | at most 2 ns ("Fast mode") |
 
-The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A small
-input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can be
-decided wrongly, because the equalizer releases the mirrors at the fall while the old input still cuts the b half of
-the input pair off. A SAR must therefore take outp once it is valid, 4 ns after the rising edge, and switch its DAC
-before 8 ns. Logic that takes outp on the falling edge and only then switches its DAC is too late. The requirement
-comes from `make input_timing` (bench `input_timing`, the extracted core at the five corners
-and both common-mode ends, 2026-12-25): every decision was right with the input changing up to 9 ns after the edge,
-and the first wrong ones came at 10 ns. The function bench changes its inputs 8 ns after each edge, so rows
+The input must change to its next value no later than 8 ns after the rising edge, 2 ns before the clock falls. A
+small input of one sign that arrives at the clock's fall or later, right after a large input of the other sign, can
+be decided wrongly, because the equalizer releases the mirrors at the fall while the old input still cuts the b half
+of the input pair off. A SAR must therefore take outp once it is valid, 4 ns after the rising edge, and switch its
+DAC by 8 ns and 2 ns before the clock falls. Logic that takes outp on the falling edge and only then switches its DAC
+is too late. The requirement comes from `make input_timing` (bench `input_timing`, the extracted core at the five
+corners and both common-mode ends, 2026-12-25): every decision was right with the input changing up to 9 ns after the
+edge, and the first wrong ones came at 10 ns. The function bench changes its inputs 8 ns after each edge, so rows
 `function_typical` and `function` guard the requirement. "Input timing" in `doc/` holds the sweep. That sweep ran at
-50 % duty on the DAC before its split. At 40 % duty the clock falls 8 ns after the rising edge, and the same 2 ns
-before the fall would ask for the input by 6 ns, which no run has checked.
+50 % duty on the DAC before its split. At 40 % duty the clock falls 8 ns after the rising edge, and a small input
+that changed then, right after a large one of the other sign, was decided wrongly at fs, 85 C, 1.62 V, so the input
+must change by 6 ns there.
 
 ## Pins
 
