@@ -357,6 +357,13 @@ SIGNOFF OPEN with row `decision_time_fast` pending. Held to two cores, the CI of
 and the 1.4 times allowed and the landing's 120 minutes. Fast mode's rows add about a third to CI's CPU time, most of
 it in bench `residual`, whose 100 runs each search one or two more trip points at 100 MHz.
 
+Commit d008d1a changed documents only. Its whole CI ran once more on 2026-12-27 on a clean clone with an empty HOME,
+held to `taskset -c 0,1`, and took 154.8 CPU minutes and 4856 s (81 minutes). No shared folder stood beside that
+clone, so its lock check printed N/A. The tree's `signoff/lilvane.limits.toml` is the shared lock's file as it is
+now, since `rsync -c` found nothing to copy. Configuration lilvane_core ended SIGNOFF PASS and lilvane SIGNOFF OPEN
+with row `decision_time_fast` pending. The bench table above is that of commit a26020a, since this run timed CI as a
+whole and no bench by itself.
+
 ## Use
 
 ```
